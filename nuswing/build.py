@@ -1,0 +1,48 @@
+"""Build the drawn views"""
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+import gdstk
+
+from . import lef, rules
+from .cells import CELLS
+
+
+def write_gds(drawing, path):
+    library = gdstk.Library("nuswing", unit=1e-6, precision=1e-9)
+    library.add(drawing.cell())
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path), timestamp=__import__("datetime").datetime(2000, 1, 1))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m nuswing.build", description="Draw the cells and write their GDS and LEF.")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    parser.add_argument("--out", default="build", type=Path)
+    parser.add_argument("--rules", default=rules.TABLE, type=Path)
+    args = parser.parse_args(argv)
+
+    table = rules.load(args.rules)
+    names = args.cells or list(CELLS)
+    if unknown := [name for name in names if name not in CELLS]:
+        parser.error(f"no generator for {', '.join(unknown)}")
+
+    start = time.process_time()
+    for name in names:
+        generator = CELLS[name]
+        drawing = generator.draw(table)
+        write_gds(drawing, args.out / "gds" / f"{name}.gds")
+        text = lef.library([lef.macro(drawing, generator.LEF_CLASS, getattr(generator, "DIRECTIONS", None), getattr(generator, "USES", None))])
+        (args.out / "lef").mkdir(parents=True, exist_ok=True)
+        (args.out / "lef" / f"{name}.lef").write_text(text)
+        print(f"built {name}: {drawing.width / 1000:.2f} x {drawing.height / 1000:.2f} um")
+    (args.out / "lef" / "nuswing_site.lef").write_text(lef.site())
+    print(f"drew {len(names)} cells in {time.process_time() - start:.2f} CPU seconds")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

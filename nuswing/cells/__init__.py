@@ -1,0 +1,5 @@
+"""Cell generators"""
+
+from . import tapcell
+
+CELLS = {"TAPCELL": tapcell}
