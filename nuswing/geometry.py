@@ -193,7 +193,9 @@ def tie(d, kind, x0, x1, y):
     contact_row(d, y, x0 + enclosure, x1 - enclosure)
     if kind == "ptap":
         grow = d.rules.nm("pSD.c1")
-        d.rect("pSD", x0 - grow, y - half - grow, x1 + grow, y + half + grow)
+        width = x1 - x0 + 2 * grow
+        height = max(2 * (half + grow), snap_up(d.rules["pSD.k"] * 1e6 / width, 2 * d.rules.nm("grid")))
+        d.rect("pSD", x0 - grow, y - height // 2, x1 + grow, y + height // 2)
     return activ
 
 

@@ -12,7 +12,7 @@ NAMES = (
     "NW.c", "NW.d", "NW.e", "NW.f",
     "Act.a", "Act.b", "Act.c", "Act.d",
     "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Gat.e",
-    "pSD.a", "pSD.b", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.i", "pSD.j",
+    "pSD.a", "pSD.b", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.i", "pSD.j", "pSD.k",
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Cnt.g1", "Cnt.g2",
     "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d", "M1.e",
     "Mn.a", "Mn.b", "Mn.c", "Mn.c1", "Mn.d",

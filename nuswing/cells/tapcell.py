@@ -10,7 +10,7 @@ def draw(rules):
     d.boundary()
     geometry.nwell(d)
 
-    # Keep the ptap's pSD clear of a neighbour's N+Activ (pSD.d) and the ties clear of its Activ (Act.b)
+    # Keep the ptap's pSD clear of a neighbour's N+Activ and of another tap's pSD
     inset = side_inset(rules)
     geometry.tie(d, "ptap", inset + rules.nm("pSD.c1"), d.width - inset - rules.nm("pSD.c1"), template.VSS_Y)
     geometry.tie(d, "ntap", inset + rules.nm("pSD.c1"), d.width - inset - rules.nm("pSD.c1"), template.VDD_Y)
@@ -19,8 +19,9 @@ def draw(rules):
 
 
 def side_inset(rules):
-    """How far the ptap's pSD stays inside the cell, given that row cells keep Activ half of Act.b from their sides."""
-    return max(rules.nm("pSD.d") - activ_inset(rules), 0)
+    """How far the ptap's pSD stays inside the cell: clear of a neighbour's N+Activ, and half of pSD.b from a neighbouring tap."""
+    half_space = geometry.snap_up(rules.nm("pSD.b") / 2, rules.nm("grid"))
+    return max(rules.nm("pSD.d") - activ_inset(rules), half_space)
 
 
 def activ_inset(rules):

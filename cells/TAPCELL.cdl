@@ -1,0 +1,4 @@
+* TAPCELL schematic
+
+.SUBCKT TAPCELL VDD VSS
+.ENDS TAPCELL
