@@ -1,6 +1,7 @@
 """Build the drawn views"""
 
 import argparse
+import datetime
 import sys
 import time
 from pathlib import Path
@@ -10,12 +11,15 @@ import gdstk
 from . import lef, rules
 from .cells import CELLS
 
+# The rule table and the template hold values of this kit only
+KIT = "ihp-sg13g2"
+
 
 def write_gds(drawing, path):
     library = gdstk.Library("nuswing", unit=1e-6, precision=1e-9)
     library.add(drawing.cell())
     path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(path), timestamp=__import__("datetime").datetime(2000, 1, 1))
+    library.write_gds(str(path), timestamp=datetime.datetime(2000, 1, 1))
 
 
 def main(argv=None):
@@ -23,9 +27,16 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     parser.add_argument("--out", default="build", type=Path)
     parser.add_argument("--rules", default=rules.TABLE, type=Path)
+    parser.add_argument("--kit", default=KIT, help=f"process kit (only {KIT})")
     args = parser.parse_args(argv)
+    if args.kit != KIT:
+        parser.error(f"kit {args.kit} is not supported: the rule table and the template are for {KIT}")
 
-    table = rules.load(args.rules)
+    try:
+        table = rules.load(args.rules)
+    except rules.RulesError as error:
+        print(f"build: {error}", file=sys.stderr)
+        return 1
     names = args.cells or list(CELLS)
     if unknown := [name for name in names if name not in CELLS]:
         parser.error(f"no generator for {', '.join(unknown)}")

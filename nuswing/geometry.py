@@ -174,7 +174,7 @@ def nwell(d):
 def psd_band(d):
     """pSD over the whole pmos band, side to side, so that abutted cells merge it."""
     bottom = template.PMOS_BOTTOM - d.rules.nm("pSD.i")
-    d.rect("pSD", 0, bottom, d.width, template.HEIGHT)
+    d.rect("pSD", 0, bottom, d.width, template.PSD_TOP)
 
 
 def bias_track(d, net, y):

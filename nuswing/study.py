@@ -19,6 +19,8 @@ CELLS = ROOT / "cells"
 BUILD = ROOT / "build" / "study"
 LIMITS = ROOT / "signoff" / "nuswing.limits.toml"
 PVT_LIMITS = ROOT / "signoff" / "nuswing_pvt.limits.toml"
+CI_CORNERS = ("tt_27", "ss_m40")
+MOST_WORKERS = 4
 
 # operating points
 PERIOD = 4e-9
@@ -29,6 +31,16 @@ FIRST_EDGE = 0.5e-9
 SKIP_CYCLES = 2
 MEASURED_CYCLES = 10
 STEP = 5e-12
+OFF_CYCLES = 10
+SWEEP_SPAN = 0.1
+SWEEP_STEP = 0.2e-3
+
+# enable study
+ENABLE_AT = FIRST_EDGE + 6.25 * PERIOD
+ENABLE_CYCLES = 12
+NEIGHBOUR_CYCLES = 10
+NGATE_TOLERANCE = 5e-3
+OTHERS = 6
 
 
 @dataclass(frozen=True)
@@ -72,6 +84,8 @@ def _trace(t, v):
 
 def crossings(t, v, level, direction):
     t, v = _trace(t, v)
+    if direction not in (+1, -1):
+        raise MeasurementError(f"direction {direction} is neither +1 nor -1")
     above = v >= level
     if direction > 0:
         index = np.nonzero(~above[:-1] & above[1:])[0]
@@ -90,6 +104,8 @@ def _first_between(times, start, stop, what):
 
 
 def cycle_bounds(t, vin, vref, start, count):
+    if count < 1:
+        raise MeasurementError("at least one cycle is needed")
     rises = crossings(t, vin, vref, +1)
     rises = rises[rises >= start]
     if rises.size < count + 1:
@@ -98,40 +114,41 @@ def cycle_bounds(t, vin, vref, start, count):
 
 
 def edge_delays(t, vin, vout, vref, vhalf, bounds):
-    in_rise = crossings(t, vin, vref, +1)
     in_fall = crossings(t, vin, vref, -1)
     out_rise = crossings(t, vout, vhalf, +1)
     out_fall = crossings(t, vout, vhalf, -1)
     rise, fall = [], []
     for start, stop in zip(bounds[:-1], bounds[1:]):
-        r = _first_between(in_rise, start, stop, "input rise")
-        f = _first_between(in_fall, r, stop, "input fall")
-        rise.append(_first_between(out_rise, r, f + (stop - start), "output rise") - r)
-        fall.append(_first_between(out_fall, f, stop + (stop - start), "output fall") - f)
+        period = stop - start
+        f = _first_between(in_fall, start, stop, "input fall")
+        rise.append(_first_between(out_rise, start, start + period, "output rise") - start)
+        fall.append(_first_between(out_fall, f, f + period, "output fall") - f)
     return np.array(rise), np.array(fall)
 
 
 def worst_delay(rise, fall):
+    rise = np.asarray(rise, dtype=float)
+    fall = np.asarray(fall, dtype=float)
+    if rise.size == 0 or fall.size == 0 or np.any(np.isnan(rise)) or np.any(np.isnan(fall)):
+        raise MeasurementError("a delay is missing")
     return max(float(np.max(rise)), float(np.max(fall)))
 
 
 def time_above(t, v, level, start, stop):
     t, v = _trace(t, v)
-    ta = np.clip(t[:-1], start, stop)
-    tb = np.clip(t[1:], start, stop)
-    span = t[1:] - t[:-1]
-    keep = (tb > ta) & (span > 0)
-    ta, tb = ta[keep], tb[keep]
-    slope = (v[1:] - v[:-1])[keep] / span[keep]
-    base_t, base_v = t[:-1][keep], v[:-1][keep]
-    va = base_v + slope * (ta - base_t)
-    vb = base_v + slope * (tb - base_t)
-    both = (va >= level) & (vb >= level)
-    total = np.sum((tb - ta)[both])
-    mixed = (va >= level) != (vb >= level)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasurementError("the window lies outside the trace")
+    inside = (t > start) & (t < stop)
+    tw = np.concatenate(([start], t[inside], [stop]))
+    vw = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    ta, tb, va, vb = tw[:-1], tw[1:], vw[:-1], vw[1:]
+    high_a, high_b = va >= level, vb >= level
+    total = np.sum((tb - ta)[high_a & high_b])
+
+    # Split the segments that cross the level at the crossing
+    mixed = high_a != high_b
     tc = ta[mixed] + (level - va[mixed]) * (tb[mixed] - ta[mixed]) / (vb[mixed] - va[mixed])
-    starts_high = va[mixed] >= level
-    total += np.sum(np.where(starts_high, tc - ta[mixed], tb[mixed] - tc))
+    total += np.sum(np.where(high_a[mixed], tc - ta[mixed], tb[mixed] - tc))
     return float(total)
 
 
@@ -145,15 +162,19 @@ def cycle_high_fractions(t, v, level, bounds):
     return np.array(fractions)
 
 
-def duty_cycle_error(t, vin, vout, vref, vhalf, bounds):
+def cycle_duty_errors(t, vin, vout, vref, vhalf, bounds):
     fin = cycle_high_fractions(t, vin, vref, bounds)
-    fout = cycle_high_fractions(t, vout, vhalf, bounds)
     if np.any(np.isnan(fin)):
         raise MeasurementError("the input does not switch in every cycle")
-    if np.any(np.isnan(fout)):
-        missing = int(np.nonzero(np.isnan(fout))[0][0])
+    return 100.0 * (cycle_high_fractions(t, vout, vhalf, bounds) - fin)
+
+
+def duty_cycle_error(t, vin, vout, vref, vhalf, bounds):
+    errors = cycle_duty_errors(t, vin, vout, vref, vhalf, bounds)
+    if np.any(np.isnan(errors)):
+        missing = int(np.nonzero(np.isnan(errors))[0][0])
         raise MeasurementError(f"the output does not cross half of VDD both ways in cycle {missing}")
-    return 100.0 * float(np.mean(fout - fin))
+    return float(np.mean(errors))
 
 
 def output_levels(t, v, vdd, start, stop):
@@ -164,31 +185,19 @@ def output_levels(t, v, vdd, start, stop):
     return 100.0 * float(np.max(window)) / vdd, 100.0 * float(np.min(window)) / vdd
 
 
-def _phase_samples(t, vin, vout, vref, bounds):
+def cycle_logic_ok(t, vin, vout, vref, vhalf, bounds):
+    t, vout = _trace(t, vout)
     in_fall = crossings(t, vin, vref, -1)
     high, low = [], []
     for start, stop in zip(bounds[:-1], bounds[1:]):
         f = _first_between(in_fall, start, stop, "input fall")
         high.append(np.interp(0.5 * (start + f), t, vout))
         low.append(np.interp(0.5 * (f + stop), t, vout))
-    return np.array(high), np.array(low)
-
-
-def cycle_logic_ok(t, vin, vout, vref, vhalf, bounds):
-    t, vout = _trace(t, vout)
-    high, low = _phase_samples(t, vin, vout, vref, bounds)
-    return (high >= vhalf) & (low < vhalf)
+    return (np.array(high) >= vhalf) & (np.array(low) < vhalf)
 
 
 def logic_errors(t, vin, vout, vref, vhalf, bounds):
     return int(np.sum(~cycle_logic_ok(t, vin, vout, vref, vhalf, bounds)))
-
-
-def cycle_duty_errors(t, vin, vout, vref, vhalf, bounds):
-    fin = cycle_high_fractions(t, vin, vref, bounds)
-    if np.any(np.isnan(fin)):
-        raise MeasurementError("the input does not switch in every cycle")
-    return 100.0 * (cycle_high_fractions(t, vout, vhalf, bounds) - fin)
 
 
 def first_good_cycle(good):
@@ -208,10 +217,6 @@ def largest_magnitude(values):
     return float(values[np.argmax(np.abs(values))])
 
 
-def average(t, v, start, stop):
-    return integral(t, v, start, stop) / (stop - start)
-
-
 def integral(t, v, start, stop):
     t, v = _trace(t, v)
     if not t[0] <= start < stop <= t[-1]:
@@ -222,14 +227,33 @@ def integral(t, v, start, stop):
     return float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)))
 
 
-def settle_time(t, v, target, tolerance, start):
-    t, v = _trace(t, v)
-    outside = np.nonzero((np.abs(v - target) > tolerance) & (t >= start))[0]
-    if outside.size == 0:
-        return 0.0
-    if outside[-1] == t.size - 1:
-        raise MeasurementError(f"the trace is still more than {tolerance * 1e3:.1f} mV from its target at the end")
-    return float(t[outside[-1] + 1] - start)
+def average(t, v, start, stop):
+    return integral(t, v, start, stop) / (stop - start)
+
+
+def through_charge(t, first, second, start, stop):
+    # Count only the current that both switches carry at once, so that gate charging through MN34 and
+    # coupling into NGATE through MN35 drop out.
+    t, first = _trace(t, first)
+    t, second = _trace(t, second)
+    return integral(t, np.minimum(np.abs(first), np.abs(second)), start, stop)
+
+
+def cycle_means(t, v, bounds):
+    return np.array([average(t, v, start, stop) for start, stop in zip(bounds[:-1], bounds[1:])])
+
+
+def settle_cycles(t, v, bounds, tolerance):
+    means = cycle_means(t, v, bounds)
+    return first_good_cycle(np.abs(means - means[-1]) <= tolerance)
+
+
+def trip_point(vin, vout, vhalf):
+    rises = crossings(vin, vout, vhalf, +1)
+    falls = crossings(vin, vout, vhalf, -1)
+    if rises.size != 1 or falls.size != 0:
+        raise MeasurementError(f"Y crosses half of VDD {rises.size} times upwards and {falls.size} times downwards in the sweep")
+    return float(rises[0])
 
 
 # ngspice output
@@ -243,9 +267,12 @@ def parse_values(text, names):
         match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
         if not match or match.group(1) not in names:
             continue
-        if not re.fullmatch(NUMBER, match.group(2)):
-            raise MeasurementError(f"ngspice printed {match.group(1)} = {match.group(2)}, which is no number")
-        values[match.group(1)] = float(match.group(2))
+        name, value = match.groups()
+        if not re.fullmatch(NUMBER, value):
+            raise MeasurementError(f"ngspice printed {name} = {value}, which is no number")
+        if name in values:
+            raise MeasurementError(f"ngspice printed {name} twice")
+        values[name] = float(value)
     missing = [name for name in names if name not in values]
     if missing:
         raise MeasurementError(f"ngspice did not print {', '.join(missing)}")
@@ -253,7 +280,10 @@ def parse_values(text, names):
 
 
 def read_table(path, names):
-    lines = Path(path).read_text().splitlines()
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    lines = path.read_text().splitlines()
     if not lines:
         raise MeasurementError(f"{path} is empty")
     header = [name.lower() for name in lines[0].split()]
@@ -281,11 +311,13 @@ def read_table(path, names):
 
 # schematic netlists
 
-DEVICE_LIMITS = {
-    "sg13_lv_nmos": (0.30, 1.00),
+FINGER_LIMITS = {
+    "sg13_lv_nmos": (0.30, 0.95),
     "sg13_lv_pmos": (0.30, 1.10),
 }
-ROW_LIMIT = 28.0
+SHORTEST = 0.13
+PAIR = {"RXBUF_EN": ("MN0", "MN5"), "BIASGEN": ("MN0",)}
+PAIR_LENGTH = (0.30, 0.50)
 
 
 @dataclass
@@ -333,14 +365,20 @@ def read_cdl(text):
         if keyword == ".SUBCKT":
             if subckt is not None:
                 raise MeasurementError("a .SUBCKT opens inside another")
+            if len(words) < 3:
+                raise MeasurementError(".SUBCKT without a name and ports")
             subckt = Subckt(words[1], words[2:])
         elif keyword == ".ENDS":
             if subckt is None:
                 raise MeasurementError(".ENDS without .SUBCKT")
+            if not subckt.devices:
+                raise MeasurementError(f"{subckt.name} holds no devices")
             return subckt
         elif keyword.startswith("M") and subckt is not None:
-            if len(words) < 6 or words[5] not in DEVICE_LIMITS:
+            if len(words) < 6 or words[5] not in FINGER_LIMITS:
                 raise MeasurementError(f"{words[0]} is not a four-terminal device of a known model")
+            if words[0] in {device.name for device in subckt.devices}:
+                raise MeasurementError(f"{words[0]} appears twice")
             params = {}
             for word in words[6:]:
                 key, _, value = word.partition("=")
@@ -354,7 +392,11 @@ def read_cdl(text):
 
 
 def device_size(device):
-    return _length(device.params["w"]), _length(device.params["l"]), int(device.params["ng"])
+    try:
+        fingers = int(device.params["ng"])
+    except ValueError:
+        raise MeasurementError(f"{device.name} has ng={device.params['ng']}, which is no whole number") from None
+    return _length(device.params["w"]), _length(device.params["l"]), fingers
 
 
 def on_grid(value):
@@ -362,23 +404,24 @@ def on_grid(value):
 
 
 def check_sizes(subckt):
-    rows = {model: 0.0 for model in DEVICE_LIMITS}
     problems = []
     for device in subckt.devices:
         w, l, ng = device_size(device)
-        low, high = DEVICE_LIMITS[device.model]
+        low, high = FINGER_LIMITS[device.model]
+        if ng < 1:
+            problems.append(f"{device.name} has {ng} fingers")
+            continue
         finger = w / ng
         if not low - 1e-9 <= finger <= high + 1e-9:
-            problems.append(f"{device.name} finger width {finger:.3f} um")
+            problems.append(f"{device.name} finger width {finger:.3f} um outside {low:.2f} to {high:.2f} um")
         if not (on_grid(finger) and on_grid(l)):
-            problems.append(f"{device.name} off the 0.01 um grid")
-        if not 0.13 - 1e-9 <= l <= 8.0 + 1e-9:
-            problems.append(f"{device.name} length {l:.2f} um")
-        rows[device.model] += ng * (l + 0.40) + 0.8
-    for model, width in rows.items():
-        if width >= ROW_LIMIT:
-            problems.append(f"{model} row {width:.2f} um")
-    return rows, problems
+            problems.append(f"{device.name} finger width or length off the 0.01 um grid")
+        if l < SHORTEST - 1e-9:
+            problems.append(f"{device.name} length {l:.2f} um below {SHORTEST:.2f} um")
+        pair = PAIR.get(subckt.name, ())
+        if device.name in pair and not PAIR_LENGTH[0] - 1e-9 <= l <= PAIR_LENGTH[1] + 1e-9:
+            problems.append(f"{device.name} length {l:.2f} um outside {PAIR_LENGTH[0]:.2f} to {PAIR_LENGTH[1]:.2f} um")
+    return problems
 
 
 def spice_subckt(subckt, name=None, gates=None):
@@ -400,14 +443,22 @@ def original_enable(subckt):
     return spice_subckt(subckt, "RXBUF_EN_ORIGINAL", {"MN34": "EN", "MN35": "ENB"})
 
 
+def cell_netlists():
+    receiver = read_cdl((CELLS / "RXBUF_EN.cdl").read_text())
+    bias = read_cdl((CELLS / "BIASGEN.cdl").read_text())
+    return "\n\n".join([spice_subckt(receiver), original_enable(receiver), spice_subckt(bias)]) + "\n"
+
+
 # specification
 
 def load_corners():
-    base = tomllib.loads(LIMITS.read_text())
-    pvt = tomllib.loads(PVT_LIMITS.read_text())
     corners = {}
-    for row in base["corner"] + pvt["corner"]:
-        corners[row["name"]] = Corner(row["name"], row["process"], row["vdd"], row["temp"])
+    for path in (LIMITS, PVT_LIMITS):
+        for row in tomllib.loads(path.read_text())["corner"]:
+            corners[row["name"]] = Corner(row["name"], row["process"], float(row["vdd"]), float(row["temp"]))
+    missing = [name for name in CI_CORNERS if name not in corners]
+    if missing:
+        raise MeasurementError(f"the specification names no corner {', '.join(missing)}")
     return corners
 
 
@@ -423,9 +474,17 @@ def judge(value, row):
     return True
 
 
+def limit_text(row):
+    low = row.get("min")
+    high = row.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    return f"at least {low:g}" if low is not None else f"at most {high:g}"
+
+
 def duty_limit():
     row = load_rows()["rx_duty_RXBUF_EN_s085"]
-    return max(abs(row["min"]), abs(row["max"]))
+    return min(abs(row["min"]), abs(row["max"]))
 
 
 # decks
@@ -436,33 +495,18 @@ def pdk_root():
 
 def model_lines(corner):
     models = pdk_root() / KIT / "libs.tech" / "ngspice" / "models"
-    diode = "dio_ss" if corner.process == "ss" else "dio_tt"
-    return "\n".join([
-        f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
-        f".lib {models}/cornerMOShv.lib mos_{corner.process}",
-        f".lib {models}/cornerRES.lib res_typ",
-        f".lib {models}/cornerCAP.lib cap_typ",
-        f".lib {models}/cornerHBT.lib hbt_typ",
-        f".lib {models}/cornerDIO.lib {diode}",
-        f".include {models}/sg13g2_bondpad.lib",
-    ])
+    return f".lib {models}/cornerMOSlv.lib mos_{corner.process}"
 
 
 def spiceinit():
     osdi = sorted((pdk_root() / KIT / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
     if not osdi:
         raise MeasurementError(f"no OSDI models under {pdk_root()}")
-    return "\n".join(["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]) + "\n"
-
-
-def cell_netlists():
-    receiver = read_cdl((CELLS / "RXBUF_EN.cdl").read_text())
-    bias = read_cdl((CELLS / "BIASGEN.cdl").read_text())
-    return "\n\n".join([spice_subckt(receiver), original_enable(receiver), spice_subckt(bias)]) + "\n"
+    return "\n".join(["set num_threads=1"] + [f"osdi {path}" for path in osdi]) + "\n"
 
 
 def pulse(swing, delay=FIRST_EDGE):
-    # Place the ramps so that the input is above VREF for 37.5 % of the period.
+    # Shorten the flat top so that the input is above VREF for 37.5 % of the period.
     width = DUTY * PERIOD - 2 * EDGE * (1 - swing.vref / swing.high)
     return f"PULSE(0 {swing.high} {delay:.4e} {EDGE:.4e} {EDGE:.4e} {width:.6e} {PERIOD:.4e})"
 
@@ -480,14 +524,23 @@ def deck_head(title, corner, swing):
     ])
 
 
+DC_NAMES = ["itail", "ntail", "vbias", "isupply", "irx", "ioff_low", "ioff_high", "rvbias", "cvbias"]
+SLOW = 1e3
+FAST = 10e6
+
+
 def dc_deck(corner, swing):
+    low, high = swing.vref - SWEEP_SPAN, swing.vref + SWEEP_SPAN
     return "\n".join([
-        deck_head(f"bias and off state, {corner.name}, {swing.name}", corner, swing),
+        deck_head(f"bias, threshold and off state, {corner.name}, {swing.name}", corner, swing),
         "vin in 0 0",
         f"ven en 0 {corner.vdd}",
         "xrx in vref vbias en y vddrx 0 RXBUF_EN",
         f"cy y 0 {LOAD}",
+        "iprobe 0 vbias dc 0 ac 1",
         ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
         "op",
         "let itail = @n.xrx.xmn4.nsg13_lv_nmos[ids]",
         "let ntail = v(xrx.ntail)",
@@ -495,7 +548,10 @@ def dc_deck(corner, swing):
         "let isupply = -i(vddbg)",
         "let irx = -i(vddrx)",
         "print itail ntail vbias isupply irx",
+        f"dc vin {low:.4f} {high:.4f} {SWEEP_STEP:.4e}",
+        "wrdata sweep.txt v(in) v(y)",
         "alter ven dc = 0",
+        "alter vin dc = 0",
         "op",
         "let ioff_low = -i(vddrx)",
         "print ioff_low",
@@ -503,17 +559,19 @@ def dc_deck(corner, swing):
         "op",
         "let ioff_high = -i(vddrx)",
         "print ioff_high",
+        f"ac lin 1 {SLOW:.4e} {SLOW:.4e}",
+        "let rvbias = real(v(vbias))",
+        "print rvbias",
+        f"ac lin 1 {FAST:.4e} {FAST:.4e}",
+        f"let cvbias = imag(1 / v(vbias)) / (2 * pi * {FAST:.4e})",
+        "print cvbias",
         ".endc",
         ".end",
     ]) + "\n"
 
 
-DC_NAMES = ["itail", "ntail", "vbias", "isupply", "irx", "ioff_low", "ioff_high"]
-RUN_CYCLES = SKIP_CYCLES + MEASURED_CYCLES + 1
-
-
 def tran_deck(corner, swing):
-    stop = FIRST_EDGE + RUN_CYCLES * PERIOD + 0.5e-9
+    stop = FIRST_EDGE + (SKIP_CYCLES + MEASURED_CYCLES + 1) * PERIOD + 0.5e-9
     return "\n".join([
         deck_head(f"250 MHz, {corner.name}, {swing.name}", corner, swing),
         f"vin in 0 {pulse(swing)}",
@@ -531,91 +589,136 @@ def tran_deck(corner, swing):
     ]) + "\n"
 
 
-ENABLE_AT = FIRST_EDGE + 6.25 * PERIOD
-ENABLE_CYCLES = 12
-
-
-def enable_deck(corner, swing, variant, ramp):
-    cell = "RXBUF_EN" if variant == "new" else "RXBUF_EN_ORIGINAL"
-    stop = ENABLE_AT + ramp + (ENABLE_CYCLES + 1.5) * PERIOD
+def off_deck(corner, swing):
+    stop = FIRST_EDGE + (SKIP_CYCLES + OFF_CYCLES + 1) * PERIOD
     return "\n".join([
-        deck_head(f"enable with a running neighbour, {corner.name}, {swing.name}, {variant}, {ramp * 1e12:.0f} ps", corner, swing),
+        deck_head(f"off state with the input clocked, {corner.name}, {swing.name}", corner, swing),
+        # Tighten the tolerances because the default ones leave about 0.1 nA of error in the average supply current.
+        ".option reltol=1e-5 abstol=1e-16 chgtol=1e-19",
         f"vin in 0 {pulse(swing)}",
-        f"vddnew vddnew 0 {corner.vdd}",
-        f"ven1 en1 0 {corner.vdd}",
-        f"ven2 en2 0 PWL(0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + ramp:.4e} {corner.vdd})",
-        "xrun in vref vbias en1 y1 vddrx 0 RXBUF_EN",
-        "vcharge vbias vbias2 0",
-        f"xnew in vref vbias2 en2 y2 vddnew 0 {cell}",
-        f"cy1 y1 0 {LOAD}",
-        f"cy2 y2 0 {LOAD}",
+        "ven en 0 0",
+        "xrx in vref vbias en y vddrx 0 RXBUF_EN",
+        f"cy y 0 {LOAD}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(in) v(y1) v(y2) v(en2) v(vbias) v(xnew.ngate) i(vcharge) i(vddnew)",
+        "save v(in) i(vddrx)",
         f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
-        "wrdata wave.txt v(in) v(y1) v(y2) v(en2) v(vbias) v(xnew.ngate) i(vcharge) i(vddnew)",
+        "wrdata wave.txt v(in) i(vddrx)",
         ".endc",
         ".end",
     ]) + "\n"
 
 
+SWITCH_CURRENTS = ["@n.xnew.xmn34.nsg13_lv_nmos[ids]", "@n.xnew.xmn35.nsg13_lv_nmos[ids]"]
+ENABLE_NAMES = ["time", "v(in)", "v(y1)", "v(y2)", "v(en2)", "v(vbias)", "v(xnew.ngate)", "i(vcharge)"] + SWITCH_CURRENTS
+
+
+def enable_deck(corner, swing, variant, ramp, others):
+    cell = "RXBUF_EN" if variant == "new" else "RXBUF_EN_ORIGINAL"
+    stop = ENABLE_AT + ramp + (ENABLE_CYCLES + 1.5) * PERIOD
+    lines = [
+        deck_head(f"enable beside a running receiver, {corner.name}, {swing.name}, {variant}, "
+                  f"{ramp * 1e12:.0f} ps, others {others}", corner, swing),
+        f"vin in 0 {pulse(swing)}",
+        f"ven1 en1 0 {corner.vdd}",
+        f"ven2 en2 0 PWL(0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + ramp:.4e} {corner.vdd})",
+        "xrun in vref vbias en1 y1 vddrx 0 RXBUF_EN",
+        "vcharge vbias vbias2 0",
+        f"xnew in vref vbias2 en2 y2 vddrx 0 {cell}",
+        f"cy1 y1 0 {LOAD}",
+        f"cy2 y2 0 {LOAD}",
+    ]
+    if others != "none":
+        enable = "en1" if others == "running" else "0"
+        for index in range(OTHERS):
+            lines.append(f"xother{index} in vref vbias {enable} yother{index} vddrx 0 RXBUF_EN")
+            lines.append(f"cyother{index} yother{index} 0 {LOAD}")
+    vectors = " ".join(ENABLE_NAMES[1:])
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {vectors}",
+        f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
+        f"wrdata wave.txt {vectors}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 # jobs
 
-@dataclass
+@dataclass(frozen=True)
 class Job:
     kind: str
     corner: Corner
     swing: Swing
     variant: str = "new"
-    ramp: float = 0.0
+    ramp: float = EDGE
+    others: str = "none"
 
     @property
     def name(self):
         name = f"{self.kind}.{self.corner.name}.{self.swing.name}"
         if self.kind == "enable":
-            name += f".{self.variant}.{self.ramp * 1e12:.0f}ps"
+            name += f".{self.variant}.{self.ramp * 1e12:.0f}ps.{self.others}"
         return name
 
 
 def run_ngspice(folder, deck):
     folder.mkdir(parents=True, exist_ok=True)
+    for stale in ("wave.txt", "sweep.txt", "ngspice.log"):
+        (folder / stale).unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "cells.spice").write_text(cell_netlists())
     (folder / "deck.cir").write_text(deck)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK=KIT, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment,
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise MeasurementError("ngspice is not installed") from None
     text = result.stdout + result.stderr
-    trouble = [line for line in text.splitlines() if re.search(r"\berror\b|\bfatal\b|too small", line, re.IGNORECASE)]
+    (folder / "ngspice.log").write_text(text)
+    trouble = [line for line in text.splitlines()
+               if re.search(r"\berror\b|\bfatal\b|too small|not found|singular", line, re.IGNORECASE)]
     if result.returncode != 0 or trouble:
         raise MeasurementError(f"ngspice failed in {folder}: {'; '.join(trouble[:3]) or result.returncode}")
     return text
 
 
-def measure_dc(job, text):
+def measure_dc(job, folder, text):
     v = parse_values(text, DC_NAMES)
-    prefix = f"{job.corner.name}."
+    sweep = read_table(folder / "sweep.txt", ["v(in)", "v(y)"])
+    trip = trip_point(sweep["v(in)"], sweep["v(y)"], job.corner.vdd / 2)
     s = job.swing.name
     return {
-        prefix + f"biasgen_dc.itail_ua_{s}": v["itail"] * 1e6,
-        prefix + f"biasgen_dc.isupply_ua_{s}": v["isupply"] * 1e6,
-        prefix + f"biasgen_dc.vbias_mv_{s}": v["vbias"] * 1e3,
-        prefix + f"rx_dc.RXBUF_EN_{s}_ntail_mv": v["ntail"] * 1e3,
-        prefix + f"rx_dc.RXBUF_EN_{s}_idd_ua": v["irx"] * 1e6,
-        prefix + f"rx_off.idd_na_low_{s}": v["ioff_low"] * 1e9,
-        prefix + f"rx_off.idd_na_high_{s}": v["ioff_high"] * 1e9,
+        f"biasgen_dc.itail_ua_{s}": v["itail"] * 1e6,
+        f"biasgen_dc.isupply_ua_{s}": v["isupply"] * 1e6,
+        f"biasgen_dc.vbias_mv_{s}": v["vbias"] * 1e3,
+        f"biasgen_dc.vbias_resistance_kohm_{s}": v["rvbias"] * 1e-3,
+        f"biasgen_dc.vbias_capacitance_ff_{s}": v["cvbias"] * 1e15,
+        f"rx_dc.RXBUF_EN_{s}_ntail_mv": v["ntail"] * 1e3,
+        f"rx_dc.RXBUF_EN_{s}_offset_mv": (trip - job.swing.vref) * 1e3,
+        f"rx_dc.RXBUF_EN_{s}_idd_ua": v["irx"] * 1e6,
+        f"rx_off.idd_na_low_{s}": v["ioff_low"] * 1e9,
+        f"rx_off.idd_na_high_{s}": v["ioff_high"] * 1e9,
     }
+
+
+def settled_bounds(t, vin, vref, count):
+    return cycle_bounds(t, vin, vref, FIRST_EDGE + (SKIP_CYCLES - 0.5) * PERIOD, count)
 
 
 def measure_tran(job, folder):
     wave = read_table(folder / "wave.txt", ["time", "v(in)", "v(y)", "i(vddrx)"])
     t, vin, y = wave["time"], wave["v(in)"], wave["v(y)"]
     vdd, vref = job.corner.vdd, job.swing.vref
-    bounds = cycle_bounds(t, vin, vref, FIRST_EDGE + (SKIP_CYCLES - 0.5) * PERIOD, MEASURED_CYCLES)
+    bounds = settled_bounds(t, vin, vref, MEASURED_CYCLES)
     high, low = output_levels(t, y, vdd, bounds[0], bounds[-1])
-    prefix = f"{job.corner.name}.rx250.RXBUF_EN_{job.swing.name}_"
+    prefix = f"rx250.RXBUF_EN_{job.swing.name}_"
     figures = {
         prefix + "yhigh_pct": high,
         prefix + "ylow_pct": low,
@@ -630,44 +733,61 @@ def measure_tran(job, folder):
     return figures
 
 
+def measure_off(job, folder):
+    wave = read_table(folder / "wave.txt", ["time", "v(in)", "i(vddrx)"])
+    bounds = settled_bounds(wave["time"], wave["v(in)"], job.swing.vref, OFF_CYCLES)
+    current = -average(wave["time"], wave["i(vddrx)"], bounds[0], bounds[-1])
+    return {f"rx_off.idd_na_clocked_{job.swing.name}": current * 1e9}
+
+
 def measure_enable(job, folder):
-    names = ["time", "v(in)", "v(y1)", "v(y2)", "v(en2)", "v(vbias)", "v(xnew.ngate)", "i(vcharge)", "i(vddnew)"]
-    wave = read_table(folder / "wave.txt", names)
-    t, vin = wave["time"], wave["v(in)"]
+    wave = read_table(folder / "wave.txt", ENABLE_NAMES)
+    t, vin, vbias = wave["time"], wave["v(in)"], wave["v(vbias)"]
     vdd, vref = job.corner.vdd, job.swing.vref
-    limit = duty_limit()
     enabled = crossings(t, wave["v(en2)"], vdd / 2, +1)
     if enabled.size != 1:
         raise MeasurementError(f"EN crosses half of VDD {enabled.size} times")
-    before = cycle_bounds(t, vin, vref, FIRST_EDGE + (SKIP_CYCLES - 0.5) * PERIOD, 3)
+
+    # Take the cycles before, around and after the enable
+    rises = crossings(t, vin, vref, +1)
+    if not np.any(rises <= ENABLE_AT):
+        raise MeasurementError("the input does not rise before the enable")
+    before = settled_bounds(t, vin, vref, 3)
+    if before[-1] > ENABLE_AT:
+        raise MeasurementError("the cycles before the enable run past it")
+    around = cycle_bounds(t, vin, vref, rises[rises <= ENABLE_AT][-1], NEIGHBOUR_CYCLES)
     after = cycle_bounds(t, vin, vref, enabled[0], ENABLE_CYCLES)
-    prefix = f"{job.corner.name}.enable.{job.swing.name}.{job.variant}.{job.ramp * 1e12:.0f}ps."
 
     # Judge each cycle of the newly enabled receiver
     good = cycle_logic_ok(t, vin, wave["v(y2)"], vref, vdd / 2, after)
-    dcd = cycle_duty_errors(t, vin, wave["v(y2)"], vref, vdd / 2, after)
-    good &= ~np.isnan(dcd) & (np.abs(np.nan_to_num(dcd, nan=1e9)) <= limit)
+    errors = cycle_duty_errors(t, vin, wave["v(y2)"], vref, vdd / 2, after)
+    good &= np.abs(np.nan_to_num(errors, nan=np.inf)) <= duty_limit()
 
-    # Measure the neighbour over the 10 cycles after the enable
-    neighbour = cycle_duty_errors(t, vin, wave["v(y1)"], vref, vdd / 2, after[:11])
+    # Measure the running receiver and VBIAS
+    neighbour = cycle_duty_errors(t, vin, wave["v(y1)"], vref, vdd / 2, around)
     baseline = duty_cycle_error(t, vin, wave["v(y1)"], vref, vdd / 2, before)
+    level = average(t, vbias, before[0], before[-1])
+    quiet = (t >= before[0]) & (t <= before[-1])
+    disturbed = (t >= ENABLE_AT) & (t <= around[-1])
+    switches = [wave[name] for name in SWITCH_CURRENTS]
 
-    start = ENABLE_AT
-    vbias_before = float(np.interp(start, t, wave["v(vbias)"]))
-    window = (t >= start)
     figures = {
-        prefix + "charge_fc": integral(t, wave["i(vcharge)"], start, t[-1]) * 1e15,
-        prefix + "vbias_dip_mv": (vbias_before - float(np.min(wave["v(vbias)"][window]))) * 1e3,
-        prefix + "ngate_settle_ns": settle_time(t, wave["v(xnew.ngate)"] - wave["v(vbias)"], 0.0, 0.005, enabled[0]) * 1e9,
-        prefix + "neighbour_dcd_pct": largest_magnitude(neighbour),
-        prefix + "neighbour_shift_pct": largest_magnitude(neighbour - baseline),
-        prefix + "idd_off_na_clocked": -average(t, wave["i(vddnew)"], before[0], before[-1]) * 1e9,
+        "through_charge_fc": through_charge(t, *switches, ENABLE_AT, around[-1]) * 1e15,
+        "vbias_charge_fc": integral(t, wave["i(vcharge)"], ENABLE_AT, around[-1]) * 1e15,
+        "vbias_mv": level * 1e3,
+        "vbias_ripple_mv": (level - float(np.min(vbias[quiet]))) * 1e3,
+        "vbias_dip_mv": (level - float(np.min(vbias[disturbed]))) * 1e3,
+        "neighbour_dcd_pct": largest_magnitude(neighbour),
+        "neighbour_baseline_pct": baseline,
+        "neighbour_shift_pct": largest_magnitude(neighbour - baseline),
+        "ngate_settle_cycles": settle_cycles(t, wave["v(xnew.ngate)"], after, NGATE_TOLERANCE),
     }
     try:
-        figures[prefix + "first_good_cycle"] = first_good_cycle(good)
+        figures["first_good_cycle"] = first_good_cycle(good)
     except MeasurementError as error:
-        figures[prefix + "first_good_cycle"] = f"missing ({error})"
-    return figures
+        figures["first_good_cycle"] = f"missing ({error})"
+    prefix = f"enable.{job.swing.name}.{job.variant}.{job.ramp * 1e12:.0f}ps.{job.others}."
+    return {prefix + name: value for name, value in figures.items()}
 
 
 def run_job(job):
@@ -675,52 +795,65 @@ def run_job(job):
     started = time.monotonic()
     if job.kind == "dc":
         text = run_ngspice(folder, dc_deck(job.corner, job.swing))
-        figures = measure_dc(job, text)
+        figures = measure_dc(job, folder, text)
     elif job.kind == "tran":
         run_ngspice(folder, tran_deck(job.corner, job.swing))
         figures = measure_tran(job, folder)
-    else:
-        run_ngspice(folder, enable_deck(job.corner, job.swing, job.variant, job.ramp))
+    elif job.kind == "off":
+        run_ngspice(folder, off_deck(job.corner, job.swing))
+        figures = measure_off(job, folder)
+    elif job.kind == "enable":
+        run_ngspice(folder, enable_deck(job.corner, job.swing, job.variant, job.ramp, job.others))
         figures = measure_enable(job, folder)
+    else:
+        raise MeasurementError(f"no job kind {job.kind}")
+    figures = {f"{job.corner.name}.{name}": value for name, value in figures.items()}
     return figures, time.monotonic() - started
 
 
-def plan(corners, quick):
-    ci = [corners["tt_27"], corners["ss_m40"]]
-    dc_corners = ci if quick else list(corners.values())
-    jobs = [Job("dc", corner, swing) for corner in dc_corners for swing in SWINGS.values()]
-    jobs += [Job("tran", corner, swing) for corner in ci for swing in SWINGS.values()]
-    jobs += [Job("enable", corner, swing, "new", EDGE) for corner in ci for swing in SWINGS.values()]
-    if not quick:
-        for corner in ci:
-            for variant in ("original", "new"):
-                for ramp in (500e-12, 2e-9):
-                    jobs.append(Job("enable", corner, SWINGS["s085"], variant, ramp))
+def plan(corners, every_corner):
+    ci = [corners[name] for name in CI_CORNERS]
+    full = list(corners.values()) if every_corner else ci
+    s085 = SWINGS["s085"]
+    design = corners["ss_m40"]
+    jobs = [Job("dc", corner, swing) for corner in corners.values() for swing in SWINGS.values()]
+    jobs += [Job("tran", corner, swing) for corner in full for swing in SWINGS.values()]
+    jobs += [Job("off", corner, s085) for corner in full]
+    jobs += [Job("enable", corner, swing) for corner in full for swing in SWINGS.values()]
+
+    # Compare the original gating with the non-overlapping one
+    for variant in ("original", "new"):
+        for ramp in (500e-12, 2e-9):
+            jobs.append(Job("enable", design, s085, variant, ramp))
+
+    # Enable one of eight with the other six off or running
+    for others in ("off", "running"):
+        jobs.append(Job("enable", design, s085, "new", 500e-12, others))
     return jobs
 
 
 # verdicts against the specification
 
 def spec_figures(figures, corners):
-    rows = load_rows()
-    verdicts = {}
+    derived = {}
     for corner in corners:
-        for s in SWINGS:
-            supply = [figures.get(f"{corner}.biasgen_dc.isupply_ua_{name}") for name in SWINGS]
-            if None not in supply:
-                figures[f"{corner}.biasgen_dc.isupply_ua"] = max(supply)
-        settle = figures.get(f"{corner}.enable.s085.new.50ps.first_good_cycle")
-        if settle is not None:
-            figures[f"{corner}.rx_enable.first_good_cycle"] = settle
-        for s in SWINGS:
-            off = figures.get(f"{corner}.enable.{s}.new.50ps.idd_off_na_clocked")
-            if off is not None and s == "s085":
-                figures[f"{corner}.rx_off.idd_na_clocked"] = off
-            for level in ("low", "high"):
-                value = figures.get(f"{corner}.rx_off.idd_na_{level}_{s}")
-                if value is not None and s == "s085":
-                    figures[f"{corner}.rx_off.idd_na_{level}"] = value
-    for name, row in rows.items():
+        supply = [figures.get(f"{corner}.biasgen_dc.isupply_ua_{name}") for name in SWINGS]
+        if None not in supply:
+            derived[f"{corner}.biasgen_dc.isupply_ua"] = max(supply)
+        for level in ("low", "high", "clocked"):
+            value = figures.get(f"{corner}.rx_off.idd_na_{level}_s085")
+            if value is not None:
+                derived[f"{corner}.rx_off.idd_na_{level}"] = value
+        enable = f"{corner}.enable.s085.new.{EDGE * 1e12:.0f}ps.none."
+        for name in ("first_good_cycle", "neighbour_dcd_pct"):
+            if enable + name in figures:
+                derived[f"{corner}.rx_enable.{name}"] = figures[enable + name]
+    return derived
+
+
+def verdicts(figures, corners):
+    results = {}
+    for name, row in load_rows().items():
         if "samples" in row:
             continue
         for corner in corners:
@@ -728,42 +861,51 @@ def spec_figures(figures, corners):
             if key not in figures:
                 continue
             value = figures[key]
-            if isinstance(value, str):
-                verdict = "fail"
-            else:
-                verdict = "pass" if judge(value, row) else "fail"
+            passed = not isinstance(value, str) and judge(value, row)
+            text = "pass" if passed else "fail"
             if row.get("stretch"):
-                verdict += " (stretch)"
-            verdicts[f"verdict.{corner}.{name}"] = verdict
-    return verdicts
+                text += " (stretch)"
+            shown = value if isinstance(value, str) else f"{value:.4g}"
+            results[f"{corner}.{name}"] = (passed, bool(row.get("stretch")), f"{text}, {shown} against {limit_text(row)}")
+    return results
 
 
-def show(name, value):
+def least_and_greatest(values):
+    if not values:
+        raise MeasurementError("no values to compare")
+    return min(values, key=values.get), max(values, key=values.get)
+
+
+def show(name, value, log=None):
     if isinstance(value, float):
-        text = f"{value:.4g}" if abs(value) < 1e4 else f"{value:.1f}"
+        text = f"{value:.4g}"
     else:
         text = str(value)
-    print(f"{name} = {text}", flush=True)
+    line = f"{name} = {text}"
+    print(line, flush=True)
+    if log is not None:
+        log.append(line)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m nuswing.study", description="Schematic study of RXBUF_EN and BIASGEN")
-    parser.add_argument("--quick", action="store_true", help="CI corners only, no comparison of the enables")
-    parser.add_argument("--workers", type=int, default=min(os.cpu_count() or 1, 8))
+    parser.add_argument("--pvt", action="store_true",
+                        help="run every bench at the seven corners of nuswing_pvt, not only at tt_27 and ss_m40")
+    parser.add_argument("--workers", type=int, default=MOST_WORKERS, choices=range(1, MOST_WORKERS + 1))
     args = parser.parse_args(argv)
+    log = []
 
-    # Check the committed schematics first
+    # Check the sizes in the schematics
     for cell in ("RXBUF_EN", "BIASGEN"):
-        rows, problems = check_sizes(read_cdl((CELLS / f"{cell}.cdl").read_text()))
-        for model, width in rows.items():
-            show(f"size.{cell}.{model}_row_um", width)
+        problems = check_sizes(read_cdl((CELLS / f"{cell}.cdl").read_text()))
         for problem in problems:
             print(f"study: {cell}: {problem}", flush=True)
+        show(f"size.{cell}.problems", len(problems), log)
         if problems:
             return 1
 
     corners = load_corners()
-    jobs = plan(corners, args.quick)
+    jobs = plan(corners, args.pvt)
     print(f"study: {len(jobs)} jobs on {args.workers} workers, run folders under {BUILD}", flush=True)
     started = time.monotonic()
     figures, failed = {}, []
@@ -779,20 +921,29 @@ def main(argv=None):
                 continue
             print(f"study: [{done}/{len(jobs)}] {job.name} done in {seconds:.1f} s", flush=True)
             for name in sorted(result):
-                show(name, result[name])
+                show(name, result[name], log)
             figures.update(result)
 
     # Judge the figures that match rows of the specification
-    verdicts = spec_figures(figures, [name for name in corners])
-    for name in sorted(verdicts):
-        show(name, verdicts[name])
-    tails = [value for key, value in figures.items() if ".biasgen_dc.itail_ua_" in key]
+    figures.update(spec_figures(figures, corners))
+    results = verdicts(figures, corners)
+    for name in sorted(results):
+        show(f"verdict.{name}", results[name][2], log)
+    tails = {key: value for key, value in figures.items() if ".biasgen_dc.itail_ua_" in key}
     if tails:
-        show("study.itail_ua_least", min(tails))
-        show("study.itail_ua_greatest", max(tails))
-    show("study.failed_jobs", len(failed))
-    show("study.wall_s", time.monotonic() - started)
-    return 1 if failed else 0
+        least, greatest = least_and_greatest(tails)
+        show("study.itail_ua_least", f"{tails[least]:.4g} ({least.split('.')[0]})", log)
+        show("study.itail_ua_greatest", f"{tails[greatest]:.4g} ({greatest.split('.')[0]})", log)
+    binding = [name for name, (passed, stretch, _) in results.items() if not passed and not stretch]
+    show("study.binding_failures", len(binding), log)
+    show("study.failed_jobs", len(failed), log)
+    show("study.wall_s", round(time.monotonic() - started, 1), log)
+
+    BUILD.mkdir(parents=True, exist_ok=True)
+    command = "PYTHONPATH=. .venv/bin/python -m nuswing.study" + (" --pvt" if args.pvt else "")
+    header = [f"# Generated by {command}; do not edit", "# Schematic runs without parasitics"]
+    (BUILD / "figures.txt").write_text("\n".join(header + log) + "\n")
+    return 1 if failed or binding else 0
 
 
 if __name__ == "__main__":

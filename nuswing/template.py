@@ -25,16 +25,19 @@ NWELL_PAST_SIDE = 240
 TAP_PITCH_SITES = 75
 WIDEST_ROW_CELL = 34000
 
-# Device bands, inside the limits that NW.c, NW.d, Act.b across a shared rail and M1.b to the rails set
-NMOS_TOP = 1150
-NMOS_LOWEST = 150
-PMOS_BOTTOM = 2300
-PMOS_HIGHEST = 3400
-NMOS_STRIP_LOWEST = 400
-PMOS_STRIP_HIGHEST = 3380
+# Device bands
+# A TAPCELL in the next row reaches across the shared rails, so NMOS gates keep pSD.j clear of its
+# ptap pSD (0.195 um), pSD stops pSD.d1 short of its ntap Activ (3.63 um) and PMOS gates keep pSD.i inside that.
+NMOS_TOP = 1460
+NMOS_LOWEST = 495
+PMOS_BOTTOM = 2600
+PMOS_HIGHEST = 3300
+PSD_TOP = 3600
+NMOS_STRIP_LOWEST = 440
+PMOS_STRIP_HIGHEST = 3340
 
 # Inner Metal2 tracks, which are not the router's
-METAL2_TRACKS = {"n_low": 550, "n_high": 960, "n_gate": 1480, "p_gate": 1970, "p_low": 2470, "p_high": 2880}
+METAL2_TRACKS = {"n_low": 590, "n_high": 1000, "n_gate": 1790, "p_gate": 2270, "p_strip": 2900, "p_low": 2470, "p_high": 2880}
 
 
 def horizontal_tracks():

@@ -1,5 +1,5 @@
 """Cell generators"""
 
-from . import tapcell
+from . import biasgen, rxbuf_en, tapcell
 
-CELLS = {"TAPCELL": tapcell}
+CELLS = {"TAPCELL": tapcell, "BIASGEN": biasgen, "RXBUF_EN": rxbuf_en}

@@ -1,0 +1,481 @@
+# Tests of the schematic study measurements
+
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nuswing import study
+from nuswing.study import MeasurementError
+
+CASES = Path(__file__).resolve().parent / "cases" / "study"
+PERIOD = 4e-9
+EDGE = 50e-12
+HIGH = 0.85
+VREF = 0.55
+VDD = 1.2
+
+
+def piecewise(points, step=1e-12):
+    times = np.array([p[0] for p in points])
+    values = np.array([p[1] for p in points])
+    t = np.union1d(np.arange(times[0], times[-1], step), times)
+    return t, np.interp(t, times, values)
+
+
+def input_points(cycles, first=0.5e-9):
+    width = study.DUTY * PERIOD - 2 * EDGE * (1 - VREF / HIGH)
+    points = [(0.0, 0.0)]
+    for k in range(cycles):
+        start = first + k * PERIOD
+        points += [(start, 0.0), (start + EDGE, HIGH), (start + EDGE + width, HIGH), (start + 2 * EDGE + width, 0.0)]
+    points.append((first + cycles * PERIOD + 0.5e-9, 0.0))
+    return points
+
+
+def output_points(cycles, rise_delay, fall_delay, first=0.5e-9, edge=100e-12, skip=()):
+    width = study.DUTY * PERIOD - 2 * EDGE * (1 - VREF / HIGH)
+    points = [(0.0, 0.0)]
+    for k in range(cycles):
+        if k in skip:
+            continue
+        start = first + k * PERIOD
+        in_rise = start + EDGE * VREF / HIGH
+        in_fall = start + EDGE + width + EDGE * (1 - VREF / HIGH)
+        up = in_rise + rise_delay
+        down = in_fall + fall_delay
+        points += [(up - edge / 2, 0.0), (up + edge / 2, VDD), (down - edge / 2, VDD), (down + edge / 2, 0.0)]
+    points.append((first + cycles * PERIOD + 0.5e-9, 0.0))
+    return points
+
+
+def receiver_traces(cycles=5, rise_delay=300e-12, fall_delay=400e-12, skip=()):
+    t, vin = piecewise(input_points(cycles))
+    y = np.interp(t, *zip(*output_points(cycles, rise_delay, fall_delay, skip=skip)))
+    bounds = study.cycle_bounds(t, vin, VREF, 0.0, cycles - 1)
+    return t, vin, y, bounds
+
+
+# crossings and cycles
+
+def test_crossing_of_a_ramp():
+    print("crossing of a 0 to 0.85 V ramp at 0.55 V")
+    t = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    v = np.array([0.0, 0.85, 0.85, 0.0])
+
+    # Hand calculation: 0.55 / 0.85 of the 1 ns rise, and 0.30 / 0.85 into the fall.
+    assert study.crossings(t, v, 0.55, +1) == pytest.approx([0.55 / 0.85 * 1e-9], abs=1e-18)
+    assert study.crossings(t, v, 0.55, -1) == pytest.approx([2e-9 + 0.30 / 0.85 * 1e-9], abs=1e-18)
+
+
+@pytest.mark.parametrize("t, v", [
+    ([0.0, 1.0], [0.0]),
+    ([0.0], [0.0]),
+    ([0.0, 1.0, 0.5], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0], [0.0, np.nan]),
+])
+def test_crossings_refuse_a_garbled_trace(t, v):
+    with pytest.raises(MeasurementError):
+        study.crossings(t, v, 0.5, +1)
+
+
+def test_crossings_refuse_an_unknown_direction():
+    with pytest.raises(MeasurementError):
+        study.crossings([0.0, 1.0], [0.0, 1.0], 0.5, 0)
+
+
+def test_cycle_bounds_count_input_rises():
+    t, vin = piecewise(input_points(4))
+    bounds = study.cycle_bounds(t, vin, VREF, 0.0, 3)
+    assert len(bounds) == 4
+    assert np.diff(bounds) == pytest.approx([PERIOD] * 3, abs=1e-15)
+
+    # Ask for one cycle more than the trace holds
+    with pytest.raises(MeasurementError):
+        study.cycle_bounds(t, vin, VREF, 0.0, 4)
+
+
+# delays and duty cycle
+
+def test_delays_and_duty_cycle_against_hand_calculation():
+    t, vin, y, bounds = receiver_traces()
+    rise, fall = study.edge_delays(t, vin, y, VREF, VDD / 2, bounds)
+
+    # Hand calculation: Y crosses 0.6 V in the middle of each 100 ps ramp, 300 ps after IN rises through
+    # VREF and 400 ps after it falls through VREF. Y is high for 1.5 + 0.4 - 0.3 = 1.6 ns of 4 ns, that is
+    # 40 %, against 37.5 % for IN, so the error is +2.5 points.
+    assert rise == pytest.approx([300e-12] * 4, abs=1e-15)
+    assert fall == pytest.approx([400e-12] * 4, abs=1e-15)
+    assert study.duty_cycle_error(t, vin, y, VREF, VDD / 2, bounds) == pytest.approx(2.5, abs=1e-6)
+    assert study.logic_errors(t, vin, y, VREF, VDD / 2, bounds) == 0
+
+
+def test_duty_cycle_error_changes_sign_with_the_slower_edge():
+    t, vin, y, bounds = receiver_traces(rise_delay=400e-12, fall_delay=300e-12)
+    assert study.duty_cycle_error(t, vin, y, VREF, VDD / 2, bounds) == pytest.approx(-2.5, abs=1e-6)
+
+
+def test_input_pulse_is_high_for_the_duty_cycle_at_vref():
+    for swing in study.SWINGS.values():
+        print(f"input pulse of {swing.name}")
+        fields = re.findall(study.NUMBER, study.pulse(swing))
+        low, high, delay, rise, fall, width, period = map(float, fields)
+        points = [(0.0, low), (delay, low), (delay + rise, high), (delay + rise + width, high),
+                  (delay + rise + width + fall, low), (period + delay, low)]
+        t, v = piecewise(points)
+
+        # Allow for the seven digits that the deck prints
+        assert study.time_above(t, v, swing.vref, delay, period + delay) / period == pytest.approx(study.DUTY, abs=1e-6)
+
+
+def test_worst_delay_takes_the_larger_edge_in_either_order():
+    assert study.worst_delay([1e-10, 2e-10], [3e-10]) == pytest.approx(3e-10)
+    assert study.worst_delay([3e-10], [1e-10, 2e-10]) == pytest.approx(3e-10)
+
+
+@pytest.mark.parametrize("rise, fall", [([], [1e-10]), ([1e-10], [np.nan])])
+def test_worst_delay_refuses_a_missing_delay(rise, fall):
+    with pytest.raises(MeasurementError):
+        study.worst_delay(rise, fall)
+
+
+def test_missing_output_pulse_is_a_logic_error_and_voids_the_duty_cycle():
+    t, vin, y, bounds = receiver_traces(skip=(2,))
+    assert study.logic_errors(t, vin, y, VREF, VDD / 2, bounds) == 1
+    with pytest.raises(MeasurementError):
+        study.duty_cycle_error(t, vin, y, VREF, VDD / 2, bounds)
+    with pytest.raises(MeasurementError):
+        study.edge_delays(t, vin, y, VREF, VDD / 2, bounds)
+
+
+def test_logic_sample_just_past_the_middle_of_the_phase():
+    # Move the middle of the rising ramp of Y 1 ps either side of the middle of the high phase of IN.
+    middle = 0.75e-9
+    t, vin, y, bounds = receiver_traces(rise_delay=middle - 1e-12)
+    assert study.logic_errors(t, vin, y, VREF, VDD / 2, bounds) == 0
+    t, vin, y, bounds = receiver_traces(rise_delay=middle + 1e-12)
+    assert study.logic_errors(t, vin, y, VREF, VDD / 2, bounds) == 4
+
+
+def test_output_levels_in_percent_of_vdd():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([-0.06, 1.26, 0.0, 0.3])
+    assert study.output_levels(t, v, VDD, 0.0, 2.0) == pytest.approx((105.0, -5.0))
+    with pytest.raises(MeasurementError):
+        study.output_levels(t, v, VDD, 5.0, 6.0)
+
+
+def test_time_above_splits_crossing_segments():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 1.0, 0.0])
+
+    # Hand calculation: above 0.25 from 0.25 to 1.75.
+    assert study.time_above(t, v, 0.25, 0.0, 2.0) == pytest.approx(1.5)
+    assert study.time_above(t, v, 0.25, 0.5, 1.0) == pytest.approx(0.5)
+    with pytest.raises(MeasurementError):
+        study.time_above(t, v, 0.25, 0.0, 3.0)
+
+
+# enable figures
+
+@pytest.mark.parametrize("good, expected", [
+    ([True, True, True], 0),
+    ([False, True, True], 1),
+    ([True, False, True, True], 2),
+    ([False, True, False, True], 3),
+])
+def test_first_good_cycle_follows_the_last_bad_cycle(good, expected):
+    assert study.first_good_cycle(good) == expected
+
+
+@pytest.mark.parametrize("good", [[], [True, False]])
+def test_first_good_cycle_refuses_an_unsettled_receiver(good):
+    with pytest.raises(MeasurementError):
+        study.first_good_cycle(good)
+
+
+def test_largest_magnitude_in_either_order():
+    assert study.largest_magnitude([1.0, -3.0, 2.0]) == -3.0
+    assert study.largest_magnitude([-1.0, 3.0, -2.0]) == 3.0
+    assert study.largest_magnitude([-2.0, 1.0]) == -2.0
+    assert study.largest_magnitude([2.0, -1.0]) == 2.0
+
+
+@pytest.mark.parametrize("values", [[], [1.0, np.nan]])
+def test_largest_magnitude_refuses_a_missing_value(values):
+    with pytest.raises(MeasurementError):
+        study.largest_magnitude(values)
+
+
+def ngate_trace(levels):
+    bounds = np.arange(len(levels) + 1) * PERIOD
+    points = [(0.0, levels[0])]
+    for k, level in enumerate(levels):
+        points += [(bounds[k] + 1e-12, level), (bounds[k + 1], level)]
+    t, v = piecewise(points, step=1e-11)
+    return t, v, bounds
+
+
+def test_settle_cycles_just_inside_and_past_the_tolerance():
+    t, v, bounds = ngate_trace([0.30, 0.50, 0.5559, 0.56, 0.56])
+    assert study.settle_cycles(t, v, bounds, 5e-3) == 2
+    t, v, bounds = ngate_trace([0.30, 0.50, 0.5549, 0.56, 0.56])
+    assert study.settle_cycles(t, v, bounds, 5e-3) == 3
+
+
+def test_integral_and_average_against_hand_calculation():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 2.0, 2.0])
+
+    # Hand calculation: the triangle over [0, 1] has area 1 and the rectangle over [1, 2] area 2. From 0.5
+    # to 1 the trapezoid has area 0.75.
+    assert study.integral(t, v, 0.0, 2.0) == pytest.approx(3.0)
+    assert study.integral(t, v, 0.5, 1.0) == pytest.approx(0.75)
+    assert study.average(t, v, 0.0, 2.0) == pytest.approx(1.5)
+    with pytest.raises(MeasurementError):
+        study.integral(t, v, -1.0, 1.0)
+
+
+def test_through_charge_counts_the_smaller_current_in_either_order():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    gate = np.array([0.0, 4.0, 4.0, 0.0])
+    leak = np.array([0.0, -1.0, -1.0, 0.0])
+
+    # Hand calculation: the smaller magnitude is a trapezoid of height 1 over [0, 3], area 2.
+    assert study.through_charge(t, gate, leak, 0.0, 3.0) == pytest.approx(2.0)
+    assert study.through_charge(t, leak, gate, 0.0, 3.0) == pytest.approx(2.0)
+    assert study.through_charge(t, gate, np.zeros(4), 0.0, 3.0) == 0.0
+    with pytest.raises(MeasurementError):
+        study.through_charge(t, gate, leak[:3], 0.0, 3.0)
+
+
+def test_trip_point_of_a_sweep():
+    vin = np.linspace(0.45, 0.65, 201)
+    y = np.clip((vin - 0.54) * 60 + 0.6, 0.0, 1.2)
+    assert study.trip_point(vin, y, 0.6) == pytest.approx(0.54, abs=1e-9)
+
+    # Refuse a sweep that crosses back
+    with pytest.raises(MeasurementError):
+        study.trip_point(vin, np.where(vin > 0.6, 0.0, y), 0.6)
+    with pytest.raises(MeasurementError):
+        study.trip_point(vin, np.zeros_like(vin), 0.6)
+
+
+# ngspice output
+
+def test_parse_values_reads_printed_figures():
+    values = study.parse_values((CASES / "dc_print.txt").read_text(), study.DC_NAMES)
+    assert values["itail"] == pytest.approx(3.21e-5)
+    assert values["ioff_high"] == pytest.approx(8.446e-10)
+
+
+def test_parse_values_refuses_a_garbled_or_missing_figure():
+    with pytest.raises(MeasurementError, match="no number"):
+        study.parse_values((CASES / "dc_print_garbled.txt").read_text(), study.DC_NAMES)
+    with pytest.raises(MeasurementError, match="did not print"):
+        study.parse_values((CASES / "dc_print.txt").read_text(), study.DC_NAMES + ["offset"])
+    with pytest.raises(MeasurementError, match="twice"):
+        study.parse_values("itail = 1e-5\nitail = 2e-5\n", ["itail"])
+
+
+def test_read_table_reads_columns():
+    table = study.read_table(CASES / "wave_good.txt", ["time", "v(y)"])
+    assert table["v(y)"] == pytest.approx([1.2, 0.0, 1.2])
+
+
+@pytest.mark.parametrize("name", ["wave_short_row.txt", "wave_text_field.txt", "wave_not_finite.txt",
+                                  "wave_empty.txt", "wave_absent.txt"])
+def test_read_table_refuses_a_garbled_file(name):
+    with pytest.raises(MeasurementError):
+        study.read_table(CASES / name, ["time", "v(y)"])
+
+
+def test_read_table_refuses_a_missing_column():
+    with pytest.raises(MeasurementError, match="no column"):
+        study.read_table(CASES / "wave_good.txt", ["time", "v(vbias)"])
+
+
+def test_measure_tran_from_a_wave_file(tmp_path):
+    cycles = study.SKIP_CYCLES + study.MEASURED_CYCLES + 1
+    t, vin, y, _ = receiver_traces(cycles=cycles)
+    current = np.full_like(t, -25e-6)
+    lines = [" time v(in) v(y) i(vddrx)"] + [f" {a:.9e} {b:.9e} {c:.9e} {d:.9e}" for a, b, c, d in zip(t, vin, y, current)]
+    (tmp_path / "wave.txt").write_text("\n".join(lines) + "\n")
+    corner = study.Corner("tt_27", "tt", VDD, 27.0)
+    figures = study.measure_tran(study.Job("tran", corner, study.SWINGS["s085"]), tmp_path)
+    assert figures["rx250.RXBUF_EN_s085_tpd_ps"] == pytest.approx(400.0, abs=1e-3)
+    assert figures["rx250.RXBUF_EN_s085_dcd_pct"] == pytest.approx(2.5, abs=1e-4)
+    assert figures["rx250.RXBUF_EN_s085_power_uw"] == pytest.approx(30.0, abs=1e-6)
+    assert figures["rx250.RXBUF_EN_s085_errors"] == 0
+
+
+def test_measure_dc_from_printed_figures_and_a_sweep(tmp_path):
+    vin = np.linspace(0.45, 0.65, 201)
+    y = np.clip((vin - 0.54) * 60 + 0.6, 0.0, 1.2)
+    lines = [" v(in) v(y)"] + [f" {a:.9e} {b:.9e}" for a, b in zip(vin, y)]
+    (tmp_path / "sweep.txt").write_text("\n".join(lines) + "\n")
+    corner = study.Corner("tt_27", "tt", VDD, 27.0)
+    job = study.Job("dc", corner, study.SWINGS["s085"])
+    figures = study.measure_dc(job, tmp_path, (CASES / "dc_print.txt").read_text())
+
+    # Hand calculation: the trip point at 0.54 V lies 10 mV below VREF.
+    assert figures["rx_dc.RXBUF_EN_s085_offset_mv"] == pytest.approx(-10.0, abs=1e-6)
+    assert figures["biasgen_dc.itail_ua_s085"] == pytest.approx(32.1)
+    assert figures["rx_dc.RXBUF_EN_s085_ntail_mv"] == pytest.approx(102.9)
+    assert figures["biasgen_dc.vbias_capacitance_ff_s085"] == pytest.approx(171.0)
+
+    # Refuse a run whose sweep is missing
+    (tmp_path / "sweep.txt").unlink()
+    with pytest.raises(MeasurementError):
+        study.measure_dc(job, tmp_path, (CASES / "dc_print.txt").read_text())
+
+
+# schematics
+
+def test_read_cdl_joins_continuation_lines():
+    cell = study.read_cdl((CASES / "cell_good.cdl").read_text())
+    assert cell.name == "PAIRCELL"
+    assert [device.name for device in cell.devices] == ["MN0", "MP1"]
+    assert study.device_size(cell.devices[0]) == (1.90, 0.50, 2)
+    assert study.check_sizes(cell) == []
+
+
+@pytest.mark.parametrize("name", ["cell_no_ng.cdl", "cell_unknown_model.cdl", "cell_twice.cdl",
+                                  "cell_unclosed.cdl", "cell_nanometres.cdl"])
+def test_read_cdl_refuses_a_garbled_schematic(name):
+    with pytest.raises(MeasurementError):
+        cell = study.read_cdl((CASES / name).read_text())
+        study.check_sizes(cell)
+
+
+def one_device(model, w, l, ng, cell="PAIRCELL", name="MN0"):
+    return study.read_cdl(f".SUBCKT {cell} A Y VDD VSS\n{name} Y A VSS VSS {model} w={w}u l={l}u ng={ng}\n.ENDS\n")
+
+
+@pytest.mark.parametrize("model, w, l, ng, passes", [
+    ("sg13_lv_nmos", "1.90", "0.13", 2, True),
+    ("sg13_lv_nmos", "1.92", "0.13", 2, False),
+    ("sg13_lv_pmos", "2.20", "0.13", 2, True),
+    ("sg13_lv_pmos", "2.22", "0.13", 2, False),
+    ("sg13_lv_nmos", "0.60", "0.13", 2, True),
+    ("sg13_lv_nmos", "0.58", "0.13", 2, False),
+    ("sg13_lv_pmos", "0.29", "0.13", 1, False),
+    ("sg13_lv_nmos", "0.61", "0.13", 2, False),
+    ("sg13_lv_nmos", "0.60", "0.505", 2, False),
+    ("sg13_lv_nmos", "0.60", "0.12", 2, False),
+    ("sg13_lv_nmos", "0.60", "0.13", 0, False),
+])
+def test_finger_width_and_grid_limits(model, w, l, ng, passes):
+    assert (study.check_sizes(one_device(model, w, l, ng)) == []) is passes
+
+
+@pytest.mark.parametrize("l, passes", [("0.29", False), ("0.30", True), ("0.50", True), ("0.51", False)])
+def test_pair_length_limits(l, passes):
+    cell = one_device("sg13_lv_nmos", "4.80", l, 6, cell="RXBUF_EN", name="MN5")
+    assert (study.check_sizes(cell) == []) is passes
+
+
+def committed(cell):
+    return study.read_cdl((study.CELLS / f"{cell}.cdl").read_text())
+
+
+def test_committed_schematics_keep_their_devices_and_size_limits():
+    receiver = committed("RXBUF_EN")
+    bias = committed("BIASGEN")
+    assert study.check_sizes(receiver) == []
+    assert study.check_sizes(bias) == []
+    assert len(receiver.devices) == 20
+    assert [device.name for device in bias.devices] == ["MP0", "MN0", "MN4", "MN9"]
+
+
+def test_enable_is_a_cross_coupled_nor_pair():
+    nodes = {device.name: device.nodes for device in committed("RXBUF_EN").devices}
+    assert nodes["MN34"][:3] == ["NGATE", "NGON", "VBIAS"]
+    assert nodes["MN35"][:3] == ["NGATE", "NGOFF", "VSS"]
+    assert {nodes["MN11"][1], nodes["MN12"][1]} == {"ENB", "NGOFF"}
+    assert {nodes["MN9"][1], nodes["MN10"][1]} == {"EN", "NGON"}
+    assert nodes["MN11"][0] == nodes["MN12"][0] == "NGON"
+    assert nodes["MN9"][0] == nodes["MN10"][0] == "NGOFF"
+
+
+def test_spice_netlist_uses_instances_without_multipliers():
+    receiver = committed("RXBUF_EN")
+    text = study.spice_subckt(receiver)
+    devices = text.splitlines()[1:-1]
+    assert len(devices) == 20
+    assert all(line.startswith("X") for line in devices)
+    assert " m=" not in text
+
+
+def test_original_enable_gates_the_switches_from_en_and_enb():
+    text = study.original_enable(committed("RXBUF_EN"))
+    lines = {line.split()[0]: line.split() for line in text.splitlines()[1:-1]}
+    assert lines["XMN34"][2] == "EN"
+    assert lines["XMN35"][2] == "ENB"
+    assert text.splitlines()[0].startswith(".subckt RXBUF_EN_ORIGINAL ")
+    with pytest.raises(MeasurementError):
+        study.original_enable(one_device("sg13_lv_nmos", "0.60", "0.13", 1))
+
+
+# specification
+
+LIMIT_CASES = [
+    ("biasgen_tail_s085", [15.0, 45.0], [14.99, 45.01]),
+    ("biasgen_tail_s065", [15.0, 45.0], [14.99, 45.01]),
+    ("biasgen_supply", [40.0], [40.01]),
+    ("rx_headroom_RXBUF_EN_s065", [100.0], [99.99]),
+    ("rx_offset_RXBUF_EN_s085", [-30.0, 30.0], [-30.01, 30.01]),
+    ("rx_high_RXBUF_EN_s085", [95.0], [94.99]),
+    ("rx_low_RXBUF_EN_s085", [-10.0, 5.0], [-10.01, 5.01]),
+    ("rx_logic_RXBUF_EN_s085", [0], [1]),
+    ("rx_duty_RXBUF_EN_s085", [-5.0, 5.0], [-5.01, 5.01]),
+    ("rx_duty_RXBUF_EN_s065", [-5.0, 5.0], [-5.01, 5.01]),
+    ("rx_delay_RXBUF_EN_s085", [0.0, 800.0], [-0.01, 800.01]),
+    ("rx_power_RXBUF_EN_s085", [60.0], [60.01]),
+    ("rx_enable_settle", [0, 4], [-1, 5]),
+    ("rx_enable_neighbour", [-5.0, 5.0], [-5.01, 5.01]),
+    ("rx_off_clocked", [0.0, 1000.0], [-0.01, 1000.01]),
+    ("rx_off_low", [1000.0], [1000.01]),
+    ("rx_off_high", [1000.0], [1000.01]),
+]
+
+
+@pytest.mark.parametrize("row, inside, outside", LIMIT_CASES)
+def test_rows_pass_at_the_limit_and_fail_just_past_it(row, inside, outside):
+    spec = study.load_rows()[row]
+    for value in inside:
+        assert study.judge(value, spec), f"{row} refused {value}"
+    for value in outside:
+        assert not study.judge(value, spec), f"{row} accepted {value}"
+
+
+def test_verdicts_fail_a_missing_figure_and_mark_stretch_rows():
+    figures = {
+        "ss_m40.rx_enable.first_good_cycle": "missing (the receiver is still wrong in the last of 12 cycles)",
+        "ss_m40.rx_dc.RXBUF_EN_s065_ntail_mv": 120.0,
+    }
+    results = study.verdicts(figures, ["ss_m40"])
+    assert results["ss_m40.rx_enable_settle"][:2] == (False, False)
+    assert results["ss_m40.rx_headroom_RXBUF_EN_s065"][:2] == (True, True)
+
+
+def test_supply_figure_takes_the_larger_swing_in_either_order():
+    for first, second in ((20.0, 30.0), (30.0, 20.0)):
+        figures = {"tt_27.biasgen_dc.isupply_ua_s085": first, "tt_27.biasgen_dc.isupply_ua_s065": second}
+        assert study.spec_figures(figures, ["tt_27"])["tt_27.biasgen_dc.isupply_ua"] == 30.0
+
+
+def test_tail_extremes_in_either_order():
+    for values in ({"tt_m40.x": 36.0, "ss_150.x": 18.0}, {"ss_150.x": 18.0, "tt_m40.x": 36.0}):
+        assert study.least_and_greatest(values) == ("ss_150.x", "tt_m40.x")
+    with pytest.raises(MeasurementError):
+        study.least_and_greatest({})
+
+
+def test_corners_come_from_the_specification():
+    corners = study.load_corners()
+    assert set(study.CI_CORNERS) <= set(corners)
+    assert len(corners) == 7
+    assert corners["ss_m40"] == study.Corner("ss_m40", "ss", 1.08, -40.0)
+    assert study.duty_limit() == 5
