@@ -11,11 +11,11 @@ MP2 NOUT ND VDD VDD sg13_lv_pmos w=0.60u l=0.30u ng=1
 MN4 NTAIL NGATE VSS VSS sg13_lv_nmos w=5.70u l=0.50u ng=6
 MN34 NGATE NGON VBIAS VSS sg13_lv_nmos w=0.95u l=0.50u ng=1
 MN35 NGATE NGOFF VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1
-MP6 NOUT EN VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
+MP6 NOUT EN VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
 
 * enable inverter
 MP7 ENB EN VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
-MN7 ENB EN VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+MN7 ENB EN VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 
 * NGOFF gate, NOR of EN and NGON
 MP9 NOFF EN VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1

@@ -7,7 +7,7 @@ from . import tapcell
 DEVICES = {
     "MP0": ("pmos", 2200, 2000, 2),
     "MN0": ("nmos", 4800, 500, 6),
-    "MN4": ("nmos", 3800, 500, 4),
+    "MN4": ("nmos", 5700, 500, 6),
     "MN9": ("nmos", 7200, 1900, 8),
 }
 

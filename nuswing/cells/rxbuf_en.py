@@ -1,8 +1,297 @@
 """RXBUF_EN generator"""
 
+from .. import geometry, template
 
-def draw(rules):
-    raise NotImplementedError("RXBUF_EN is not drawn yet")
-
+# Device sizes in nm, equal to cells/RXBUF_EN.cdl: kind, total W, L, fingers
+DEVICES = {
+    "MN0": ("nmos", 4800, 500, 6),
+    "MN5": ("nmos", 4800, 500, 6),
+    "MP1": ("pmos", 600, 300, 1),
+    "MP2": ("pmos", 600, 300, 1),
+    "MN4": ("nmos", 5700, 500, 6),
+    "MN34": ("nmos", 950, 500, 1),
+    "MN35": ("nmos", 500, 130, 1),
+    "MP6": ("pmos", 600, 130, 1),
+    "MP7": ("pmos", 600, 130, 1),
+    "MN7": ("nmos", 300, 130, 1),
+    "MP9": ("pmos", 600, 130, 1),
+    "MP10": ("pmos", 600, 130, 1),
+    "MN9": ("nmos", 300, 130, 1),
+    "MN10": ("nmos", 300, 130, 1),
+    "MP11": ("pmos", 600, 130, 1),
+    "MP12": ("pmos", 600, 130, 1),
+    "MN11": ("nmos", 300, 130, 1),
+    "MN12": ("nmos", 300, 130, 1),
+    "MP8": ("pmos", 600, 130, 1),
+    "MN8": ("nmos", 700, 130, 1),
+}
 
 LEF_CLASS = "CORE"
+DIRECTIONS = {"IN": "INPUT", "EN": "INPUT", "Y": "OUTPUT", "VREF": "INPUT", "VBIAS": "INPUT"}
+
+HALF = 105
+VIA_REACH = 145
+M2_HALF = 100
+
+
+class Receiver:
+    """Drawing helpers on the receiver's two gate rows and its inner tracks."""
+
+    def __init__(self, rules):
+        self.rules = rules
+        self.d = geometry.Drawing("RXBUF_EN", rules)
+        cap, enclosure, size = rules.nm("Gat.c"), rules.nm("Cnt.d"), rules.nm("Cnt.a")
+        self.band = {"nmos": (template.NMOS_TOP + cap, template.NMOS_TOP + cap + 2 * enclosure + size),
+                     "pmos": (template.PMOS_BOTTOM - cap - 2 * enclosure - size, template.PMOS_BOTTOM - cap)}
+        self.pad_y = {kind: (y0 + y1) // 2 for kind, (y0, y1) in self.band.items()}
+        self.inner = geometry.inner_diffusion(rules)
+        self.offset = rules.nm("Cnt.c") + size // 2
+        tracks = template.METAL2_TRACKS
+        self.y = {name: tracks[name] for name in ("n_low", "n_high", "n_gate", "p_gate", "p_strip")}
+
+    def pitch(self, name):
+        return DEVICES[name][2] + self.inner
+
+    def device(self, name, first_strip):
+        kind, w, l, fingers = DEVICES[name]
+        return geometry.mos(self.d, kind, first_strip - self.offset, w // fingers, l, fingers, bar=False)
+
+    def gate(self, kind, x0, x1, head):
+        """Join finger tops from x0 to x1 in the gate row and contact the row at head."""
+        y0, y1 = self.band[kind]
+        reach = self.rules.nm("Cnt.a") // 2 + self.rules.nm("Cnt.d")
+        self.d.rect("GatPoly", min(x0, head - reach), y0, max(x1, head + reach), y1)
+        half = self.rules.nm("Cnt.a") // 2
+        y = self.pad_y[kind]
+        self.d.rect("Cont", head - half, y - half, head + half, y + half)
+
+    def fingers(self, device, first=0, last=None):
+        last = device.fingers - 1 if last is None else last
+        return device.gates[first], device.gates[last] + device.l
+
+    def contacts(self, kind, x, w):
+        enclosure = self.rules.nm("Cnt.c")
+        if kind == "nmos":
+            y0, y1 = template.NMOS_TOP - w, template.NMOS_TOP
+        else:
+            y0, y1 = template.PMOS_BOTTOM, template.PMOS_BOTTOM + w
+        return geometry.contact_span(self.d, x, y0 + enclosure, y1 - enclosure)
+
+    def strip(self, kind, x, w, low=None, high=None):
+        """Contact a diffusion strip and cover it with Metal1, stretched to low and high where given."""
+        bottom, top = self.contacts(kind, x, w)
+        cap = self.rules.nm("M1.c1")
+        y0 = bottom - cap if low is None else min(low, bottom - cap)
+        y1 = top + cap if high is None else max(high, top + cap)
+        return self.d.rect("Metal1", x - HALF, y0, x + HALF, y1)
+
+    def link(self, x, y0, y1):
+        return self.d.rect("Metal1", x - HALF, y0, x + HALF, y1)
+
+    def via(self, x, y, left=VIA_REACH, right=VIA_REACH):
+        half = self.rules.nm("V1.a") // 2
+        self.d.rect("Via1", x - half, y - half, x + half, y + half)
+        self.d.rect("Metal2", x - left, y - M2_HALF, x + right, y + M2_HALF)
+
+    def via2(self, x, y):
+        half = self.rules.nm("Vn.a") // 2
+        self.d.rect("Via2", x - half, y - half, x + half, y + half)
+
+    def metal2(self, y, x0, x1):
+        """A horizontal Metal2 run over vias at x0 and x1, long enough for Mn.d."""
+        shortest = geometry.snap_up(self.rules["Mn.d"] * 1e6 / (2 * M2_HALF))
+        left, right = x0 - VIA_REACH, x1 + VIA_REACH
+        if right - left < shortest:
+            grow = geometry.snap_up((shortest - (right - left)) / 2)
+            left, right = left - grow, right + grow
+        self.d.rect("Metal2", left, y - M2_HALF, right, y + M2_HALF)
+
+
+def draw(rules):
+    r = Receiver(rules)
+    d = r.d
+    n_pad0 = r.pad_y["nmos"] - VIA_REACH
+    p_pad1 = r.pad_y["pmos"] + VIA_REACH
+    y = r.y
+    width = lambda name: DEVICES[name][1] // DEVICES[name][3]
+
+    # Place the enable logic on a 0.51 um strip pitch
+    logic = r.pitch("MN7")
+    x_en = template.TRACK_X0 + template.TRACK_X_PITCH
+    s = [x_en + logic * (k + 1) for k in range(5)]
+    t = [s[4] + logic * (k + 1) for k in range(4)]
+
+    # Draw the enable inverter and the NGOFF gate
+    mn7, mn9, mn10 = r.device("MN7", s[0]), r.device("MN9", s[1]), r.device("MN10", s[2])
+    mp7, mp9, mp10 = r.device("MP7", s[0]), r.device("MP9", s[1]), r.device("MP10", s[2])
+    for kind, first, second, third in (("nmos", mn7, mn9, mn10), ("pmos", mp7, mp9, mp10)):
+        r.gate(kind, first.gates[0], second.gates[0] + second.l, x_en)
+        r.gate(kind, third.gates[0], third.gates[0] + third.l, s[4])
+    r.via(x_en, 1890, left=580)
+    r.via2(x_en, 1890)
+    enb_bottom, _ = r.contacts("nmos", s[0], width("MN7"))
+    _, enb_top = r.contacts("pmos", s[0], width("MP7"))
+    r.link(s[0], enb_bottom - 50, max(enb_top + 50, y["p_strip"] + VIA_REACH))
+    r.via(s[0], y["p_strip"])
+    r.strip("nmos", s[1], width("MN7"), low=template.VSS_Y)
+    r.strip("pmos", s[1], width("MP7"), high=template.VDD_Y)
+    r.strip("nmos", s[2], width("MN9"), high=p_pad1)
+    r.via(s[2], y["p_gate"])
+    r.strip("nmos", s[3], width("MN10"), low=template.VSS_Y)
+    r.strip("pmos", s[3], width("MP10"), low=r.pad_y["pmos"] - VIA_REACH)
+    r.via(s[3], y["p_gate"])
+    r.link(s[4], n_pad0, p_pad1)
+    r.via(s[4], y["n_gate"])
+
+    # Draw the NGON gate
+    mn12, mn11 = r.device("MN12", t[0]), r.device("MN11", t[1])
+    mp12, mp11 = r.device("MP12", t[0]), r.device("MP11", t[1])
+    for kind, first, second in (("nmos", mn12, mn11), ("pmos", mp12, mp11)):
+        r.gate(kind, first.gates[0], first.gates[0] + first.l, t[0])
+        r.gate(kind, second.gates[0], second.gates[0] + second.l, t[3])
+    bridge = (template.VDD_Y - template.RAIL_WIDTH // 2 - rules.nm("M1.e") - rules.nm("M1.a"), template.VDD_Y - template.RAIL_WIDTH // 2 - rules.nm("M1.e"))
+    r.strip("nmos", t[0], width("MN12"), low=template.VSS_Y)
+    r.strip("pmos", t[0], width("MP12"), high=bridge[1])
+    r.link(t[0], n_pad0, p_pad1)
+    r.via(t[0], y["p_gate"])
+    r.strip("nmos", t[1], width("MN12"), high=bridge[1])
+    r.via(t[1], y["n_gate"])
+    d.rect("Metal1", t[0] - HALF, bridge[0], t[1] + HALF, bridge[1])
+    r.strip("nmos", t[2], width("MN11"), low=template.VSS_Y)
+    r.strip("pmos", t[2], width("MP11"), high=template.VDD_Y)
+    r.link(t[3], n_pad0, y["p_strip"] + VIA_REACH)
+    r.via(t[3], y["p_strip"])
+
+    # Draw the tail switches MN35 and MN34
+    # Keep MN34 on its own Activ, because a shared strip would put MN35's end cap beside MN34's wider Activ
+    separate = r.rules.nm("Act.b") + 2 * r.offset
+    u0 = t[3] + logic
+    u1 = u0 + r.pitch("MN35")
+    drain = u1 + separate
+    u2 = drain + r.pitch("MN34")
+    mn35, mn34 = r.device("MN35", u0), r.device("MN34", drain)
+    r.gate("nmos", *r.fingers(mn35), u0)
+    mn34_head = drain + 420
+    r.gate("nmos", *r.fingers(mn34), mn34_head)
+    r.strip("nmos", u0, width("MN35"), low=template.VSS_Y)
+    r.link(u0, n_pad0, p_pad1)
+    r.via(u0, y["p_gate"])
+    r.strip("nmos", u1, width("MN35"), low=y["n_high"] - VIA_REACH, high=p_pad1)
+    r.via(u1, y["p_gate"])
+    r.via(u1, y["n_high"])
+    r.strip("nmos", drain, width("MN34"))
+    r.via(drain, y["n_high"])
+    r.metal2(y["n_high"], u1, drain)
+    r.link(mn34_head, n_pad0, n_pad0 + 430)
+    r.via(mn34_head, y["n_gate"])
+
+    # Stack VBIAS from the MN34 source onto its Metal3 pin; the Metal2 landing reaches right for Mn.d
+    r.strip("nmos", u2, width("MN34"), high=template.VBIAS_Y + VIA_REACH)
+    half = rules.nm("V1.a") // 2
+    d.rect("Via1", u2 - half, template.VBIAS_Y - half, u2 + half, template.VBIAS_Y + half)
+    d.rect("Metal2", u2 - M2_HALF, template.VBIAS_Y - VIA_REACH, u2 + 575, template.VBIAS_Y + VIA_REACH)
+    r.via2(u2, template.VBIAS_Y)
+
+    # Draw the tail MN4, NTAIL on its even strips
+    v0 = u2 + separate
+    mn4 = r.device("MN4", v0)
+    v1 = mn4.strips[1]
+    r.gate("nmos", *r.fingers(mn4), v1)
+    for n, x in enumerate(mn4.strips):
+        if n % 2:
+            r.strip("nmos", x, width("MN4"), low=template.VSS_Y)
+        else:
+            r.strip("nmos", x, width("MN4"), low=y["n_low"] - VIA_REACH)
+            r.via(x, y["n_low"])
+    r.link(v1, n_pad0, p_pad1)
+    r.via(v1, y["p_gate"])
+
+    # Draw the pair, MN0 on the VREF side and MN5 on the IN side, apart from MN4 for the same reason
+    p0 = mn4.strips[-1] + separate
+    mn0 = r.device("MN0", p0)
+    mn5 = r.device("MN5", mn0.strips[-1])
+    p = mn0.strips + mn5.strips[1:]
+    for n, x in enumerate(p):
+        if n % 2 == 0:
+            r.strip("nmos", x, width("MN0"), low=y["n_low"] - VIA_REACH)
+            r.via(x, y["n_low"])
+        else:
+            r.strip("nmos", x, width("MN0"))
+            r.via(x, y["n_high"])
+    last_nd, first_nout = p[5], p[7]
+
+    # Connect VREF from the MN0 gate row up to its Metal3 pin
+    vref_x = p[2]
+    r.gate("nmos", *r.fingers(mn0), vref_x)
+    r.link(vref_x, n_pad0, n_pad0 + 430)
+    d.rect("Via1", vref_x - half, r.pad_y["nmos"] - half, vref_x + half, r.pad_y["nmos"] + half)
+    d.rect("Metal2", vref_x - M2_HALF, n_pad0, vref_x + M2_HALF, template.VREF_Y + VIA_REACH)
+    r.via2(vref_x, template.VREF_Y)
+
+    # Draw the mirror over the pair's inner drains, with MP6 beside MP2
+    mirror = r.pitch("MP1")
+    mp1 = r.device("MP1", last_nd)
+    mp2 = r.device("MP2", first_nout - mirror)
+    d.rect("Activ", last_nd + mirror, template.PMOS_BOTTOM, first_nout - mirror, template.PMOS_BOTTOM + width("MP1"))
+    mp6 = r.device("MP6", first_nout)
+    q1 = mp6.strips[-1]
+    q2 = q1 + logic
+    r.gate("pmos", last_nd - r.offset, mp2.gates[0] + mp2.l, last_nd)
+    r.gate("pmos", *r.fingers(mp6), q2)
+    nd_bottom, _ = r.contacts("nmos", last_nd, width("MN0"))
+    _, nd_top = r.contacts("pmos", last_nd, width("MP1"))
+    r.link(last_nd, nd_bottom - 50, nd_top + 50)
+    nout_bottom, _ = r.contacts("nmos", first_nout, width("MN5"))
+    _, nout_top = r.contacts("pmos", first_nout, width("MP2"))
+    r.link(first_nout, nout_bottom - 50, max(nout_top + 50, y["p_strip"] + VIA_REACH))
+    r.via(first_nout, y["p_strip"])
+    for x, name in ((last_nd + mirror, "MP1"), (first_nout - mirror, "MP2"), (q1, "MP6")):
+        r.strip("pmos", x, width(name), high=template.VDD_Y)
+    r.link(q2, 1890 - VIA_REACH, p_pad1)
+    r.via(q2, 1890, right=580)
+    r.via2(q2, 1890)
+
+    # Join the pair's drains and tails
+    r.metal2(y["n_high"], p[1], last_nd)
+    r.metal2(y["n_high"], first_nout, p[11])
+    r.metal2(y["n_low"], mn4.strips[0], p[-1])
+
+    # Bring IN out on a Metal1 pin over the free pmos band
+    pitch_x = template.TRACK_X_PITCH
+    x_in = template.TRACK_X0 + pitch_x * -(-(p[-1] + 450 - template.TRACK_X0) // pitch_x)
+    r.gate("nmos", *r.fingers(mn5), x_in)
+    d.pin("IN", "Metal1", (x_in - HALF, n_pad0, x_in + HALF, 3300), direction="INPUT")
+
+    # Draw the output inverter with Y on a track
+    w1 = template.TRACK_X0 + pitch_x * -(-(x_in + 3 * logic - template.TRACK_X0) // pitch_x)
+    w0 = w1 - logic
+    head = w0 - logic
+    mn8, mp8 = r.device("MN8", w0), r.device("MP8", w0)
+    r.gate("nmos", *r.fingers(mn8), head)
+    r.gate("pmos", *r.fingers(mp8), head)
+    r.link(head, n_pad0, y["p_strip"] + VIA_REACH)
+    r.via(head, y["p_strip"])
+    r.strip("nmos", w0, width("MN8"), low=template.VSS_Y)
+    r.strip("pmos", w0, width("MP8"), high=template.VDD_Y)
+    y_bottom, _ = r.contacts("nmos", w1, width("MN8"))
+    _, y_top = r.contacts("pmos", w1, width("MP8"))
+    d.pin("Y", "Metal1", (w1 - HALF, y_bottom - 50, w1 + HALF, y_top + 50), direction="OUTPUT")
+
+    # Run the long nets on Metal2 and EN on Metal3
+    r.metal2(y["p_strip"], s[0], t[3])
+    r.metal2(y["p_gate"], s[2], u0)
+    r.metal2(y["n_gate"], s[4], mn34_head)
+    r.metal2(y["p_gate"], u1, v1)
+    r.metal2(y["p_strip"], first_nout, head)
+    d.rect("Metal3", x_en - VIA_REACH, 1890 - M2_HALF, q2 + VIA_REACH, 1890 + M2_HALF)
+
+    # Close the cell on the template
+    d.width = geometry.snap_up(w1 + 3 * r.offset + rules.nm("pSD.c") + 1, template.SITE_WIDTH)
+    d.pin("EN", "Metal1", (x_en - HALF, 500, x_en + HALF, 3300), direction="INPUT")
+    geometry.bias_track(d, "VBIAS", template.VBIAS_Y)
+    geometry.bias_track(d, "VREF", template.VREF_Y)
+    geometry.nwell(d)
+    geometry.psd_band(d)
+    geometry.rails(d)
+    d.boundary()
+    return d
