@@ -19,17 +19,17 @@ Findings
      - At the 0.65 V swing with VREF at 0.45 V and ss, -40 C, NTAIL sat at 25 mV and the tail was deep in triode. The slow edge took 0.83 to 0.87 ns against 0.8 ns, and the duty-cycle error was 16 to 24 points against 5.
      - serious
      - VREF for the 0.65 V swing is 0.52 V, so the rx065 input thresholds are 80 %. The input pair uses a channel of 0.3 to 0.5 um, and the rx_dc bench reports V(NTAIL) with IN low.
-     - The rows rx_delay_RXBUF_EN_s065, rx_duty_RXBUF_EN_s065 and rx_headroom_RXBUF_EN_s065 at ss_m40 in ``signoff run signoff/nuswing.toml``. The schematic figures of ``python -m nuswing.study`` are in the receiver design page. The layout is open in ``release1:cell:RXBUF_EN``.
+     - The rows rx_delay_RXBUF_EN_s065, rx_duty_RXBUF_EN_s065 and rx_headroom_RXBUF_EN_s065 at ss_m40 in ``signoff run signoff/nuswing.toml``. The schematic figures of ``python -m nuswing.study`` are in the receiver design page. No bench runs on the extracted netlist yet, so these rows are open in ``nuswing:spec:rx_delay_RXBUF_EN_s065`` and its neighbours.
    * - R2
      - A receiver that missed R1 by 16 points at ss, -40 C passed CI, which ran tt at 27 C and ss at 125 C.
      - serious
      - CI runs tt_27 and ss_m40. The other five points run in ``make pvt``.
-     - The corners of the locked specification, run by ``make check``. The other points are open in ``release1:corners:pvt`` and ``release1:corners:150C``.
+     - The corners of the locked specification, run by ``make check``. ``make pvt`` runs ``signoff/nuswing_pvt.toml`` at all seven points, and its bench rows are open in the ``nuswing_pvt:spec`` rows and ``release1:corners:150C``.
    * - R3
      - One BIASGEN of 30 uA gave a tail of 14.1 uA with IN at 0 V and 18.2 uA with IN at 0.65 V, so the 15 uA row depended on an unstated input. A plain mirror ran at a ratio of 0.31 to 0.90.
      - serious
      - BIASGEN is a replica bias with its own VREF input, so each receiver carries the reference current with IN low. The tail row is split by swing, with EN high and IN at 0 V.
-     - The rows biasgen_tail_s085 and biasgen_tail_s065. ``python -m nuswing.study`` reports the schematic tail at all seven points. The layout of the receiver is open in ``release1:cell:RXBUF_EN``.
+     - The rows biasgen_tail_s085 and biasgen_tail_s065. ``python -m nuswing.study`` reports the schematic tail at all seven points. No biasgen_dc bench runs on the extracted netlists yet, so both rows are open in ``nuswing:spec:biasgen_tail_s085`` and ``nuswing:spec:biasgen_tail_s065``.
    * - R4
      - With 1 pF on VBIAS and seven of eight receivers enabled together at ss, -40 C, VBIAS fell from 0.460 to 0.397 V. The running receiver's duty-cycle error reached 18.1 points for 8 cycles, and NGATE took 116 ns to settle.
      - serious
@@ -44,7 +44,7 @@ Findings
      - A self-biased reference without start-up met the old row, tail current 5 us after VDD ramps up, at tt_27, ss_m40 and ss_150. Only a core held at zero current stayed off.
      - serious
      - The start-up bench holds the core at zero current with VDD at its full value, releases it and reads the tail 1 us later. If BIASGEN has a start-up circuit, a planted fault removes it.
-     - The row biasgen_startup and the fault biasgen_no_startup, open in ``release1:fault:biasgen_no_startup``. The fault is needed only for a self-biased core.
+     - The row biasgen_startup, open in ``nuswing:spec:biasgen_startup``. The reference of BIASGEN is a PMOS with its gate on VSS and is not self-biased, so it has no start-up circuit and the fault biasgen_no_startup is not planted.
    * - R7
      - The specification holds rows of release-2 cells, so the best verdict with release 1 finished is SIGNOFF OPEN. A pending row such as ``nuswing:spec:*RXBUF*`` would also hide the failures of RXBUF_EN.
      - serious
@@ -125,12 +125,12 @@ Issue 4 cases
    * - 1
      - With MN34 gated by EN and MN35 by ENB, both conduct during an EN edge and short VBIAS to VSS, so the enable is make-before-break.
      - A cross-coupled pair of NOR gates drives MN34 and MN35, so they never conduct together.
-     - The enable study of ``python -m nuswing.study`` in the receiver design page (doc/design/receiver.rst). The slowest EN edge of the Liberty grid is a rule of the rx_enable bench, open in ``release1:bench:rx_enable``.
+     - The case held. In the enable study of ``python -m nuswing.study`` on the receiver design page, the original gating passed charge from VBIAS to VSS through MN34 and MN35 at both EN edges, and the NOR pair passed none. The slowest EN edge of the Liberty grid is a rule of the rx_enable bench, open in ``release1:bench:rx_enable``.
    * - 2
      - Release 1 could be completed without passing five of the seven corners.
      - The completion rule also needs ``signoff run signoff/nuswing_pvt.toml`` on the release commit.
      - ``tests/test_pending.py`` and ``python -m nuswing.release``.
    * - 3
-     - The neighbour test enabled one receiver while the others were idle, which is not the worst case.
+     - The bench did not say what the other six receivers do. Running receivers help to charge the new tail gate, so a bench with them running could pass while a lightly loaded BIASGEN fails.
      - rx_enable_neighbour is the worse of two runs, one with the other six disabled and one with them running in phase.
-     - A rule of the rx_enable bench, open in ``release1:bench:rx_enable``.
+     - A rule of the rx_enable bench, open in ``release1:bench:rx_enable`` and ``nuswing:spec:rx_enable_neighbour``. The enable study on the receiver design page runs both cases in the schematic, and the VBIAS dip is the larger with the other six disabled.

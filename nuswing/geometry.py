@@ -299,13 +299,15 @@ def strip(d, device, n, low=None, high=None):
 
 
 def gate_contact(d, device, x, y=None):
-    """A Cont on the device's GatPoly bar at x, with a Metal1 pad that takes a Via1 and meets M1.d."""
+    """A Cont on the device's GatPoly bar at x, with a GatPoly head that gives it Cnt.d on every side."""
     rules = d.rules
     if device.bar is None:
         raise ValueError(f"{d.name}: gate contact on a device without a bar")
     bx0, by0, bx1, by1 = device.bar
     y = (by0 + by1) // 2 if y is None else y
-    size = rules.nm("Cnt.a")
+    size, enclosure = rules.nm("Cnt.a"), rules.nm("Cnt.d")
+    reach = size // 2 + enclosure
+    d.rect("GatPoly", min(bx0, x - reach), by0, max(bx1, x + reach), by1)
     d.rect("Cont", x - size // 2, y - size // 2, x + size // 2, y + size // 2)
     return y
 
@@ -314,5 +316,5 @@ def pad(d, x, y, width=None):
     """A Metal1 pad centred at (x, y) that holds a Cont and a Via1 and meets M1.d."""
     rules = d.rules
     height = rules.nm("V1.a") + 2 * rules.nm("V1.c1")
-    width = width or snap_up(rules["M1.d"] * 1e6 / height + 4)
+    width = width or snap_up(rules["M1.d"] * 1e6 / height, 2 * rules.nm("grid"))
     return d.rect("Metal1", x - width // 2, y - height // 2, x + width // 2, y + height // 2)

@@ -121,10 +121,7 @@ def test_cont_clears_the_gate(table, device):
             assert space(cont, gate) >= least, f"Cnt.f: {cont} and {gate}"
 
 
-NARROW_BAR = pytest.mark.xfail(strict=True, reason="geometry.gate_contact: the bar of a one-finger device of 0.13 um is no wider than the finger, so its Cont lacks the GatPoly enclosure of Cnt.d")
-
-
-@pytest.mark.parametrize("device", [pytest.param(DEVICES[0], marks=NARROW_BAR)] + DEVICES[1:], ids=ids)
+@pytest.mark.parametrize("device", DEVICES, ids=ids)
 def test_gate_cont_is_enclosed_and_clear_of_activ(table, device):
     d, _ = device_drawing(table, *device)
     conts = cont_on(d, "GatPoly")
@@ -134,7 +131,6 @@ def test_gate_cont_is_enclosed_and_clear_of_activ(table, device):
     assert all(space(conts[0], activ) >= table.nm("Cnt.e") for activ in d.shapes["Activ"]), "Cnt.e"
 
 
-@pytest.mark.xfail(strict=True, reason="geometry.pad: the default width of 315 nm gives a half-width of 157 nm, so the pad's edges are off the 5 nm grid")
 @pytest.mark.parametrize("device", DEVICES[1:], ids=ids)
 def test_gate_pad_encloses_cont(table, device):
     d, mos = device_drawing(table, *device)

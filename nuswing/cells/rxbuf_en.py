@@ -107,7 +107,16 @@ class Receiver:
         self.d.rect("Metal2", left, y - M2_HALF, right, y + M2_HALF)
 
 
+def check_bands():
+    """Refuse a finger that would leave its device band."""
+    room = {"nmos": template.NMOS_TOP - template.NMOS_LOWEST, "pmos": template.PMOS_HIGHEST - template.PMOS_BOTTOM}
+    for name, (kind, w, _, fingers) in DEVICES.items():
+        if w % fingers or w // fingers > room[kind]:
+            raise ValueError(f"RXBUF_EN: {name} of w={w} nm in {fingers} fingers does not fit the {kind} band of {room[kind]} nm")
+
+
 def draw(rules):
+    check_bands()
     r = Receiver(rules)
     d = r.d
     n_pad0 = r.pad_y["nmos"] - VIA_REACH
