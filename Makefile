@@ -2,6 +2,7 @@
 
 PYTHON := .venv/bin/python
 CONFIG := signoff/nuswing.toml
+RX065_CONFIG := signoff/nuswing_rx065.toml
 PVT_CONFIG := signoff/nuswing_pvt.toml
 GENERATORS := $(wildcard nuswing/*.py nuswing/cells/*.py) rules/sg13g2.toml
 SCHEMATICS := $(wildcard cells/*.cdl)
@@ -35,6 +36,7 @@ $(STAMPS)/extracted: $(STAMPS)/drawn $(SCHEMATICS) $(CONFIG)
 check: views
 	$(PYTHON) -m pytest -v
 	signoff run $(CONFIG)
+	signoff run $(RX065_CONFIG)
 
 lef: $(STAMPS)/drawn
 	mkdir -p lef

@@ -39,7 +39,7 @@ Findings
      - A characteriser that wrote the rx065 Liberty files at the 0.85 V swing still ended SIGNOFF PASS, because CI ran only ``signoff/nuswing.toml``.
      - serious
      - ``signoff/nuswing_rx065.toml`` judges those Liberty files on the extracted netlists, with IN from 0 to 0.65 V, VREF at 0.52 V and VBIAS from a BIASGEN fixture.
-     - ``signoff run signoff/nuswing_rx065.toml``, open in ``nuswing_rx065:*``. ``make check`` does not run it yet, since the configuration does not exist.
+     - ``signoff run signoff/nuswing_rx065.toml``, which ``make check`` runs. No Liberty exists yet, so its checks are open in ``nuswing_rx065:liberty``, ``nuswing_rx065:logic``, ``nuswing_rx065:arcs`` and ``nuswing_rx065:reference``, and the BIASGEN fixture and the VREF bias are added with the Liberty files.
    * - R6
      - A self-biased reference without start-up met the old row, tail current 5 us after VDD ramps up, at tt_27, ss_m40 and ss_150. Only a core held at zero current stayed off.
      - serious
@@ -99,7 +99,7 @@ Findings
      - The Verilog delays come from the rx085 Liberty, which the rx065 configuration would hold out of range.
      - minor
      - The rx065 configuration names no Verilog.
-     - ``signoff/nuswing_rx065.toml``, open in ``nuswing_rx065:*``.
+     - ``signoff/nuswing_rx065.toml`` sets no ``verilog``. Its checks are open in the ``nuswing_rx065`` rows until Liberty exists.
    * - CI budget
      - The CI budget was given for 8 cores only.
      - minor

@@ -77,7 +77,7 @@ A `*` in an item may never match a name of release 1. The names of release 1 are
 
 ## Release 1
 
-Release 1 is complete when three runs on the release commit leave open only rows that name items of release 2 or release 3. The runs are `signoff run signoff/nuswing.toml`, `signoff run signoff/nuswing_rx065.toml` for the receiver views at the 0.65 V swing, and `signoff run signoff/nuswing_pvt.toml` for every corner. CI runs only the two corners of `signoff/nuswing.toml`, so the corner run is part of the release and not of CI.
+Release 1 is complete when three runs on the release commit leave open only rows that name items of release 2 or release 3. The runs are `signoff run signoff/nuswing.toml`, `signoff run signoff/nuswing_rx065.toml` for the receiver views at the 0.65 V swing, and `signoff run signoff/nuswing_pvt.toml` for every corner. CI runs the first two at the two corners tt_27 and ss_m40, so the corner run is part of the release and not of CI.
 
 After the three runs, `python -m nuswing.release` reads `signoff/pending` and the three reports. It lists each row or failed item that blocks release 1 and exits non-zero while any remain. A report also blocks when a file that the run read has changed since.
 
@@ -87,4 +87,4 @@ After the three runs, `python -m nuswing.release` reads `signoff/pending` and th
 make check
 ```
 
-This runs the tests with `pytest -v` and then `signoff run signoff/nuswing.toml`. CI runs `.ci/run`, which installs the apt packages it needs, runs this command and prints `signoff/pending`.
+This runs the tests with `pytest -v`, then `signoff run signoff/nuswing.toml` and `signoff run signoff/nuswing_rx065.toml`. CI runs `.ci/run`, which installs the apt packages it needs, runs this command and prints `signoff/pending`.
