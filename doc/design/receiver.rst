@@ -1,7 +1,7 @@
 Receiver design
 ===============
 
-This page describes the schematics of RXBUF_EN and BIASGEN with their sizes, and the schematic study that set those sizes. Every figure on this page comes from ngspice runs on ``cells/RXBUF_EN.cdl`` and ``cells/BIASGEN.cdl`` with the kit's models, without parasitics. The figures show where the design stands before layout. Sign-off judges the extracted netlists, not these runs.
+This page describes the schematics of RXBUF_EN and BIASGEN with their sizes, and the schematic study that set those sizes. Every figure on this page comes from ngspice runs on ``cells/RXBUF_EN.cdl`` and ``cells/BIASGEN.cdl`` with the kit's models, without parasitics. The figures show where the design stands before extraction. Sign-off judges the extracted netlists, not these runs.
 
 Circuit
 -------
@@ -93,7 +93,7 @@ NMOS bodies are on VSS and PMOS bodies on VDD. W is the total width over all fin
      - EN
      - NOUT
      - VDD
-     - 0.50
+     - 0.60
      - 0.13
      - 1
      - parks NOUT high while disabled
@@ -102,7 +102,7 @@ NMOS bodies are on VSS and PMOS bodies on VDD. W is the total width over all fin
      - EN
      - ENB
      -
-     - 0.60, 0.40
+     - 0.60, 0.30
      - 0.13
      - 1
      - enable inverter
@@ -189,11 +189,13 @@ BIASGEN is a replica bias. MP0, with its gate on VSS, sets a reference current i
 Sizing
 ------
 
-The sizes were chosen at ss_m40, the design corner, and checked at tt_27 and at the five other corners of the specification. Each size keeps to the layout limits that ``python -m nuswing.study`` checks before it simulates. W per finger lies between 0.30 um and 0.95 um for sg13_lv_nmos and 1.10 um for sg13_lv_pmos, W per finger and L sit on a 0.01 um grid, and the pair runs at L from 0.30 um to 0.50 um.
+The sizes were chosen at ss_m40, the design corner, and checked at tt_27 and at the five other corners of the specification. Each size keeps to the limits that ``python -m nuswing.study`` checks before it simulates. W per finger lies between 0.30 um and 0.95 um for sg13_lv_nmos and 1.10 um for sg13_lv_pmos, W per finger and L sit on a 0.01 um grid, and the pair runs at L from 0.30 um to 0.50 um.
+
+The RXBUF_EN layout set the widths of MN7 and MP6. MN7 shares a diffusion strip with MN9 and MP6 shares one with MP2, so MN7 is now 0.30 um wide like MN9 and MP6 is 0.60 um wide like MP2. When two devices of unequal width share a strip, the gate end cap of the narrower one runs 0.04 um beside the active area of the wider one, closer than the 0.07 um from gate polysilicon to active area that Gat.d requires (SG13G2 Layout Rules Rev. 0.4, section 5.8). Equal widths remove that gap. The two gate rows of RXBUF_EN sit between its NMOS and PMOS bands, and tap cells in the rows above and below bound the bands from outside. A finger in RXBUF_EN is therefore at most 0.96 um wide for sg13_lv_nmos and 0.70 um for sg13_lv_pmos. The study checks only the limits given above, so it does not catch a PMOS finger between 0.70 um and 1.10 um in RXBUF_EN. The widest fingers in the CDL are 0.95 um in MN4 and MN34 and 0.60 um in every PMOS device. The layout draws MN0, MN5 and MN4 in six fingers each, as the CDL gives them. BIASGEN draws its own bands and keeps only the limits given above.
 
 The pair uses the longest channel allowed, 0.50 um. At ss_m40 the threshold of the shorter devices is higher, so the longest channel leaves the most room for NTAIL with IN low. The replica pair in BIASGEN has the same size as the receiver's pair, and its MN4 the same size as the receiver's MN4.
 
-The duty-cycle error moves in opposite directions with temperature. At -40 C the fall of Y is the slower edge, and at 125 C and 150 C the rise is. The small mirror, 0.60 um by 0.30 um, and the wide tail device keep the hot corners within about 3 points without moving ss_m40 past that, and the output inverter, with MN8 slightly wider than MP8, centres the two. In the sizing runs a larger mirror lowered the offset but pushed ss_125 and ss_150 past the duty-cycle limit at the 0.85 V swing. The cost of the small mirror is a systematic offset of about -15 mV, which the tables below report.
+The duty-cycle error moves in opposite directions with temperature. At ss_m40 the fall of Y is the slower edge, and at 125 C and 150 C the rise is. The small mirror, 0.60 um by 0.30 um, and the wide tail device keep the duty-cycle error within 2.8 points at the hot corners and within 3.2 points at ss_m40, and the output inverter, with MN8 slightly wider than MP8, centres the two. In the sizing runs a larger mirror lowered the offset but pushed ss_125 and ss_150 past the duty-cycle limit at the 0.85 V swing. The cost of the small mirror is a systematic offset of about -15 mV, which the tables below report.
 
 MN9 is sized for about 150 fF in eight fingers of 0.90 um by 1.90 um, which lay out more compactly than a few long fingers. The dc bench puts 144 fF to 189 fF on the whole VBIAS node over the seven corners and both swings, MN9 together with the gate of the replica MN4 and the drains on that node.
 
@@ -208,7 +210,7 @@ Run the study from the top of the checkout:
 
 ``make study`` runs the same command. It checks the sizes in both CDL files, writes one run folder per job under ``build/study/``, and runs at most four ngspice processes at a time, each held to one thread. It prints ``name = value`` for each figure as its job finishes, then one verdict line for each row of ``signoff/nuswing.limits.toml`` that it can judge, and it writes all of these lines to ``build/study/figures.txt``. It exits with status 1 when a job fails or a row that is not a stretch row fails.
 
-By default the study runs the DC benches at all seven corners and everything else at tt_27 and ss_m40. Add ``--pvt`` to run every bench at all seven corners of ``signoff/nuswing_pvt.limits.toml``. On four workers the default run takes about 50 s and the ``--pvt`` run about 80 s.
+By default the study runs the DC benches at all seven corners and everything else at tt_27 and ss_m40. Add ``--pvt`` to run every bench at all seven corners of ``signoff/nuswing_pvt.limits.toml``. On four workers the default run takes about 45 s and the ``--pvt`` run about 75 s.
 
 The study runs these benches.
 
@@ -243,28 +245,28 @@ Results at tt_27 and ss_m40
      - ss_m40, 0.65 V
      - Limit
    * - Rise delay (ps)
+     - 296
      - 295
-     - 293
-     - 315
-     - 275
+     - 316
+     - 276
      -
    * - Fall delay (ps)
-     - 260
-     - 273
-     - 361
-     - 400
+     - 262
+     - 275
+     - 365
+     - 404
      -
    * - Delay (rx_delay)
+     - 296
      - 295
-     - 293
-     - 361
-     - 400
+     - 365
+     - 404
      - 0 to 800 ps
    * - Duty-cycle error (rx_duty)
-     - -0.86
-     - -0.51
-     - +1.15
-     - +3.14
+     - -0.85
+     - -0.50
+     - +1.21
+     - +3.19
      - -5 to 5 points
    * - Logic errors (rx_logic)
      - 0
@@ -274,15 +276,15 @@ Results at tt_27 and ss_m40
      - 0
    * - Y high (rx_high)
      - 101.8
-     - 101.6
-     - 102.9
+     - 101.5
+     - 102.8
      - 102.5
      - at least 95 % of VDD
    * - Y low (rx_low)
      - -1.0
      - -0.7
      - -3.0
-     - -2.8
+     - -2.7
      - -10 to 5 % of VDD
    * - Power (rx_power, stretch)
      - 43.9
@@ -335,7 +337,7 @@ Results at tt_27 and ss_m40
    * - Supply current, EN low, IN clocked (rx_off_clocked)
      - 5.6
      -
-     - 0.043
+     - 0.044
      -
      - 0 to 1000 nA
 
@@ -467,16 +469,16 @@ In the enable bench the second receiver's EN rises in 50 ps, and the study count
      - 28.6
      -
    * - Running receiver, worst duty-cycle error (rx_enable_neighbour)
-     - -0.91
+     - -0.90
      - -0.61
-     - +1.18
-     - +3.16
+     - +1.23
+     - +3.21
      - -5 to 5 points
    * - Running receiver before the enable (points)
-     - -0.86
-     - -0.51
-     - +1.15
-     - +3.14
+     - -0.85
+     - -0.50
+     - +1.21
+     - +3.19
      -
 
 These runs use two receivers, not the eight of the rx_enable bench, which is not built yet. The rx_enable rows are judged here on the 0.85 V swing only, as the specification defines them, and the 0.65 V columns are for information.
@@ -496,37 +498,37 @@ The original plan gated MN34 from EN and MN35 from ENB, so that both conducted f
      - EN to MN34, 2 ns
      - NOR pair, 2 ns
    * - Charge through MN34 and MN35 together (fC)
-     - 2.80
+     - 3.23
      - 0.0000001
-     - 5.29
+     - 6.15
      - 0.0000003
    * - Charge drawn from VBIAS (fC)
-     - 11.0
+     - 11.4
      - 7.7
-     - 13.1
+     - 13.9
      - 7.2
    * - VBIAS dip (mV)
-     - 32.7
+     - 34.4
      - 21.5
-     - 30.2
+     - 33.6
      - 19.8
    * - Running receiver, worst duty-cycle error (points)
-     - +1.18
-     - +1.15
-     - +1.15
-     - +1.15
+     - +1.24
+     - +1.21
+     - +1.21
+     - +1.21
    * - Largest change from its value before the enable (points)
-     - -0.66
+     - -0.69
      - -0.57
-     - -1.43
-     - -0.95
+     - -1.53
+     - -0.96
    * - Cycles until the new receiver is correct
      - 0
      - 0
      - 0
      - 0
 
-The case held. With the original gating, VBIAS is shorted to VSS through both switches during the EN edge, and the charge grows with the edge time. The NOR pair removes that path and cuts the VBIAS dip by about a third. With two receivers on the present BIASGEN, neither gating moves the running receiver's duty-cycle error by more than 1.5 points.
+The case held. With the original gating, VBIAS is shorted to VSS through both switches during the EN edge, and the charge grows with the edge time. The NOR pair removes that path and cuts the VBIAS dip by more than a third. With two receivers on the present BIASGEN, the NOR pair moves the running receiver's duty-cycle error by at most 0.96 points. The original gating moves it by 1.53 points with the 2 ns edge.
 
 Enable beside six other receivers (issue 4, case 3)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -542,16 +544,16 @@ Eight receivers share one BIASGEN at ss_m40 on the 0.85 V swing, and one of them
      - Six running in phase
    * - VBIAS ripple before the enable (mV)
      - 1.4
-     - 7.7
+     - 7.6
    * - VBIAS dip (mV)
      - 21.2
      - 18.2
    * - Running receiver, worst duty-cycle error (points)
-     - +1.15
-     - +1.12
+     - +1.21
+     - +1.17
    * - Largest change from its value before the enable (points)
-     - -0.57
-     - -0.45
+     - -0.58
+     - -0.46
 
 Running receivers hold their MN4 gates on VBIAS through MN34, so six of them add capacitance to the node and the dip is smaller, although the ripple is larger. In these runs the disabled case is the worse one for the dip and the change of the running receiver. Both stay well inside the rx_enable_neighbour limit.
 
@@ -577,47 +579,47 @@ The ``--pvt`` run repeats the tran, off and enable benches at the five other cor
      - EN low, IN clocked (nA)
      - Cycles until correct, 0.85 V
    * - tt_m40
-     - 238
-     - -0.07
-     - 253
-     - +0.84
+     - 239
+     - -0.05
+     - 255
+     - +0.85
      - -13.2
      - 0.33
      - 0
    * - tt_125
-     - 356
-     - -1.49
-     - 388
-     - -2.11
+     - 357
+     - -1.48
+     - 390
+     - -2.13
      - -11.7
-     - 61.8
+     - 61.6
      - 0
    * - ss_27
-     - 437
-     - -1.15
-     - 414
-     - +0.62
+     - 439
+     - -1.11
+     - 417
+     - +0.65
      - -15.5
      - 1.6
      - 0
    * - ss_125
-     - 533
-     - -2.55
-     - 533
+     - 535
+     - -2.52
+     - 536
      - -2.24
      - -16.3
-     - 22.9
+     - 22.8
      - 0
    * - ss_150
-     - 546
-     - -2.68
-     - 557
-     - -2.72
+     - 549
+     - -2.66
+     - 561
+     - -2.73
      - -16.7
-     - 40.5
+     - 40.4
      - 0
 
-No logic error occurs at any corner, and every binding row that the study judges passes at all seven corners. Over all seven corners and both swings the duty-cycle error stays between -2.72 and +3.14 points and the delay below 560 ps.
+No logic error occurs at any corner, and every binding row that the study judges passes at all seven corners. Over all seven corners and both swings the duty-cycle error stays between -2.73 and +3.19 points and the delay at most 561 ps.
 
 What the study does not cover
 -----------------------------
