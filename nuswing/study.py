@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 KIT = "ihp-sg13g2"
 CELLS = ROOT / "cells"
 BUILD = ROOT / "build" / "study"
+EXTRACTED = ROOT / "build" / "extracted"
 LIMITS = ROOT / "signoff" / "nuswing.limits.toml"
 PVT_LIMITS = ROOT / "signoff" / "nuswing_pvt.limits.toml"
 CI_CORNERS = ("tt_27", "ss_m40")
@@ -443,10 +444,22 @@ def original_enable(subckt):
     return spice_subckt(subckt, "RXBUF_EN_ORIGINAL", {"MN34": "EN", "MN35": "ENB"})
 
 
-def cell_netlists():
-    receiver = read_cdl((CELLS / "RXBUF_EN.cdl").read_text())
-    bias = read_cdl((CELLS / "BIASGEN.cdl").read_text())
-    return "\n\n".join([spice_subckt(receiver), original_enable(receiver), spice_subckt(bias)]) + "\n"
+def cell_netlists(extracted=False):
+    """The subcircuits of RXBUF_EN and BIASGEN, from the schematics or from the netlists of signoff extract."""
+    if not extracted:
+        receiver = read_cdl((CELLS / "RXBUF_EN.cdl").read_text())
+        bias = read_cdl((CELLS / "BIASGEN.cdl").read_text())
+        return "\n\n".join([spice_subckt(receiver), original_enable(receiver), spice_subckt(bias)]) + "\n"
+    texts = []
+    for cell in ("RXBUF_EN", "BIASGEN"):
+        path = EXTRACTED / f"{cell}.spice"
+        if not path.exists():
+            raise MeasurementError(f"{path} is missing: run signoff extract signoff/nuswing.toml first")
+        text = path.read_text()
+        if not re.search(rf"^\.subckt\s+{cell}\s", text, re.IGNORECASE | re.MULTILINE):
+            raise MeasurementError(f"{path} holds no subcircuit {cell}")
+        texts.append(text)
+    return "\n\n".join(texts) + "\n"
 
 
 # specification
@@ -529,7 +542,7 @@ SLOW = 1e3
 FAST = 10e6
 
 
-def dc_deck(corner, swing):
+def dc_deck(corner, swing, extracted=False):
     low, high = swing.vref - SWEEP_SPAN, swing.vref + SWEEP_SPAN
     return "\n".join([
         deck_head(f"bias, threshold and off state, {corner.name}, {swing.name}", corner, swing),
@@ -542,7 +555,8 @@ def dc_deck(corner, swing):
         "set wr_singlescale",
         "set wr_vecnames",
         "op",
-        "let itail = @n.xrx.xmn4.nsg13_lv_nmos[ids]",
+        # Take the tail as the receiver's supply current on an extracted netlist, whose devices have lost their names
+        "let itail = -i(vddrx)" if extracted else "let itail = @n.xrx.xmn4.nsg13_lv_nmos[ids]",
         "let ntail = v(xrx.ntail)",
         "let vbias = v(vbias)",
         "let isupply = -i(vddbg)",
@@ -658,6 +672,7 @@ class Job:
     variant: str = "new"
     ramp: float = EDGE
     others: str = "none"
+    extracted: bool = False
 
     @property
     def name(self):
@@ -667,12 +682,12 @@ class Job:
         return name
 
 
-def run_ngspice(folder, deck):
+def run_ngspice(folder, deck, netlists):
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("wave.txt", "sweep.txt", "ngspice.log"):
         (folder / stale).unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "cells.spice").write_text(cell_netlists())
+    (folder / "cells.spice").write_text(netlists)
     (folder / "deck.cir").write_text(deck)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     try:
@@ -790,20 +805,20 @@ def measure_enable(job, folder):
     return {prefix + name: value for name, value in figures.items()}
 
 
-def run_job(job):
-    folder = BUILD / job.name
+def run_job(job, netlists, build=BUILD):
+    folder = build / job.name
     started = time.monotonic()
     if job.kind == "dc":
-        text = run_ngspice(folder, dc_deck(job.corner, job.swing))
+        text = run_ngspice(folder, dc_deck(job.corner, job.swing, job.extracted), netlists)
         figures = measure_dc(job, folder, text)
     elif job.kind == "tran":
-        run_ngspice(folder, tran_deck(job.corner, job.swing))
+        run_ngspice(folder, tran_deck(job.corner, job.swing), netlists)
         figures = measure_tran(job, folder)
     elif job.kind == "off":
-        run_ngspice(folder, off_deck(job.corner, job.swing))
+        run_ngspice(folder, off_deck(job.corner, job.swing), netlists)
         figures = measure_off(job, folder)
     elif job.kind == "enable":
-        run_ngspice(folder, enable_deck(job.corner, job.swing, job.variant, job.ramp, job.others))
+        run_ngspice(folder, enable_deck(job.corner, job.swing, job.variant, job.ramp, job.others), netlists)
         figures = measure_enable(job, folder)
     else:
         raise MeasurementError(f"no job kind {job.kind}")
@@ -811,14 +826,18 @@ def run_job(job):
     return figures, time.monotonic() - started
 
 
-def plan(corners, every_corner):
+def plan(corners, every_corner, extracted=False):
     ci = [corners[name] for name in CI_CORNERS]
     full = list(corners.values()) if every_corner else ci
     s085 = SWINGS["s085"]
     design = corners["ss_m40"]
-    jobs = [Job("dc", corner, swing) for corner in corners.values() for swing in SWINGS.values()]
+    jobs = [Job("dc", corner, swing, extracted=extracted) for corner in corners.values() for swing in SWINGS.values()]
     jobs += [Job("tran", corner, swing) for corner in full for swing in SWINGS.values()]
     jobs += [Job("off", corner, s085) for corner in full]
+
+    # Keep the enable runs on the schematic, because they probe MN34 and MN35 by name
+    if extracted:
+        return jobs
     jobs += [Job("enable", corner, swing) for corner in full for swing in SWINGS.values()]
 
     # Compare the original gating with the non-overlapping one
@@ -891,6 +910,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m nuswing.study", description="Schematic study of RXBUF_EN and BIASGEN")
     parser.add_argument("--pvt", action="store_true",
                         help="run every bench at the seven corners of nuswing_pvt, not only at tt_27 and ss_m40")
+    parser.add_argument("--extracted", action="store_true",
+                        help="simulate build/extracted/RXBUF_EN.spice and BIASGEN.spice from signoff extract instead of the schematics")
     parser.add_argument("--workers", type=int, default=MOST_WORKERS, choices=range(1, MOST_WORKERS + 1))
     args = parser.parse_args(argv)
     log = []
@@ -905,12 +926,18 @@ def main(argv=None):
             return 1
 
     corners = load_corners()
-    jobs = plan(corners, args.pvt)
-    print(f"study: {len(jobs)} jobs on {args.workers} workers, run folders under {BUILD}", flush=True)
+    build = BUILD.with_name("study_extracted") if args.extracted else BUILD
+    try:
+        netlists = cell_netlists(args.extracted)
+    except MeasurementError as error:
+        print(f"study: {error}", flush=True)
+        return 1
+    jobs = plan(corners, args.pvt, args.extracted)
+    print(f"study: {len(jobs)} jobs on {args.workers} workers, run folders under {build}", flush=True)
     started = time.monotonic()
     figures, failed = {}, []
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
-        pending = {pool.submit(run_job, job): job for job in jobs}
+        pending = {pool.submit(run_job, job, netlists, build): job for job in jobs}
         for done, future in enumerate(as_completed(pending), start=1):
             job = pending[future]
             try:
@@ -939,10 +966,11 @@ def main(argv=None):
     show("study.failed_jobs", len(failed), log)
     show("study.wall_s", round(time.monotonic() - started, 1), log)
 
-    BUILD.mkdir(parents=True, exist_ok=True)
-    command = "PYTHONPATH=. .venv/bin/python -m nuswing.study" + (" --pvt" if args.pvt else "")
-    header = [f"# Generated by {command}; do not edit", "# Schematic runs without parasitics"]
-    (BUILD / "figures.txt").write_text("\n".join(header + log) + "\n")
+    build.mkdir(parents=True, exist_ok=True)
+    command = "PYTHONPATH=. .venv/bin/python -m nuswing.study" + (" --pvt" if args.pvt else "") + (" --extracted" if args.extracted else "")
+    source = "Runs on the netlists of signoff extract" if args.extracted else "Schematic runs without parasitics"
+    header = [f"# Generated by {command}; do not edit", f"# {source}"]
+    (build / "figures.txt").write_text("\n".join(header + log) + "\n")
     return 1 if failed or binding else 0
 
 

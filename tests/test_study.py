@@ -479,3 +479,55 @@ def test_corners_come_from_the_specification():
     assert len(corners) == 7
     assert corners["ss_m40"] == study.Corner("ss_m40", "ss", 1.08, -40.0)
     assert study.duty_limit() == 5
+
+
+# extracted netlists
+
+def test_extracted_netlists_are_read_from_signoff_extract(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "EXTRACTED", tmp_path)
+    for cell in ("RXBUF_EN", "BIASGEN"):
+        (tmp_path / f"{cell}.spice").write_text(f"* {cell}, extracted by Magic\n.subckt {cell} A B\n.ends\n")
+    text = study.cell_netlists(extracted=True)
+    assert ".subckt RXBUF_EN" in text and ".subckt BIASGEN" in text
+    assert "RXBUF_EN_ORIGINAL" not in text
+
+
+def test_missing_extracted_netlist_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "EXTRACTED", tmp_path)
+    (tmp_path / "RXBUF_EN.spice").write_text(".subckt RXBUF_EN A B\n.ends\n")
+    with pytest.raises(MeasurementError, match="BIASGEN.spice is missing"):
+        study.cell_netlists(extracted=True)
+
+
+def test_extracted_netlist_without_its_subcircuit_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "EXTRACTED", tmp_path)
+    (tmp_path / "RXBUF_EN.spice").write_text(".subckt RXBUF_EN_OLD A B\n.ends\n")
+    (tmp_path / "BIASGEN.spice").write_text(".subckt BIASGEN A B\n.ends\n")
+    with pytest.raises(MeasurementError, match="no subcircuit RXBUF_EN"):
+        study.cell_netlists(extracted=True)
+
+
+def test_extracted_plan_keeps_enable_runs_on_the_schematic():
+    corners = study.load_corners()
+    jobs = study.plan(corners, every_corner=False, extracted=True)
+    assert not [job for job in jobs if job.kind == "enable"]
+    assert all(job.extracted for job in jobs if job.kind == "dc")
+    schematic = study.plan(corners, every_corner=False)
+    assert {job.variant for job in schematic if job.kind == "enable"} == {"original", "new"}
+
+
+def test_extracted_dc_deck_takes_the_tail_from_the_receiver_supply():
+    corner, swing = study.load_corners()["tt_27"], study.SWINGS["s085"]
+    assert "let itail = -i(vddrx)" in study.dc_deck(corner, swing, extracted=True)
+    assert "xmn4" in study.dc_deck(corner, swing)
+
+
+def test_tail_current_agrees_with_the_receiver_supply_current(tmp_path):
+    corner, swing = study.load_corners()["tt_27"], study.SWINGS["s085"]
+    netlists = study.cell_netlists()
+    probed, _ = study.run_job(study.Job("dc", corner, swing), netlists, tmp_path / "probe")
+    supplied, _ = study.run_job(study.Job("dc", corner, swing, extracted=True), netlists, tmp_path / "supply")
+    name = "tt_27.biasgen_dc.itail_ua_s085"
+    print(f"tail from MN4 {probed[name]:.3f} uA, from the receiver supply {supplied[name]:.3f} uA")
+    assert 15 < probed[name] < 45
+    assert supplied[name] == pytest.approx(probed[name], rel=0.02)
