@@ -11,7 +11,7 @@ STAMPS := build/stamps
 # Hold each ngspice run to one thread
 export OMP_NUM_THREADS := 1
 
-.PHONY: all views check lef study pvt clean
+.PHONY: all views check lef study study-extracted pvt clean
 
 all: views
 
@@ -44,6 +44,9 @@ lef: $(STAMPS)/drawn
 
 study: .venv/installed
 	$(PYTHON) -m nuswing.study
+
+study-extracted: views
+	$(PYTHON) -m nuswing.study --extracted
 
 pvt: views
 	signoff run $(PVT_CONFIG)

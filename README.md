@@ -38,6 +38,7 @@ On a fresh machine the whole set-up is two commands. Run `make` first. It create
 | `make` | creates `.venv`, installs the package, draws the GDS and LEF with `python -m nuswing.build` and extracts the netlists with `signoff extract signoff/nuswing.toml` |
 | `make lef` | copies the freshly built `build/lef/*.lef` over the committed `lef/` |
 | `make study` | runs the schematic study of the receiver and the bias, `python -m nuswing.study` |
+| `make study-extracted` | runs the same study on the netlists of `signoff extract`, `python -m nuswing.study --extracted` |
 | `make pvt` | runs `signoff run signoff/nuswing_pvt.toml`, the specification at every corner |
 | `make clean` | removes `build/` |
 
