@@ -1,7 +1,7 @@
 Receiver design
 ===============
 
-This page describes the schematics of RXBUF_EN and BIASGEN with their sizes, and the schematic study that set those sizes. Every figure on this page comes from ngspice runs on ``cells/RXBUF_EN.cdl`` and ``cells/BIASGEN.cdl`` with the kit's models, without parasitics. The figures show where the design stands before extraction. Sign-off judges the extracted netlists, not these runs.
+This page describes the schematics of RXBUF_EN and BIASGEN with their sizes, and the study that set those sizes. The figures on this page come from ngspice runs with the kit's models, on ``cells/RXBUF_EN.cdl`` and ``cells/BIASGEN.cdl`` without parasitics, and on the netlists that ``signoff extract`` writes from the drawn layouts. Sign-off judges the extracted netlists with benches of its own, which are not built yet, so these runs show where the design stands and sign nothing off.
 
 Circuit
 -------
@@ -57,7 +57,7 @@ NMOS bodies are on VSS and PMOS bodies on VDD. W is the total width over all fin
      - ND
      - NOUT
      - VDD
-     - 0.60
+     - 0.70
      - 0.30
      - 1
      - mirror, output side
@@ -93,7 +93,7 @@ NMOS bodies are on VSS and PMOS bodies on VDD. W is the total width over all fin
      - EN
      - NOUT
      - VDD
-     - 0.60
+     - 0.70
      - 0.13
      - 1
      - parks NOUT high while disabled
@@ -129,7 +129,7 @@ NMOS bodies are on VSS and PMOS bodies on VDD. W is the total width over all fin
      - NOUT
      - Y
      -
-     - 0.60, 0.70
+     - 0.60, 0.60
      - 0.13
      - 1
      - output inverter
@@ -191,11 +191,11 @@ Sizing
 
 The sizes were chosen at ss_m40, the design corner, and checked at tt_27 and at the five other corners of the specification. Each size keeps to the limits that ``python -m nuswing.study`` checks before it simulates. W per finger lies between 0.30 um and 0.95 um for sg13_lv_nmos and 1.10 um for sg13_lv_pmos, W per finger and L sit on a 0.01 um grid, and the pair runs at L from 0.30 um to 0.50 um.
 
-The RXBUF_EN layout set the widths of MN7 and MP6. MN7 shares a diffusion strip with MN9 and MP6 shares one with MP2, so MN7 is now 0.30 um wide like MN9 and MP6 is 0.60 um wide like MP2. When two devices of unequal width share a strip, the gate end cap of the narrower one runs 0.04 um beside the active area of the wider one, closer than the 0.07 um from gate polysilicon to active area that Gat.d requires (SG13G2 Layout Rules Rev. 0.4, section 5.8). Equal widths remove that gap. The two gate rows of RXBUF_EN sit between its NMOS and PMOS bands, and tap cells in the rows above and below bound the bands from outside. A finger in RXBUF_EN is therefore at most 0.96 um wide for sg13_lv_nmos and 0.70 um for sg13_lv_pmos. The study checks only the limits given above, so it does not catch a PMOS finger between 0.70 um and 1.10 um in RXBUF_EN. The widest fingers in the CDL are 0.95 um in MN4 and MN34 and 0.60 um in every PMOS device. The layout draws MN0, MN5 and MN4 in six fingers each, as the CDL gives them. BIASGEN draws its own bands and keeps only the limits given above.
+The RXBUF_EN layout sets two rules on these sizes. Devices that share a diffusion strip must be equally wide, because the gate end cap of the narrower one would otherwise run 0.04 um beside the active area of the wider one, closer than the 0.07 um that Gat.d requires (SG13G2 Layout Rules Rev. 0.4, section 5.8). MN7 is therefore 0.30 um wide like MN9, and MP6 is as wide as MP2. The two gate rows of RXBUF_EN sit between its NMOS and PMOS bands, and tap cells in the rows above and below bound the bands from outside, so a finger in RXBUF_EN is at most 0.96 um wide for sg13_lv_nmos and 0.70 um for sg13_lv_pmos. The study checks only the limits given above, so it does not catch a PMOS finger between 0.70 um and 1.10 um in RXBUF_EN. The layout draws MN0, MN5 and MN4 in six fingers each, as the CDL gives them. BIASGEN draws its own bands and keeps only the limits given above.
 
 The pair uses the longest channel allowed, 0.50 um. At ss_m40 the threshold of the shorter devices is higher, so the longest channel leaves the most room for NTAIL with IN low. The replica pair in BIASGEN has the same size as the receiver's pair, and its MN4 the same size as the receiver's MN4.
 
-The duty-cycle error moves in opposite directions with temperature. At ss_m40 the fall of Y is the slower edge, and at 125 C and 150 C the rise is. The small mirror, 0.60 um by 0.30 um, and the wide tail device keep the duty-cycle error within 2.8 points at the hot corners and within 3.2 points at ss_m40, and the output inverter, with MN8 slightly wider than MP8, centres the two. In the sizing runs a larger mirror lowered the offset but pushed ss_125 and ss_150 past the duty-cycle limit at the 0.85 V swing. The cost of the small mirror is a systematic offset of about -15 mV, which the tables below report.
+The duty-cycle error moves in opposite directions with temperature. At ss_m40 the fall of Y, which follows the rise of NOUT, is the slower edge, and at 125 C and 150 C the rise of Y is. The first sizes, with MP2 at 0.60 um and MN8 at 0.70 um, met the limits in the schematic but gave +5.06 points at ss_m40 on the 0.65 V swing in the extracted netlist, just past the limit. The extracted netlist adds the drain and source junctions and the wiring, about 2.8 fF on NOUT and 2.2 fF on ND, and these slow the rise of NOUT most at ss_m40. MP2 is now 0.70 um against 0.60 um for MP1, so the output side of the mirror charges NOUT faster, and the systematic offset shrinks from about -15 mV to within about 7 mV. MN8 at 0.60 um then centres the hot and the cold corners. Changing the output inverter alone moved the hot corners about twice as fast as ss_m40, so it could not do this by itself. MP2 and MP6 are at the 0.70 um limit of the PMOS band.
 
 MN9 is sized for about 150 fF in eight fingers of 0.90 um by 1.90 um, which lay out more compactly than a few long fingers. The dc bench puts 144 fF to 189 fF on the whole VBIAS node over the seven corners and both swings, MN9 together with the gate of the replica MN4 and the drains on that node.
 
@@ -234,6 +234,8 @@ The figures follow the definitions of the specification. A delay runs from IN cr
 Results at tt_27 and ss_m40
 ---------------------------
 
+These are the schematic figures of the default run, ``PYTHONPATH=. .venv/bin/python -m nuswing.study``.
+
 .. list-table:: RXBUF_EN on BIASGEN, schematic, default run
    :header-rows: 1
    :widths: 30 14 14 14 14 14
@@ -245,28 +247,28 @@ Results at tt_27 and ss_m40
      - ss_m40, 0.65 V
      - Limit
    * - Rise delay (ps)
-     - 296
-     - 295
-     - 316
-     - 276
+     - 303
+     - 306
+     - 320
+     - 281
      -
    * - Fall delay (ps)
-     - 262
-     - 275
-     - 365
-     - 404
+     - 244
+     - 258
+     - 334
+     - 371
      -
    * - Delay (rx_delay)
-     - 296
-     - 295
-     - 365
-     - 404
+     - 303
+     - 306
+     - 334
+     - 371
      - 0 to 800 ps
    * - Duty-cycle error (rx_duty)
-     - -0.85
-     - -0.50
-     - +1.21
-     - +3.19
+     - -1.47
+     - -1.22
+     - +0.35
+     - +2.25
      - -5 to 5 points
    * - Logic errors (rx_logic)
      - 0
@@ -276,27 +278,27 @@ Results at tt_27 and ss_m40
      - 0
    * - Y high (rx_high)
      - 101.8
-     - 101.5
-     - 102.8
-     - 102.5
+     - 101.6
+     - 102.9
+     - 102.6
      - at least 95 % of VDD
    * - Y low (rx_low)
-     - -1.0
+     - -0.9
      - -0.7
-     - -3.0
-     - -2.7
+     - -2.8
+     - -2.6
      - -10 to 5 % of VDD
    * - Power (rx_power, stretch)
-     - 43.9
-     - 45.3
-     - 31.7
-     - 32.3
+     - 44.1
+     - 45.6
+     - 32.0
+     - 32.8
      - 0 to 60 uW
    * - Trip point minus VREF (rx_offset)
-     - -12.7
-     - -13.3
-     - -15.3
-     - -15.6
+     - -1.8
+     - -2.3
+     - -6.4
+     - -6.7
      - -30 to 30 mV
    * - Tail current, IN at 0 V (biasgen_tail)
      - 31.1
@@ -322,26 +324,26 @@ Results at tt_27 and ss_m40
      - 526
      - 581
      -
-   * - Supply current, EN low, IN at 0 V (rx_off_low)
-     - 1.00
-     - 0.98
+   * - Supply current, EN low, IN at 0 V (rx_off_low, nA)
+     - 0.996
+     - 0.975
      - 0.010
      - 0.010
      - 0 to 1000 nA
-   * - Supply current, EN low, IN at the swing (rx_off_high)
-     - 1.20
-     - 1.07
+   * - Supply current, EN low, IN at the swing (rx_off_high, nA)
+     - 1.194
+     - 1.064
      - 0.010
      - 0.010
      - 0 to 1000 nA
-   * - Supply current, EN low, IN clocked (rx_off_clocked)
-     - 5.6
+   * - Supply current, EN low, IN clocked (rx_off_clocked, nA)
+     - 5.612
      -
-     - 0.044
+     - 0.043
      -
      - 0 to 1000 nA
 
-Every row of the specification that these runs reach passes at both corners except rx_headroom_RXBUF_EN_s065, a stretch row. V(NTAIL) at the 0.65 V swing reaches 71 mV at tt_27 and 24 mV at ss_m40. MN0 must carry the whole tail with VREF at 0.52 V, close to its threshold at ss_m40. A wider pair or a smaller tail raises V(NTAIL) only slowly, and both cost speed or tail current at the hot corners.
+Every row of the specification that these runs reach passes at both corners except rx_headroom_RXBUF_EN_s065, a stretch row. V(NTAIL) at the 0.65 V swing reaches 71 mV at tt_27 and 24 mV at ss_m40. MN0 must carry the whole tail with VREF at 0.52 V, close to its threshold at ss_m40. A wider pair or a smaller tail raises V(NTAIL) only slowly, and both cost speed or tail current at the hot corners. The clocked off current is measured on the 0.85 V swing only.
 
 Bias at all seven corners
 -------------------------
@@ -434,7 +436,7 @@ Enabling a receiver
 
 In the enable bench the second receiver's EN rises in 50 ps, and the study counts the input cycles after EN crosses half of VDD until every later cycle of that receiver is correct with its duty-cycle error within the limit. It also reports the number of cycles until the cycle average of NGATE stays within 5 mV of its final value, the VBIAS dip below its average over the three cycles before the enable, and the worst duty-cycle error of the running receiver over the 10 cycles from the one in which EN rises.
 
-.. list-table:: Enable with one running receiver, EN edge 50 ps, default run
+.. list-table:: Enable with one running receiver, EN edge 50 ps, schematic, default run
    :header-rows: 1
    :widths: 30 14 14 14 14 14
 
@@ -463,22 +465,22 @@ In the enable bench the second receiver's EN rises in 50 ps, and the study count
      - 9.8
      -
    * - VBIAS dip (mV)
-     - 17.5
+     - 17.4
      - 18.4
      - 22.4
      - 28.6
      -
    * - Running receiver, worst duty-cycle error (rx_enable_neighbour)
-     - -0.90
-     - -0.61
-     - +1.23
-     - +3.21
+     - -1.52
+     - -1.33
+     - +0.36
+     - +2.26
      - -5 to 5 points
    * - Running receiver before the enable (points)
-     - -0.85
-     - -0.50
-     - +1.21
-     - +3.19
+     - -1.47
+     - -1.22
+     - +0.35
+     - +2.25
      -
 
 These runs use two receivers, not the eight of the rx_enable bench, which is not built yet. The rx_enable rows are judged here on the 0.85 V swing only, as the specification defines them, and the 0.65 V columns are for information.
@@ -488,7 +490,7 @@ Make-before-break enable (issue 4, case 1)
 
 The original plan gated MN34 from EN and MN35 from ENB, so that both conducted for an inverter delay at each EN edge. The study builds that variant from the same CDL with only the two gates moved, and runs it against the NOR gating at ss_m40 on the 0.85 V swing, with EN edges of 500 ps and 2 ns. The charge through MN34 and MN35 together counts, at each instant, the smaller of the two drain currents, so that it holds only current that passes through both switches from VBIAS to VSS. The charge drawn from VBIAS also holds the charge of the MN4 gate.
 
-.. list-table:: Enable gating at ss_m40, 0.85 V swing, default run
+.. list-table:: Enable gating at ss_m40, 0.85 V swing, schematic, default run
    :header-rows: 1
    :widths: 28 18 18 18 18
 
@@ -499,43 +501,43 @@ The original plan gated MN34 from EN and MN35 from ENB, so that both conducted f
      - NOR pair, 2 ns
    * - Charge through MN34 and MN35 together (fC)
      - 3.23
-     - 0.0000001
+     - 1e-07
      - 6.15
-     - 0.0000003
+     - 3e-07
    * - Charge drawn from VBIAS (fC)
      - 11.4
      - 7.7
      - 13.9
      - 7.2
    * - VBIAS dip (mV)
-     - 34.4
-     - 21.5
-     - 33.6
+     - 34.3
+     - 21.6
+     - 33.7
      - 19.8
    * - Running receiver, worst duty-cycle error (points)
-     - +1.24
-     - +1.21
-     - +1.21
-     - +1.21
+     - -0.37
+     - +0.35
+     - -1.24
+     - -0.65
    * - Largest change from its value before the enable (points)
-     - -0.69
-     - -0.57
-     - -1.53
-     - -0.96
+     - -0.72
+     - -0.60
+     - -1.59
+     - -1.00
    * - Cycles until the new receiver is correct
      - 0
      - 0
      - 0
      - 0
 
-The case held. With the original gating, VBIAS is shorted to VSS through both switches during the EN edge, and the charge grows with the edge time. The NOR pair removes that path and cuts the VBIAS dip by more than a third. With two receivers on the present BIASGEN, the NOR pair moves the running receiver's duty-cycle error by at most 0.96 points. The original gating moves it by 1.53 points with the 2 ns edge.
+The case held. With the original gating, VBIAS is shorted to VSS through both switches during the EN edge, and the charge grows with the edge time, from 3.2 fC at 500 ps to 6.2 fC at 2 ns. The NOR pair removes that path and lowers the VBIAS dip from 34.3 mV to 21.6 mV at 500 ps. With two receivers on the present BIASGEN, the NOR pair moves the running receiver's duty-cycle error by at most 1.00 points, and the original gating by 1.59 points with the 2 ns edge.
 
 Enable beside six other receivers (issue 4, case 3)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Eight receivers share one BIASGEN at ss_m40 on the 0.85 V swing, and one of them is enabled with a 500 ps EN edge beside a running one. The other six are either disabled or running in phase on the same IN.
 
-.. list-table:: One enable among eight receivers, ss_m40, 0.85 V swing, default run
+.. list-table:: One enable among eight receivers, ss_m40, 0.85 V swing, schematic, default run
    :header-rows: 1
    :widths: 40 30 30
 
@@ -543,32 +545,32 @@ Eight receivers share one BIASGEN at ss_m40 on the 0.85 V swing, and one of them
      - Six disabled
      - Six running in phase
    * - VBIAS ripple before the enable (mV)
-     - 1.4
-     - 7.6
+     - 1.3
+     - 7.3
    * - VBIAS dip (mV)
      - 21.2
-     - 18.2
+     - 18.1
    * - Running receiver, worst duty-cycle error (points)
-     - +1.21
-     - +1.17
+     - +0.35
+     - +0.31
    * - Largest change from its value before the enable (points)
-     - -0.58
-     - -0.46
+     - -0.60
+     - -0.48
 
-Running receivers hold their MN4 gates on VBIAS through MN34, so six of them add capacitance to the node and the dip is smaller, although the ripple is larger. In these runs the disabled case is the worse one for the dip and the change of the running receiver. Both stay well inside the rx_enable_neighbour limit.
+Running receivers hold their MN4 gates on VBIAS through MN34, so six of them add capacitance to the node and the dip is smaller, although the ripple is larger. In these runs the disabled case is the worse one for the dip, as the case predicted. Both stay well inside the rx_enable_neighbour limit.
 
-Transient figures at the other corners
---------------------------------------
+Transient figures at every corner
+---------------------------------
 
-The ``--pvt`` run repeats the tran, off and enable benches at the five other corners. Its figures at tt_27 and ss_m40 equal those of the default run.
+The ``--pvt`` run repeats the tran, off and enable benches at all seven corners. Its figures at tt_27 and ss_m40 equal those of the default run.
 
 .. code-block:: shell
 
    PYTHONPATH=. .venv/bin/python -m nuswing.study --pvt
 
-.. list-table:: 250 MHz figures at the other corners, --pvt run
+.. list-table:: 250 MHz figures at every corner, schematic, --pvt run
    :header-rows: 1
-   :widths: 16 12 12 12 12 12 12 12
+   :widths: 16 14 14 14 14 14 14
 
    * - Corner
      - Delay, 0.85 V (ps)
@@ -577,51 +579,223 @@ The ``--pvt`` run repeats the tran, off and enable benches at the five other cor
      - Duty error, 0.65 V (points)
      - Trip point minus VREF, 0.85 V (mV)
      - EN low, IN clocked (nA)
-     - Cycles until correct, 0.85 V
+   * - tt_27
+     - 303
+     - -1.47
+     - 306
+     - -1.22
+     - -1.8
+     - 5.612
+   * - ss_m40
+     - 334
+     - +0.35
+     - 371
+     - +2.25
+     - -6.4
+     - 0.043
    * - tt_m40
-     - 239
-     - -0.05
-     - 255
-     - +0.85
-     - -13.2
-     - 0.33
-     - 0
+     - 244
+     - -0.60
+     - 237
+     - +0.26
+     - -3.4
+     - 0.328
    * - tt_125
-     - 357
-     - -1.48
-     - 390
-     - -2.13
-     - -11.7
-     - 61.6
-     - 0
+     - 366
+     - -2.16
+     - 410
+     - -3.05
+     - 1.3
+     - 61.560
    * - ss_27
-     - 439
-     - -1.11
-     - 417
-     - +0.65
-     - -15.5
-     - 1.6
-     - 0
+     - 448
+     - -2.08
+     - 403
+     - -0.41
+     - -5.6
+     - 1.552
    * - ss_125
-     - 535
-     - -2.52
-     - 536
-     - -2.24
-     - -16.3
-     - 22.8
-     - 0
+     - 548
+     - -3.57
+     - 558
+     - -3.53
+     - -4.0
+     - 22.780
    * - ss_150
-     - 549
-     - -2.66
-     - 561
-     - -2.73
-     - -16.7
-     - 40.4
-     - 0
+     - 562
+     - -3.71
+     - 586
+     - -4.08
+     - -3.7
+     - 40.410
+   * - Limit
+     - 0 to 800
+     - -5 to 5
+     - 0 to 800
+     - -5 to 5
+     - -30 to 30
+     - 0 to 1000
 
-No logic error occurs at any corner, and every binding row that the study judges passes at all seven corners. Over all seven corners and both swings the duty-cycle error stays between -2.73 and +3.19 points and the delay at most 561 ps.
+No logic error occurs at any corner, and every binding row that the study judges passes at all seven corners. Over all seven corners and both swings the duty-cycle error stays between -4.08 and +2.25 points and the delay at most 586 ps.
+
+Results after extraction
+------------------------
+
+With ``--extracted`` the study simulates ``build/extracted/RXBUF_EN.spice`` and ``build/extracted/BIASGEN.spice``, the netlists that ``signoff extract signoff/nuswing.toml`` writes from the drawn layouts, with their junctions and wiring capacitance. It runs the dc, tran and off benches but not the enable benches, which probe MN34 and MN35 by name, a name that extracted devices lose. In this mode the DC tail figure is the receiver's supply current with IN at 0 V, which equals the MN4 current, and a test compares the two at tt_27. These runs are the project's own check of the layout. Sign-off judges the same netlists with its own benches, which are not built yet.
+
+.. code-block:: shell
+
+   signoff extract signoff/nuswing.toml
+   PYTHONPATH=. .venv/bin/python -m nuswing.study --extracted --pvt
+
+.. list-table:: RXBUF_EN on BIASGEN, extracted netlists, --extracted --pvt run
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure (row)
+     - tt_27, 0.85 V
+     - tt_27, 0.65 V
+     - ss_m40, 0.85 V
+     - ss_m40, 0.65 V
+     - Limit
+   * - Rise delay (ps)
+     - 322
+     - 350
+     - 340
+     - 316
+     -
+   * - Fall delay (ps)
+     - 302
+     - 316
+     - 429
+     - 468
+     -
+   * - Delay (rx_delay)
+     - 322
+     - 350
+     - 429
+     - 468
+     - 0 to 800 ps
+   * - Duty-cycle error (rx_duty)
+     - -0.50
+     - -0.83
+     - +2.23
+     - +3.82
+     - -5 to 5 points
+   * - Logic errors (rx_logic)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Y high (rx_high)
+     - 101.1
+     - 100.9
+     - 101.8
+     - 101.6
+     - at least 95 % of VDD
+   * - Y low (rx_low)
+     - -0.7
+     - -0.4
+     - -2.1
+     - -1.9
+     - -10 to 5 % of VDD
+   * - Power (rx_power, stretch)
+     - 44.4
+     - 45.9
+     - 32.3
+     - 33.2
+     - 0 to 60 uW
+   * - Trip point minus VREF (rx_offset)
+     - -1.8
+     - -2.3
+     - -6.4
+     - -6.7
+     - -30 to 30 mV
+   * - Supply current, EN low, IN at 0 V (rx_off_low, nA)
+     - 0.987
+     - 0.966
+     - 0.009
+     - 0.009
+     - 0 to 1000 nA
+   * - Supply current, EN low, IN at the swing (rx_off_high, nA)
+     - 1.187
+     - 1.057
+     - 0.009
+     - 0.009
+     - 0 to 1000 nA
+
+.. list-table:: 250 MHz figures at every corner, extracted netlists, --extracted --pvt run
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Delay, 0.85 V (ps)
+     - Duty error, 0.85 V (points)
+     - Delay, 0.65 V (ps)
+     - Duty error, 0.65 V (points)
+     - Trip point minus VREF, 0.85 V (mV)
+     - EN low, IN clocked (nA)
+   * - tt_27
+     - 322
+     - -0.50
+     - 350
+     - -0.83
+     - -1.8
+     - 11.760
+   * - ss_m40
+     - 429
+     - +2.23
+     - 468
+     - +3.82
+     - -6.4
+     - 0.202
+   * - tt_m40
+     - 274
+     - +0.39
+     - 294
+     - +0.92
+     - -3.4
+     - 1.601
+   * - tt_125
+     - 391
+     - -1.25
+     - 470
+     - -3.10
+     - 1.3
+     - 67.820
+   * - ss_27
+     - 475
+     - -0.30
+     - 485
+     - +0.72
+     - -5.6
+     - 4.590
+   * - ss_125
+     - 582
+     - -1.95
+     - 636
+     - -3.09
+     - -4.0
+     - 29.690
+   * - ss_150
+     - 597
+     - -2.13
+     - 667
+     - -3.77
+     - -3.7
+     - 47.360
+   * - Limit
+     - 0 to 800
+     - -5 to 5
+     - 0 to 800
+     - -5 to 5
+     - -30 to 30
+     - 0 to 1000
+
+Every binding row that the study judges passes at all seven corners on the extracted netlists, and no logic error occurs. The duty-cycle error stays between -3.77 and +3.82 points and the delay at most 667 ps. Against the schematic, extraction slows the fall of Y at ss_m40 most, which moves the cold corner up and the hot corners less.
 
 What the study does not cover
 -----------------------------
 
-The study runs only the schematics. It does not run the mismatch models, so rx_mismatch_RXBUF_EN_s085 is not judged here. It does not run the 1 GHz bench, the VREF window, the start-up bench or the off-state comparison of an NMOS and a PMOS switch. The enable runs stop at eight receivers with one being enabled, and the case of seven enabled at once (rx_enable_all) is not run.
+The study does not run the mismatch models, so rx_mismatch_RXBUF_EN_s085 is not judged here. It does not run the 1 GHz bench, the VREF window, the start-up bench or the off-state comparison of an NMOS and a PMOS switch. The enable runs use the schematics only and stop at eight receivers with one being enabled, and the case of seven enabled at once (rx_enable_all) is not run.
