@@ -195,7 +195,7 @@ The RXBUF_EN layout sets two rules on these sizes. Devices that share a diffusio
 
 The pair uses the longest channel allowed, 0.50 um. At ss_m40 the threshold of the shorter devices is higher, so the longest channel leaves the most room for NTAIL with IN low. The replica pair in BIASGEN has the same size as the receiver's pair, and its MN4 the same size as the receiver's MN4.
 
-The duty-cycle error moves in opposite directions with temperature. At ss_m40 the fall of Y, which follows the rise of NOUT, is the slower edge, and at 125 C and 150 C the rise of Y is. The first sizes, with MP2 at 0.60 um and MN8 at 0.70 um, met the limits in the schematic but gave +5.06 points at ss_m40 on the 0.65 V swing in the extracted netlist, just past the limit. The extracted netlist adds the drain and source junctions and the wiring, about 2.8 fF on NOUT and 2.2 fF on ND, and these slow the rise of NOUT most at ss_m40. MP2 is now 0.70 um against 0.60 um for MP1, so the output side of the mirror charges NOUT faster, and the systematic offset shrinks from about -15 mV to within about 7 mV. MN8 at 0.60 um then centres the hot and the cold corners. Changing the output inverter alone moved the hot corners about twice as fast as ss_m40, so it could not do this by itself. MP2 and MP6 are at the 0.70 um limit of the PMOS band.
+The duty-cycle error moves in opposite directions with temperature. At ss_m40 the fall of Y, which follows the rise of NOUT, is the slower edge, and at 125 C and 150 C the rise of Y is. The first sizes, with MP2 at 0.60 um and MN8 at 0.70 um, met the limits in the schematic but gave +5.06 points at ss_m40 on the 0.65 V swing in an ``--extracted --pvt`` run of the earlier layout, just past the limit. That run is not repeated on this page. The extracted netlist adds the drain and source junctions and the wiring, about 2.8 fF on NOUT and 2.2 fF on ND, and these slow the rise of NOUT most at ss_m40. MP2 is now 0.70 um against 0.60 um for MP1, so the output side of the mirror charges NOUT faster, and the systematic offset shrinks from about -15 mV to within about 7 mV. MN8 at 0.60 um then centres the hot and the cold corners. Changing the output inverter alone moved the hot corners about twice as fast as ss_m40, so it could not do this by itself. MP2 and MP6 are at the 0.70 um limit of the PMOS band.
 
 MN9 is sized for about 150 fF in eight fingers of 0.90 um by 1.90 um, which lay out more compactly than a few long fingers. The dc bench puts 144 fF to 189 fF on the whole VBIAS node over the seven corners and both swings, MN9 together with the gate of the replica MN4 and the drains on that node.
 
