@@ -88,23 +88,16 @@ class Receiver:
     def link(self, x, y0, y1):
         return self.d.rect("Metal1", x - HALF, y0, x + HALF, y1)
 
+    def cut(self, layer, x, y):
+        half = self.rules.nm("V1.a" if layer == "Via1" else "Vn.a") // 2
+        self.d.rect(layer, x - half, y - half, x + half, y + half)
+
     def via(self, x, y, left=VIA_REACH, right=VIA_REACH):
-        half = self.rules.nm("V1.a") // 2
-        self.d.rect("Via1", x - half, y - half, x + half, y + half)
+        self.cut("Via1", x, y)
         self.d.rect("Metal2", x - left, y - M2_HALF, x + right, y + M2_HALF)
 
     def via2(self, x, y):
-        half = self.rules.nm("Vn.a") // 2
-        self.d.rect("Via2", x - half, y - half, x + half, y + half)
-
-    def metal2(self, y, x0, x1):
-        """A horizontal Metal2 run over vias at x0 and x1, long enough for Mn.d."""
-        shortest = geometry.snap_up(self.rules["Mn.d"] * 1e6 / (2 * M2_HALF))
-        left, right = x0 - VIA_REACH, x1 + VIA_REACH
-        if right - left < shortest:
-            grow = geometry.snap_up((shortest - (right - left)) / 2)
-            left, right = left - grow, right + grow
-        self.d.rect("Metal2", left, y - M2_HALF, right, y + M2_HALF)
+        self.cut("Via2", x, y)
 
 
 def check_bands():
@@ -190,14 +183,13 @@ def draw(rules):
     r.via(u1, y["n_high"])
     r.strip("nmos", drain, width("MN34"))
     r.via(drain, y["n_high"])
-    r.metal2(y["n_high"], u1, drain)
+    geometry.track(d, y["n_high"], u1, drain)
     r.link(mn34_head, n_pad0, n_pad0 + 430)
     r.via(mn34_head, y["n_gate"])
 
     # Stack VBIAS from the MN34 source onto its Metal3 pin; the Metal2 landing reaches right for Mn.d
     r.strip("nmos", u2, width("MN34"), high=template.VBIAS_Y + VIA_REACH)
-    half = rules.nm("V1.a") // 2
-    d.rect("Via1", u2 - half, template.VBIAS_Y - half, u2 + half, template.VBIAS_Y + half)
+    r.cut("Via1", u2, template.VBIAS_Y)
     d.rect("Metal2", u2 - M2_HALF, template.VBIAS_Y - VIA_REACH, u2 + 575, template.VBIAS_Y + VIA_REACH)
     r.via2(u2, template.VBIAS_Y)
 
@@ -233,7 +225,7 @@ def draw(rules):
     vref_x = p[2]
     r.gate("nmos", *r.fingers(mn0), vref_x)
     r.link(vref_x, n_pad0, n_pad0 + 430)
-    d.rect("Via1", vref_x - half, r.pad_y["nmos"] - half, vref_x + half, r.pad_y["nmos"] + half)
+    r.cut("Via1", vref_x, r.pad_y["nmos"])
     d.rect("Metal2", vref_x - M2_HALF, n_pad0, vref_x + M2_HALF, template.VREF_Y + VIA_REACH)
     r.via2(vref_x, template.VREF_Y)
 
@@ -261,9 +253,9 @@ def draw(rules):
     r.via2(q2, 1890)
 
     # Join the pair's drains and tails
-    r.metal2(y["n_high"], p[1], last_nd)
-    r.metal2(y["n_high"], first_nout, p[11])
-    r.metal2(y["n_low"], mn4.strips[0], p[-1])
+    geometry.track(d, y["n_high"], p[1], last_nd)
+    geometry.track(d, y["n_high"], first_nout, p[11])
+    geometry.track(d, y["n_low"], mn4.strips[0], p[-1])
 
     # Bring IN out on a Metal1 pin over the free pmos band
     pitch_x = template.TRACK_X_PITCH
@@ -287,11 +279,11 @@ def draw(rules):
     d.pin("Y", "Metal1", (w1 - HALF, y_bottom - 50, w1 + HALF, y_top + 50), direction="OUTPUT")
 
     # Run the long nets on Metal2 and EN on Metal3
-    r.metal2(y["p_strip"], s[0], t[3])
-    r.metal2(y["p_gate"], s[2], u0)
-    r.metal2(y["n_gate"], s[4], mn34_head)
-    r.metal2(y["p_gate"], u1, v1)
-    r.metal2(y["p_strip"], first_nout, head)
+    geometry.track(d, y["p_strip"], s[0], t[3])
+    geometry.track(d, y["p_gate"], s[2], u0)
+    geometry.track(d, y["n_gate"], s[4], mn34_head)
+    geometry.track(d, y["p_gate"], u1, v1)
+    geometry.track(d, y["p_strip"], first_nout, head)
     d.rect("Metal3", x_en - VIA_REACH, 1890 - M2_HALF, q2 + VIA_REACH, 1890 + M2_HALF)
 
     # Close the cell on the template
