@@ -2,6 +2,7 @@
 
 PYTHON := .venv/bin/python
 CONFIG := signoff/nuswing.toml
+LIBRARY_CONFIG := signoff/library.toml
 RX065_CONFIG := signoff/nuswing_rx065.toml
 PVT_CONFIG := signoff/nuswing_pvt.toml
 GENERATORS := $(wildcard nuswing/*.py nuswing/cells/*.py) rules/sg13g2.toml
@@ -29,7 +30,7 @@ $(STAMPS)/drawn: .venv/installed $(GENERATORS)
 	mkdir -p $(STAMPS) && touch $@
 
 # Extracted netlists
-$(STAMPS)/extracted: $(STAMPS)/drawn $(SCHEMATICS) $(CONFIG)
+$(STAMPS)/extracted: $(STAMPS)/drawn $(SCHEMATICS) $(CONFIG) $(LIBRARY_CONFIG)
 	signoff extract $(CONFIG)
 	touch $@
 

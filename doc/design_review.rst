@@ -134,3 +134,25 @@ Issue 4 cases
      - The bench did not say what the other six receivers do. Running receivers help to charge the new tail gate, so a bench with them running could pass while a lightly loaded BIASGEN fails.
      - rx_enable_neighbour is the worse of two runs, one with the other six disabled and one with them running in phase.
      - A rule of the rx_enable bench, open in ``release1:bench:rx_enable`` and ``nuswing:spec:rx_enable_neighbour``. The enable study on the receiver design page runs both cases in the schematic, and the VBIAS dip is the larger with the other six disabled.
+
+Probes of the first layouts
+---------------------------
+
+The first layouts of TAPCELL, BIASGEN and RXBUF_EN were placed and routed among the kit's cells. The findings below come from that probe and from the review of the change that followed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - P2
+     - Rows that mix nuswing cells with the kit's sg13g2_stdcell cells gave 203 markers in the kit's DRC (Cnt.b 70, Act.b 64, pSD.b 44, NW.b 25), all where a nuswing cell meets a kit cell. TAPCELL's rail contacts sat on its sides, its tie Activ and pSD stopped short of them, and the nuswing NWell started 0.05 um above the kit's.
+     - NWell starts at y = 1.75 um, the pSD band runs from 1.76 to 3.60 um and 0.07 um past each side, and TAPCELL's ties run side to side with a contact on every vertical track and the ptap's pSD ending at 0.18 um, all as in the kit's cells.
+     - The abutment check of ``signoff run signoff/nuswing.toml`` with thirteen kit cells in ``library.abuts`` of ``signoff/library.toml``, every pair in every flip. The same check on the layouts before the fix failed eight rules (Act.b 220, Cnt.b 113, pSD.b 109, NW.b 61, pSD.k 9, pSD.j 5, pSD.d 3 and pSD.c1 1). ``edge_problems`` in ``tests/test_template.py`` holds every cell to the kit's edges.
+   * - R11
+     - With NWell at 1.75 um, N+ Activ may reach only 1.44 um (NW.d), but the NMOS fingers of RXBUF_EN ended at 1.46 um, and BIASGEN's 0.95 um fingers no longer fitted above the tie's pSD.
+     - The NMOS band runs from 0.48 to 1.44 um and the PMOS band up to 3.30 um. RXBUF_EN's fingers hang from 1.44 um, and BIASGEN takes its band from TAPCELL's drawn ties. A device wider than its band takes more fingers, but the widest fingers of today's sizes (0.95 um in MN4, MN34 and BIASGEN's replica of MN4) fit the 0.96 um band, so no device changed.
+     - The drc and abutment checks of ``signoff run signoff/nuswing.toml``, and ``edge_problems`` in ``tests/test_template.py``, which refuses N+ Activ outside the band.

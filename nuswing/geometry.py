@@ -172,9 +172,9 @@ def nwell(d):
 
 
 def psd_band(d):
-    """pSD over the whole pmos band, side to side, so that abutted cells merge it."""
-    bottom = template.PMOS_BOTTOM - d.rules.nm("pSD.i")
-    d.rect("pSD", 0, bottom, d.width, template.PSD_TOP)
+    """pSD over the whole pmos band and past both sides, as the kit's cells draw it."""
+    past = template.PSD_PAST_SIDE
+    d.rect("pSD", -past, template.PSD_BOTTOM, d.width + past, template.PSD_TOP)
 
 
 def bias_track(d, net, y):
@@ -186,16 +186,26 @@ def bias_track(d, net, y):
 # Ties
 
 def tie(d, kind, x0, x1, y):
-    """An ntap1 or ptap1 strip centred at y from x0 to x1, contacted to Metal1."""
+    """An ntap1 or ptap1 strip centred at y from x0 to x1, with a Cont on every vertical track.
+
+    The contacts sit on the tracks, as the kit's rail ties do, so that ties of abutted cells of either
+    library keep Cnt.b. A ptap's pSD reaches PSD_PAST_SIDE past both ends, as the kit's does.
+    """
     size, enclosure = d.rules.nm("Cnt.a"), d.rules.nm("Cnt.c")
-    half = size // 2 + enclosure
+    half = template.TIE_HALF
+    if half < size // 2 + enclosure:
+        raise ValueError(f"{d.name}: a tie of {2 * half} nm does not enclose a Cont by Cnt.c")
     activ = d.rect("Activ", x0, y - half, x1, y + half)
-    contact_row(d, y, x0 + enclosure, x1 - enclosure)
+    columns = [x for x in range(template.TRACK_X0, x1, template.TRACK_X_PITCH) if x - size // 2 - enclosure >= x0 and x + size // 2 + enclosure <= x1]
+    if not columns:
+        raise ValueError(f"{d.name}: the {kind} from {x0} to {x1} nm holds no vertical track")
+    for x in columns:
+        d.rect("Cont", x - size // 2, y - size // 2, x + size // 2, y + size // 2)
     if kind == "ptap":
-        grow = d.rules.nm("pSD.c1")
-        width = x1 - x0 + 2 * grow
-        height = max(2 * (half + grow), snap_up(d.rules["pSD.k"] * 1e6 / width, 2 * d.rules.nm("grid")))
-        d.rect("pSD", x0 - grow, y - height // 2, x1 + grow, y + height // 2)
+        past, grow = template.PSD_PAST_SIDE, d.rules.nm("pSD.c1")
+        if (x1 - x0 + 2 * past) * 2 * (half + grow) < d.rules["pSD.k"] * 1e6:
+            raise ValueError(f"{d.name}: the ptap's pSD from {x0} to {x1} nm is under pSD.k")
+        d.rect("pSD", x0 - past, y - half - grow, x1 + past, y + half + grow)
     return activ
 
 

@@ -137,10 +137,13 @@ def release_of(text):
 
 
 def configurations(root):
-    """Configuration names that signoff/ holds or plans, by their .toml or .limits.toml files."""
+    """Configuration names that signoff/ holds or plans, by their .limits.toml files or .toml files with an include.
+
+    A file without an include, such as the shared library.toml, is a part that configurations include.
+    """
     folder = Path(root) / "signoff"
     names = {path.name.removesuffix(".limits.toml") for path in folder.glob("*.limits.toml")}
-    names |= {path.stem for path in folder.glob("*.toml") if not path.name.endswith(".limits.toml")}
+    names |= {path.stem for path in folder.glob("*.toml") if not path.name.endswith(".limits.toml") and "include" in read_toml(path)}
     return names
 
 

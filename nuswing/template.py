@@ -17,22 +17,29 @@ VBIAS_Y = TRACK_Y0 + 3 * TRACK_Y_PITCH
 VREF_Y = TRACK_Y0 + 5 * TRACK_Y_PITCH
 BIAS_INSET = 120
 
-NWELL_BOTTOM = 1800
+# Kit edges
+# NWell, pSD and the rail ties stop where the kit's sg13g2_stdcell cells stop theirs, so that either
+# library abuts the other. NWell keeps NW.d (0.31 um, section 5.1) from N+ Activ at 1.44 um, the pSD
+# band keeps pSD.j (0.30 um, section 5.10) from the NMOS gates and pSD.d1 (0.03 um) from the ntap.
+NWELL_BOTTOM = 1750
 NWELL_TOP = 4170
 NWELL_PAST_SIDE = 240
+PSD_BOTTOM = 1760
+PSD_TOP = 3600
+PSD_PAST_SIDE = 70
+TIE_HALF = 150
 
 # Tap policy
 TAP_PITCH_SITES = 75
 WIDEST_ROW_CELL = 34000
 
 # Device bands
-# A TAPCELL in the next row reaches across the shared rails, so NMOS gates keep pSD.j clear of its
-# ptap pSD (0.195 um), pSD stops pSD.d1 short of its ntap Activ (3.63 um) and PMOS gates keep pSD.i inside that.
-NMOS_TOP = 1460
-NMOS_LOWEST = 495
+# A tie on the next rail reaches across it, so NMOS gates keep pSD.j clear of its ptap pSD (0.18 um)
+# and PMOS gates keep pSD.i inside the pSD band, which stops at 3.60 um.
+NMOS_TOP = 1440
+NMOS_LOWEST = 480
 PMOS_BOTTOM = 2600
 PMOS_HIGHEST = 3300
-PSD_TOP = 3600
 NMOS_STRIP_LOWEST = 440
 PMOS_STRIP_HIGHEST = 3340
 

@@ -84,6 +84,13 @@ def test_whole_configuration_before_it_runs_is_allowed(tmp_path):
     assert problems("whole_configuration.pending", case_root(tmp_path, ["nuswing_pvt"])) == []
 
 
+def test_shared_part_is_no_configuration(tmp_path):
+    root = case_root(tmp_path, ["nuswing"])
+    (root / "signoff" / "library.toml").write_text('[library]\ncells = ["TAPCELL"]\n')
+    found = release.row_problems(release.parse_pending("library:drc  a part that configurations include\n"), root)
+    assert len(found) == 1 and "no configuration" in found[0].why
+
+
 def test_whole_configuration_after_it_runs_is_refused(tmp_path):
     (found,) = problems("whole_configuration.pending", case_root(tmp_path, ["nuswing"]))
     assert "signoff/nuswing.toml" in found.why

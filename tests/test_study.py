@@ -423,7 +423,7 @@ def test_original_enable_gates_the_switches_from_en_and_enb():
 LIMIT_CASES = [
     ("biasgen_tail_s085", [15.0, 45.0], [14.99, 45.01]),
     ("biasgen_tail_s065", [15.0, 45.0], [14.99, 45.01]),
-    ("biasgen_supply", [40.0], [40.01]),
+    ("biasgen_supply", [15.0], [15.01]),
     ("rx_headroom_RXBUF_EN_s065", [100.0], [99.99]),
     ("rx_offset_RXBUF_EN_s085", [-30.0, 30.0], [-30.01, 30.01]),
     ("rx_high_RXBUF_EN_s085", [95.0], [94.99]),
@@ -432,7 +432,7 @@ LIMIT_CASES = [
     ("rx_duty_RXBUF_EN_s085", [-5.0, 5.0], [-5.01, 5.01]),
     ("rx_duty_RXBUF_EN_s065", [-5.0, 5.0], [-5.01, 5.01]),
     ("rx_delay_RXBUF_EN_s085", [0.0, 800.0], [-0.01, 800.01]),
-    ("rx_power_RXBUF_EN_s085", [60.0], [60.01]),
+    ("rx_power_RXBUF_EN_s085", [30.0], [30.01]),
     ("rx_enable_settle", [0, 4], [-1, 5]),
     ("rx_enable_neighbour", [-5.0, 5.0], [-5.01, 5.01]),
     ("rx_off_clocked", [0.0, 1000.0], [-0.01, 1000.01]),

@@ -14,6 +14,13 @@ TRACK_X0, TRACK_X_PITCH = 240, 480
 TRACK_Y0, TRACK_Y_PITCH, TRACK_ROWS = 210, 420, 9
 BIAS_WIDTH, BIAS_INSET, BIAS = 200, 120, {"VBIAS": 1470, "VREF": 2310}
 
+# Edges of the kit's sg13g2_stdcell cells in nm, read from its GDS
+NWELL = (-240, 1750, 240, 4170)
+PSD_BAND = (-70, 1760, 70, 3600)
+PTAP_PSD = (-70, -180, 70, 180)
+TIES = {"VSS": (-150, 150), "VDD": (3630, 3930)}
+N_ACTIV = (480, 1440)
+
 
 def crossings(width):
     return [(x, TRACK_Y0 + k * TRACK_Y_PITCH) for x in range(TRACK_X0, width, TRACK_X_PITCH) for k in range(TRACK_ROWS)]
@@ -71,7 +78,36 @@ def bias_pin_problems(d):
     return problems
 
 
-CHECKS = [size_problems, rail_problems, signal_pin_problems, bias_pin_problems]
+def edge_problems(d):
+    """NWell, pSD and rail ties where the kit's cells have theirs, and N+ Activ inside its band."""
+    problems = []
+    grown = lambda edges: (edges[0], edges[1], d.width + edges[2], edges[3])
+    nwell = d.shapes.get("NWell", [])
+    if nwell != [grown(NWELL)]:
+        problems.append(f"NWell is {nwell}, not {grown(NWELL)}")
+    ties = [rect for rect in d.shapes.get("Activ", []) if rect[1] < 0 or rect[3] > d.height]
+    for rect in d.shapes.get("pSD", []):
+        if rect not in (grown(PSD_BAND), grown(PTAP_PSD)):
+            problems.append(f"pSD {rect} is neither the band {grown(PSD_BAND)} nor a ptap's {grown(PTAP_PSD)}")
+        if rect == grown(PTAP_PSD) and not ties:
+            problems.append("a cell without ties draws the ptap's pSD")
+    for rect in ties:
+        if rect not in [(0, y0, d.width, y1) for y0, y1 in TIES.values()]:
+            problems.append(f"tie Activ {rect} does not run side to side as the kit's")
+    contacts = [rect for rect in d.shapes.get("Cont", []) if rect[1] < 0 or rect[3] > d.height]
+    for x0, _, x1, _ in contacts:
+        if (x0 + x1) // 2 % TRACK_X_PITCH != TRACK_X0:
+            problems.append(f"rail Cont centred at x = {(x0 + x1) // 2} is off the vertical tracks")
+    psd = d.shapes.get("pSD", [])
+    for rect in d.shapes.get("Activ", []):
+        if rect in ties or any(p[0] <= rect[0] and p[1] <= rect[1] and rect[2] <= p[2] and rect[3] <= p[3] for p in psd):
+            continue
+        if rect[1] < N_ACTIV[0] or rect[3] > N_ACTIV[1]:
+            problems.append(f"N+ Activ {rect} leaves the band from {N_ACTIV[0]} to {N_ACTIV[1]} nm")
+    return problems
+
+
+CHECKS = [size_problems, rail_problems, signal_pin_problems, bias_pin_problems, edge_problems]
 
 
 # Every cell
@@ -106,7 +142,9 @@ class Sample:
     shapes: dict = dataclasses.field(default_factory=dict)
 
     def __post_init__(self):
-        self.shapes = {"prBoundary": [(0, 0, self.width, self.height)], "Metal3": []}
+        self.shapes = {"prBoundary": [(0, 0, self.width, self.height)], "Metal3": [],
+                       "NWell": [(-240, 1750, self.width + 240, 4170)], "pSD": [(-70, 1760, self.width + 70, 3600)],
+                       "Activ": [(480, 480, 1440, 1440), (480, 2600, 1440, 3300)]}
         self.pins = [Pin("VSS", "Metal1", (0, -220, self.width, 220)), Pin("VDD", "Metal1", (0, 3560, self.width, 4000)),
                      Pin("A", "Metal1", (720, 1050, 880, 1210)),
                      Pin("VBIAS", "Metal3", (120, 1370, self.width - 120, 1570)), Pin("VREF", "Metal3", (120, 2210, self.width - 120, 2410))]
@@ -162,3 +200,33 @@ def test_metal3_without_bias_pins_is_refused():
     sample = Sample()
     sample.pins = [pin for pin in sample.pins if pin.net not in BIAS]
     assert bias_pin_problems(sample)
+
+
+@pytest.mark.parametrize("layer, index, rect", [
+    ("NWell", 0, (-240, 1755, 2160, 4170)), ("NWell", 0, (-235, 1750, 2160, 4170)),
+    ("pSD", 0, (-70, 1765, 1990, 3600)), ("pSD", 0, (-65, 1760, 1990, 3600)), ("pSD", 0, (-70, 1760, 1990, 3605)),
+    ("Activ", 0, (480, 475, 1440, 1440)), ("Activ", 0, (480, 480, 1440, 1445)),
+])
+def test_edge_one_step_off_is_refused(layer, index, rect):
+    sample = Sample()
+    sample.shapes[layer][index] = rect
+    assert edge_problems(sample)
+
+
+def test_tie_one_step_short_of_a_side_is_refused():
+    sample = Sample()
+    sample.shapes["Activ"].append((5, 3630, 1920, 3930))
+    assert edge_problems(sample)
+
+
+def test_rail_contact_off_the_tracks_is_refused():
+    sample = Sample()
+    sample.shapes["Activ"].append((0, 3630, 1920, 3930))
+    sample.shapes["Cont"] = [(165, 3700, 325, 3860)]
+    assert edge_problems(sample)
+
+
+def test_ptap_psd_without_ties_is_refused():
+    sample = Sample()
+    sample.shapes["pSD"].append((-70, -180, 1990, 180))
+    assert edge_problems(sample)

@@ -641,7 +641,7 @@ No logic error occurs at any corner, and every binding row that the study judges
 Results after extraction
 ------------------------
 
-With ``--extracted`` the study simulates ``build/extracted/RXBUF_EN.spice`` and ``build/extracted/BIASGEN.spice``, the netlists that ``signoff extract signoff/nuswing.toml`` writes from the drawn layouts, with their junctions and wiring capacitance. It runs the dc, tran and off benches but not the enable benches, which probe MN34 and MN35 by name, a name that extracted devices lose. In this mode the DC tail figure is the receiver's supply current with IN at 0 V, which equals the MN4 current, and a test compares the two at tt_27. These runs are the project's own check of the layout. Sign-off judges the same netlists with its own benches, which are not built yet.
+With ``--extracted`` the study simulates ``build/extracted/RXBUF_EN.spice`` and ``build/extracted/BIASGEN.spice``, the netlists that ``signoff extract signoff/nuswing.toml`` writes from the drawn layouts, with their junctions and wiring capacitance. The figures below come from the layouts drawn on the kit's cell edges, with NWell from 1.75 um and the NMOS fingers hanging from 1.44 um. Against the layouts before that change the delays moved by at most 1 ps, the duty-cycle errors by at most 0.01 points and the off-state currents by under 1 %. It runs the dc, tran and off benches but not the enable benches, which probe MN34 and MN35 by name, a name that extracted devices lose. In this mode the DC tail figure is the receiver's supply current with IN at 0 V, which equals the MN4 current, and a test compares the two at tt_27. These runs are the project's own check of the layout. Sign-off judges the same netlists with its own benches, which are not built yet.
 
 .. code-block:: shell
 
@@ -668,19 +668,19 @@ With ``--extracted`` the study simulates ``build/extracted/RXBUF_EN.spice`` and 
      - 302
      - 316
      - 429
-     - 468
+     - 469
      -
    * - Delay (rx_delay)
      - 322
      - 350
      - 429
-     - 468
+     - 469
      - 0 to 800 ps
    * - Duty-cycle error (rx_duty)
      - -0.50
      - -0.83
      - +2.23
-     - +3.82
+     - +3.83
      - -5 to 5 points
    * - Logic errors (rx_logic)
      - 0
@@ -742,49 +742,49 @@ With ``--extracted`` the study simulates ``build/extracted/RXBUF_EN.spice`` and 
      - 350
      - -0.83
      - -1.8
-     - 11.760
+     - 11.72
    * - ss_m40
      - 429
      - +2.23
-     - 468
-     - +3.82
+     - 469
+     - +3.83
      - -6.4
-     - 0.202
+     - 0.200
    * - tt_m40
      - 274
      - +0.39
      - 294
      - +0.92
      - -3.4
-     - 1.601
+     - 1.591
    * - tt_125
      - 391
      - -1.25
      - 470
      - -3.10
      - 1.3
-     - 67.820
+     - 67.78
    * - ss_27
      - 475
      - -0.30
      - 485
      - +0.72
      - -5.6
-     - 4.590
+     - 4.570
    * - ss_125
-     - 582
+     - 583
      - -1.95
      - 636
      - -3.09
      - -4.0
-     - 29.690
+     - 29.65
    * - ss_150
      - 597
      - -2.13
      - 667
-     - -3.77
+     - -3.78
      - -3.7
-     - 47.360
+     - 47.32
    * - Limit
      - 0 to 800
      - -5 to 5
@@ -793,7 +793,7 @@ With ``--extracted`` the study simulates ``build/extracted/RXBUF_EN.spice`` and 
      - -30 to 30
      - 0 to 1000
 
-Every binding row that the study judges passes at all seven corners on the extracted netlists, and no logic error occurs. The duty-cycle error stays between -3.77 and +3.82 points and the delay at most 667 ps. Against the schematic, extraction slows the fall of Y at ss_m40 most, which moves the cold corner up and the hot corners less.
+Every binding row that the study judges passes at all seven corners on the extracted netlists, and no logic error occurs. The duty-cycle error stays between -3.78 and +3.83 points and the delay at most 667 ps. Against the schematic, extraction slows the fall of Y at ss_m40 most, which moves the cold corner up and the hot corners less.
 
 What the study does not cover
 -----------------------------

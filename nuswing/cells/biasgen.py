@@ -112,8 +112,9 @@ def draw(rules):
     d.boundary()
     geometry.nwell(d)
 
-    # Stop the pSD band short of the VDD rail, because geometry.psd_band reaches over the ntap of a TAPCELL in the row above.
-    d.rect("pSD", 0, psd[0], d.width, psd[1])
+    geometry.psd_band(d)
+    if psd[0] < template.PSD_BOTTOM or psd[1] > template.PSD_TOP:
+        raise ValueError(f"BIASGEN: MP0 needs pSD from {psd[0]} to {psd[1]} nm, outside the template's band")
 
     # Place the NMOS row
     # Draw the fingers without a GatPoly bar, which would meet the MP0 gates, and contact each finger on its own tab.

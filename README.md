@@ -25,6 +25,8 @@ Every cell also has VDD and VSS. The receivers work at two input swings, 0 to 0.
 
 All cells share the row site NuswingSite, 0.48 um by 3.78 um. The rails are on Metal1, signal pins are on Metal1 over the routing tracks, and the bias pins VBIAS and VREF run on Metal3 at y = 1.47 um and y = 2.31 um. Logic cells have no taps, so you place TAPCELL at both ends of every row and every 36 um between.
 
+The cells also abut the kit's sg13g2_stdcell cells in the same rows, because NWell, pSD and the rail ties stop where the kit's cells stop theirs. NWell starts at y = 1.75 um, pSD over the PMOS devices runs from 1.76 to 3.60 um and 0.07 um past each side, and TAPCELL's ties run from side to side with a contact on every vertical track. The abutment check of sign-off places every nuswing cell beside sg13g2_inv_1, sg13g2_inv_16, sg13g2_buf_1, sg13g2_buf_16, sg13g2_tiehi, sg13g2_tielo, sg13g2_dfrbp_1, sg13g2_sdfbbp_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_decap_4, sg13g2_decap_8 and sg13g2_antennanp in every flip. The check passes with all of them, so no kit cell was left out for markers of its own.
+
 ## Set-up
 
 You need Python 3.11 or later, make and the venv module of Python. You also need `signoff`, the sign-off tool that judges what the project builds. The project does not ship it. On this machine it is on PATH, and it finds ngspice, KLayout, Magic, Netgen and the PDK under `$PDK_ROOT/ihp-sg13g2` by itself.
