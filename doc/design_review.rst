@@ -19,17 +19,17 @@ Findings
      - At the 0.65 V swing with VREF at 0.45 V and ss, -40 C, NTAIL sat at 25 mV and the tail was deep in triode. The slow edge took 0.83 to 0.87 ns against 0.8 ns, and the duty-cycle error was 16 to 24 points against 5.
      - serious
      - VREF for the 0.65 V swing is 0.52 V, so the rx065 input thresholds are 80 %. The input pair uses a channel of 0.3 to 0.5 um, and the rx_dc bench reports V(NTAIL) with IN low.
-     - The rows rx_delay_RXBUF_EN_s065, rx_duty_RXBUF_EN_s065 and rx_headroom_RXBUF_EN_s065 at ss_m40 in ``signoff run signoff/nuswing.toml``. The schematic figures of ``python -m nuswing.study`` are in the receiver design page. No bench runs on the extracted netlist yet, so these rows are open in ``nuswing:spec:rx_delay_RXBUF_EN_s065`` and its neighbours.
+     - The rx250 rows rx_delay_RXBUF_EN_s065 and rx_duty_RXBUF_EN_s065 and the rx_dc row rx_headroom_RXBUF_EN_s065 at ss_m40 in ``signoff run signoff/nuswing.toml``. With 10 fF on Y the receiver meets the delay and duty rows there. With 65 fF it does not (852 ps), which is finding P1, open in ``nuswing:spec:rx_delay_RXBUF_EN_s065``. NTAIL is 24 mV at ss_m40, a stretch miss listed in ``release1:stretch:rx_headroom_RXBUF_EN_s065``.
    * - R2
      - A receiver that missed R1 by 16 points at ss, -40 C passed CI, which ran tt at 27 C and ss at 125 C.
      - serious
      - CI runs tt_27 and ss_m40. The other five points run in ``make pvt``.
-     - The corners of the locked specification, run by ``make check``. ``make pvt`` runs ``signoff/nuswing_pvt.toml`` at all seven points, and its bench rows are open in the ``nuswing_pvt:spec`` rows and ``release1:corners:150C``.
+     - The corners of the locked specification, run by ``make check``. ``make pvt`` runs ``signoff/nuswing_pvt.toml`` with every bench at all seven points, and the rows it misses are open in the ``nuswing_pvt:spec`` rows.
    * - R3
      - One BIASGEN of 30 uA gave a tail of 14.1 uA with IN at 0 V and 18.2 uA with IN at 0.65 V, so the 15 uA row depended on an unstated input. A plain mirror ran at a ratio of 0.31 to 0.90.
      - serious
      - BIASGEN is a replica bias with its own VREF input, so each receiver carries the reference current with IN low. The tail row is split by swing, with EN high and IN at 0 V.
-     - The rows biasgen_tail_s085 and biasgen_tail_s065. ``python -m nuswing.study`` reports the schematic tail at all seven points. No biasgen_dc bench runs on the extracted netlists yet, so both rows are open in ``nuswing:spec:biasgen_tail_s085`` and ``nuswing:spec:biasgen_tail_s065``.
+     - The biasgen_dc rows biasgen_tail_s085 and biasgen_tail_s065, met at all seven corners of ``signoff run signoff/nuswing_pvt.toml`` (16.96 uA at ss_150 to 35.49 uA at tt_m40).
    * - R4
      - With 1 pF on VBIAS and seven of eight receivers enabled together at ss, -40 C, VBIAS fell from 0.460 to 0.397 V. The running receiver's duty-cycle error reached 18.1 points for 8 cycles, and NGATE took 116 ns to settle.
      - serious
@@ -44,7 +44,7 @@ Findings
      - A self-biased reference without start-up met the old row, tail current 5 us after VDD ramps up, at tt_27, ss_m40 and ss_150. Only a core held at zero current stayed off.
      - serious
      - The start-up bench holds the core at zero current with VDD at its full value, releases it and reads the tail 1 us later. If BIASGEN has a start-up circuit, a planted fault removes it.
-     - The row biasgen_startup, open in ``nuswing:spec:biasgen_startup``. The reference of BIASGEN is a PMOS with its gate on VSS and is not self-biased, so it has no start-up circuit and the fault biasgen_no_startup is not planted.
+     - The biasgen_start row biasgen_startup, met at all seven corners. The bench holds VBIAS at VSS through a switch of its own until it releases the core, because today's BIASGEN has no enable. Its reference is a PMOS with its gate on VSS and is not self-biased, so it has no start-up circuit and the fault biasgen_no_startup is not planted.
    * - R7
      - The specification holds rows of release-2 cells, so the best verdict with release 1 finished is SIGNOFF OPEN. A pending row such as ``nuswing:spec:*RXBUF*`` would also hide the failures of RXBUF_EN.
      - serious
@@ -74,7 +74,7 @@ Findings
      - ngspice starts two threads per process here, so one worker per core loads each core twice.
      - minor
      - Each ngspice process is held to one thread by ``num_threads`` and ``OMP_NUM_THREADS``.
-     - The study writes ``set num_threads=1`` in each run folder, and the Makefile exports ``OMP_NUM_THREADS=1``. The characteriser is not written yet and has no test.
+     - ``signoff`` runs the bench decks one thread each, the study's enable runs write ``set num_threads=1`` in each run folder, ``tests/decks.py`` does the same for the stand-in runs, and the Makefile exports ``OMP_NUM_THREADS=1``. The characteriser is not written yet and has no test.
    * - Fault builds
      - A fault built with ``make`` would redo characterisation and the block for each copy.
      - minor
@@ -89,7 +89,7 @@ Findings
      - With the tail cut, Y never rises, so crossing measures void the run.
      - minor
      - Levels and logic errors come from sampled values, and expected misses go in the bench's may_fail.
-     - The measurement tests in ``tests/test_study.py`` and the fault rx_tail_cut, open in ``release1:fault:rx_tail_cut``.
+     - rx250 prints levels and logic errors from the extremes and from samples in the middle of each input phase, and a stand-in that never switches fails them in ``tests/test_bench_rx250.py``. The fault rx_tail_cut is planted, and its entry rx_tail_cut_trip is caught by rx_offset_RXBUF_EN_s085. Its rx250 entry is open in ``nuswing:faults:rx_tail_cut``, because the clean receiver already fails rx_high_RXBUF_EN_s085 with 65 fF on Y.
    * - 1 GHz
      - At 1 GHz, ss, -40 C and the 0.65 V swing, Y stays high and its crossing measures fail.
      - minor
@@ -109,7 +109,7 @@ Findings
      - The bias target ran from -40 to 125 C while the specification also holds 150 C.
      - minor
      - The tail target covers every point of the specification.
-     - The all-corner tail of ``python -m nuswing.study``, and the biasgen_tail rows in ``make pvt``, open in ``release1:corners:150C``.
+     - The biasgen_tail rows in ``make pvt``, which runs every bench at all seven corners, ss_150 included. The tail is 16.96 uA at ss_150.
 
 Issue 4 cases
 -------------
@@ -156,3 +156,41 @@ The first layouts of TAPCELL, BIASGEN and RXBUF_EN were placed and routed among 
      - With NWell at 1.75 um, N+ Activ may reach only 1.44 um (NW.d), but the NMOS fingers of RXBUF_EN ended at 1.46 um, and BIASGEN's 0.95 um fingers no longer fitted above the tie's pSD.
      - The NMOS band runs from 0.48 to 1.44 um and the PMOS band up to 3.30 um. RXBUF_EN's fingers hang from 1.44 um, and BIASGEN takes its band from TAPCELL's drawn ties. A device wider than its band takes more fingers, but the widest fingers of today's sizes (0.95 um in MN4, MN34 and BIASGEN's replica of MN4) fit the 0.96 um band, so no device changed.
      - The drc and abutment checks of ``signoff run signoff/nuswing.toml``, and ``edge_problems`` in ``tests/test_template.py``, which refuses N+ Activ outside the band.
+
+Receiver benches
+----------------
+
+The bench decks under ``benches/`` now judge the receiver and the bias on the extracted netlists. These findings of the review are covered by their rows. Each figure names its run, ``signoff run signoff/nuswing.toml`` at the CI corners or ``signoff run signoff/nuswing_pvt.toml`` at all seven.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - Y into 65 fF, four kit sg13g2_inv_4 inputs and 20 fF of wire, reached 88 % of VDD at ss, -40 C, and the duty-cycle error was -7.4 points at tt, 27 C.
+     - The rx250 rows take the worse of 10 fF and 65 fF. A sharpening inverter and an output driver come with the receiver redesign.
+     - rx250 with both loads. The case held: with 65 fF the receiver reaches 90.90 % of VDD at ss_m40, its duty-cycle error is -7.11 points at tt_27 and its delay 918 ps at ss_m40 (0.85 V swing). These rows are open in the ``nuswing:spec`` rows of rx250 until the redesign.
+   * - P3
+     - BIASGEN drew 33 uA at all times, 39 uW at tt, 27 C with every receiver disabled.
+     - BIASGEN gets EN, and biasgen_off bounds the disabled domain at 1000 nA with IN clocked.
+     - biasgen_dc's off_idd_na, row biasgen_off. The case held: 32818 nA at tt_27, because BIASGEN has no enable yet. Open in ``nuswing:spec:biasgen_off``.
+   * - P4
+     - The receiver drew 44 uW at tt, 27 C against 8 to 14 uW in the paper's process.
+     - The stretch rows rx_power and biasgen_supply, printed at every run.
+     - rx250's power_uw and biasgen_dc's isupply_ua. The case held: 44.6 uW and 32.8 uA at tt_27, listed in ``release1:stretch:rx_power_RXBUF_EN_s085`` and ``release1:stretch:biasgen_supply``.
+   * - R10
+     - A receiver left enabled with VBIAS at VSS ran on leakage, Y above half of VDD for 59 % of the cycle at tt, 125 C, while biasgen_off with IN at 0 V would still pass.
+     - biasgen_off clocks IN, and the stretch row biasgen_off_starved measures the forbidden order.
+     - biasgen_dc clocks IN at the 0.85 V swing for both figures. Today's BIASGEN cannot be switched off, so the forbidden state itself is not reached yet; the rows are open in ``nuswing:spec:biasgen_off`` and ``release1:stretch:biasgen_off_starved``.
+   * - R13
+     - At the 0.65 V swing and ss, -40 C, VREF moved by -45 mV gave +6.75 points.
+     - Rows rx_duty_offset at every corner, with the receiver's VREF moved by 45 mV either way.
+     - rx250's dcd_offset_pct, rows rx_duty_offset_RXBUF_EN_s085 and rx_duty_offset_RXBUF_EN_s065. With 10 fF the -45 mV run gives +6.73 points at ss_m40 on the 0.65 V swing, so the case held, and with 65 fF the larger error is -10.74 points at tt_27. Open in the ``nuswing:spec:rx_duty_offset`` rows until the redesign.
+   * - Faults
+     - The specification names two faults, IN and VREF swapped and the tail cut.
+     - Both are patches in ``tests/faults/`` that redraw and extract RXBUF_EN alone.
+     - ``signoff run signoff/nuswing.toml``, faults check. rx_in_vref_swap_trip and rx_tail_cut_trip are caught by rx_offset_RXBUF_EN_s085. The rx250 entries cannot show yet, because the clean receiver fails their rows with 65 fF; they are open in ``nuswing:faults:rx_in_vref_swap`` and ``nuswing:faults:rx_tail_cut``.

@@ -1,4 +1,4 @@
-# Receiver and bias schematic study
+# Receiver and bias study
 
 import argparse
 import os
@@ -17,10 +17,11 @@ ROOT = Path(__file__).resolve().parents[1]
 KIT = "ihp-sg13g2"
 CELLS = ROOT / "cells"
 BUILD = ROOT / "build" / "study"
-EXTRACTED = ROOT / "build" / "extracted"
 LIMITS = ROOT / "signoff" / "nuswing.limits.toml"
 PVT_LIMITS = ROOT / "signoff" / "nuswing_pvt.limits.toml"
 CI_CORNERS = ("tt_27", "ss_m40")
+CONFIGS = {False: "signoff/nuswing.toml", True: "signoff/nuswing_pvt.toml"}
+BENCHES = ("biasgen_dc", "biasgen_start", "rx_dc", "rx250", "rx_off")
 MOST_WORKERS = 4
 
 # operating points
@@ -30,11 +31,7 @@ EDGE = 50e-12
 LOAD = 10e-15
 FIRST_EDGE = 0.5e-9
 SKIP_CYCLES = 2
-MEASURED_CYCLES = 10
 STEP = 5e-12
-OFF_CYCLES = 10
-SWEEP_SPAN = 0.1
-SWEEP_STEP = 0.2e-3
 
 # enable study
 ENABLE_AT = FIRST_EDGE + 6.25 * PERIOD
@@ -114,27 +111,6 @@ def cycle_bounds(t, vin, vref, start, count):
     return rises[: count + 1]
 
 
-def edge_delays(t, vin, vout, vref, vhalf, bounds):
-    in_fall = crossings(t, vin, vref, -1)
-    out_rise = crossings(t, vout, vhalf, +1)
-    out_fall = crossings(t, vout, vhalf, -1)
-    rise, fall = [], []
-    for start, stop in zip(bounds[:-1], bounds[1:]):
-        period = stop - start
-        f = _first_between(in_fall, start, stop, "input fall")
-        rise.append(_first_between(out_rise, start, start + period, "output rise") - start)
-        fall.append(_first_between(out_fall, f, f + period, "output fall") - f)
-    return np.array(rise), np.array(fall)
-
-
-def worst_delay(rise, fall):
-    rise = np.asarray(rise, dtype=float)
-    fall = np.asarray(fall, dtype=float)
-    if rise.size == 0 or fall.size == 0 or np.any(np.isnan(rise)) or np.any(np.isnan(fall)):
-        raise MeasurementError("a delay is missing")
-    return max(float(np.max(rise)), float(np.max(fall)))
-
-
 def time_above(t, v, level, start, stop):
     t, v = _trace(t, v)
     if not t[0] <= start < stop <= t[-1]:
@@ -178,14 +154,6 @@ def duty_cycle_error(t, vin, vout, vref, vhalf, bounds):
     return float(np.mean(errors))
 
 
-def output_levels(t, v, vdd, start, stop):
-    t, v = _trace(t, v)
-    window = v[(t >= start) & (t <= stop)]
-    if window.size == 0:
-        raise MeasurementError("no output samples in the settled window")
-    return 100.0 * float(np.max(window)) / vdd, 100.0 * float(np.min(window)) / vdd
-
-
 def cycle_logic_ok(t, vin, vout, vref, vhalf, bounds):
     t, vout = _trace(t, vout)
     in_fall = crossings(t, vin, vref, -1)
@@ -195,10 +163,6 @@ def cycle_logic_ok(t, vin, vout, vref, vhalf, bounds):
         high.append(np.interp(0.5 * (start + f), t, vout))
         low.append(np.interp(0.5 * (f + stop), t, vout))
     return (np.array(high) >= vhalf) & (np.array(low) < vhalf)
-
-
-def logic_errors(t, vin, vout, vref, vhalf, bounds):
-    return int(np.sum(~cycle_logic_ok(t, vin, vout, vref, vhalf, bounds)))
 
 
 def first_good_cycle(good):
@@ -249,35 +213,9 @@ def settle_cycles(t, v, bounds, tolerance):
     return first_good_cycle(np.abs(means - means[-1]) <= tolerance)
 
 
-def trip_point(vin, vout, vhalf):
-    rises = crossings(vin, vout, vhalf, +1)
-    falls = crossings(vin, vout, vhalf, -1)
-    if rises.size != 1 or falls.size != 0:
-        raise MeasurementError(f"Y crosses half of VDD {rises.size} times upwards and {falls.size} times downwards in the sweep")
-    return float(rises[0])
-
-
 # ngspice output
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-def parse_values(text, names):
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if not match or match.group(1) not in names:
-            continue
-        name, value = match.groups()
-        if not re.fullmatch(NUMBER, value):
-            raise MeasurementError(f"ngspice printed {name} = {value}, which is no number")
-        if name in values:
-            raise MeasurementError(f"ngspice printed {name} twice")
-        values[name] = float(value)
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise MeasurementError(f"ngspice did not print {', '.join(missing)}")
-    return values
 
 
 def read_table(path, names):
@@ -444,22 +382,11 @@ def original_enable(subckt):
     return spice_subckt(subckt, "RXBUF_EN_ORIGINAL", {"MN34": "EN", "MN35": "ENB"})
 
 
-def cell_netlists(extracted=False):
-    """The subcircuits of RXBUF_EN and BIASGEN, from the schematics or from the netlists of signoff extract."""
-    if not extracted:
-        receiver = read_cdl((CELLS / "RXBUF_EN.cdl").read_text())
-        bias = read_cdl((CELLS / "BIASGEN.cdl").read_text())
-        return "\n\n".join([spice_subckt(receiver), original_enable(receiver), spice_subckt(bias)]) + "\n"
-    texts = []
-    for cell in ("RXBUF_EN", "BIASGEN"):
-        path = EXTRACTED / f"{cell}.spice"
-        if not path.exists():
-            raise MeasurementError(f"{path} is missing: run signoff extract signoff/nuswing.toml first")
-        text = path.read_text()
-        if not re.search(rf"^\.subckt\s+{cell}\s", text, re.IGNORECASE | re.MULTILINE):
-            raise MeasurementError(f"{path} holds no subcircuit {cell}")
-        texts.append(text)
-    return "\n\n".join(texts) + "\n"
+def cell_netlists():
+    """The subcircuits of RXBUF_EN, of RXBUF_EN with the original enable gating, and of BIASGEN, from the schematics."""
+    receiver = read_cdl((CELLS / "RXBUF_EN.cdl").read_text())
+    bias = read_cdl((CELLS / "BIASGEN.cdl").read_text())
+    return "\n\n".join([spice_subckt(receiver), original_enable(receiver), spice_subckt(bias)]) + "\n"
 
 
 # specification
@@ -475,28 +402,9 @@ def load_corners():
     return corners
 
 
-def load_rows():
-    return {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
-
-
-def judge(value, row):
-    if "min" in row and value < row["min"]:
-        return False
-    if "max" in row and value > row["max"]:
-        return False
-    return True
-
-
-def limit_text(row):
-    low = row.get("min")
-    high = row.get("max")
-    if low is not None and high is not None:
-        return f"{low:g} to {high:g}"
-    return f"at least {low:g}" if low is not None else f"at most {high:g}"
-
-
 def duty_limit():
-    row = load_rows()["rx_duty_RXBUF_EN_s085"]
+    rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
+    row = rows["rx_duty_RXBUF_EN_s085"]
     return min(abs(row["min"]), abs(row["max"]))
 
 
@@ -537,91 +445,6 @@ def deck_head(title, corner, swing):
     ])
 
 
-DC_NAMES = ["itail", "ntail", "vbias", "isupply", "irx", "ioff_low", "ioff_high", "rvbias", "cvbias"]
-SLOW = 1e3
-FAST = 10e6
-
-
-def dc_deck(corner, swing, extracted=False):
-    low, high = swing.vref - SWEEP_SPAN, swing.vref + SWEEP_SPAN
-    return "\n".join([
-        deck_head(f"bias, threshold and off state, {corner.name}, {swing.name}", corner, swing),
-        "vin in 0 0",
-        f"ven en 0 {corner.vdd}",
-        "xrx in vref vbias en y vddrx 0 RXBUF_EN",
-        f"cy y 0 {LOAD}",
-        "iprobe 0 vbias dc 0 ac 1",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "op",
-        # Take the tail as the receiver's supply current on an extracted netlist, whose devices have lost their names
-        "let itail = -i(vddrx)" if extracted else "let itail = @n.xrx.xmn4.nsg13_lv_nmos[ids]",
-        "let ntail = v(xrx.ntail)",
-        "let vbias = v(vbias)",
-        "let isupply = -i(vddbg)",
-        "let irx = -i(vddrx)",
-        "print itail ntail vbias isupply irx",
-        f"dc vin {low:.4f} {high:.4f} {SWEEP_STEP:.4e}",
-        "wrdata sweep.txt v(in) v(y)",
-        "alter ven dc = 0",
-        "alter vin dc = 0",
-        "op",
-        "let ioff_low = -i(vddrx)",
-        "print ioff_low",
-        f"alter vin dc = {swing.high}",
-        "op",
-        "let ioff_high = -i(vddrx)",
-        "print ioff_high",
-        f"ac lin 1 {SLOW:.4e} {SLOW:.4e}",
-        "let rvbias = real(v(vbias))",
-        "print rvbias",
-        f"ac lin 1 {FAST:.4e} {FAST:.4e}",
-        f"let cvbias = imag(1 / v(vbias)) / (2 * pi * {FAST:.4e})",
-        "print cvbias",
-        ".endc",
-        ".end",
-    ]) + "\n"
-
-
-def tran_deck(corner, swing):
-    stop = FIRST_EDGE + (SKIP_CYCLES + MEASURED_CYCLES + 1) * PERIOD + 0.5e-9
-    return "\n".join([
-        deck_head(f"250 MHz, {corner.name}, {swing.name}", corner, swing),
-        f"vin in 0 {pulse(swing)}",
-        f"ven en 0 {corner.vdd}",
-        "xrx in vref vbias en y vddrx 0 RXBUF_EN",
-        f"cy y 0 {LOAD}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save v(in) v(y) i(vddrx)",
-        f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
-        "wrdata wave.txt v(in) v(y) i(vddrx)",
-        ".endc",
-        ".end",
-    ]) + "\n"
-
-
-def off_deck(corner, swing):
-    stop = FIRST_EDGE + (SKIP_CYCLES + OFF_CYCLES + 1) * PERIOD
-    return "\n".join([
-        deck_head(f"off state with the input clocked, {corner.name}, {swing.name}", corner, swing),
-        # Tighten the tolerances because the default ones leave about 0.1 nA of error in the average supply current.
-        ".option reltol=1e-5 abstol=1e-16 chgtol=1e-19",
-        f"vin in 0 {pulse(swing)}",
-        "ven en 0 0",
-        "xrx in vref vbias en y vddrx 0 RXBUF_EN",
-        f"cy y 0 {LOAD}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save v(in) i(vddrx)",
-        f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}",
-        "wrdata wave.txt v(in) i(vddrx)",
-        ".endc",
-        ".end",
-    ]) + "\n"
 
 
 SWITCH_CURRENTS = ["@n.xnew.xmn34.nsg13_lv_nmos[ids]", "@n.xnew.xmn35.nsg13_lv_nmos[ids]"]
@@ -662,7 +485,7 @@ def enable_deck(corner, swing, variant, ramp, others):
     return "\n".join(lines) + "\n"
 
 
-# jobs
+# enable study
 
 @dataclass(frozen=True)
 class Job:
@@ -672,7 +495,6 @@ class Job:
     variant: str = "new"
     ramp: float = EDGE
     others: str = "none"
-    extracted: bool = False
 
     @property
     def name(self):
@@ -704,55 +526,8 @@ def run_ngspice(folder, deck, netlists):
     return text
 
 
-def measure_dc(job, folder, text):
-    v = parse_values(text, DC_NAMES)
-    sweep = read_table(folder / "sweep.txt", ["v(in)", "v(y)"])
-    trip = trip_point(sweep["v(in)"], sweep["v(y)"], job.corner.vdd / 2)
-    s = job.swing.name
-    return {
-        f"biasgen_dc.itail_ua_{s}": v["itail"] * 1e6,
-        f"biasgen_dc.isupply_ua_{s}": v["isupply"] * 1e6,
-        f"biasgen_dc.vbias_mv_{s}": v["vbias"] * 1e3,
-        f"biasgen_dc.vbias_resistance_kohm_{s}": v["rvbias"] * 1e-3,
-        f"biasgen_dc.vbias_capacitance_ff_{s}": v["cvbias"] * 1e15,
-        f"rx_dc.RXBUF_EN_{s}_ntail_mv": v["ntail"] * 1e3,
-        f"rx_dc.RXBUF_EN_{s}_offset_mv": (trip - job.swing.vref) * 1e3,
-        f"rx_dc.RXBUF_EN_{s}_idd_ua": v["irx"] * 1e6,
-        f"rx_off.idd_na_low_{s}": v["ioff_low"] * 1e9,
-        f"rx_off.idd_na_high_{s}": v["ioff_high"] * 1e9,
-    }
-
-
 def settled_bounds(t, vin, vref, count):
     return cycle_bounds(t, vin, vref, FIRST_EDGE + (SKIP_CYCLES - 0.5) * PERIOD, count)
-
-
-def measure_tran(job, folder):
-    wave = read_table(folder / "wave.txt", ["time", "v(in)", "v(y)", "i(vddrx)"])
-    t, vin, y = wave["time"], wave["v(in)"], wave["v(y)"]
-    vdd, vref = job.corner.vdd, job.swing.vref
-    bounds = settled_bounds(t, vin, vref, MEASURED_CYCLES)
-    high, low = output_levels(t, y, vdd, bounds[0], bounds[-1])
-    prefix = f"rx250.RXBUF_EN_{job.swing.name}_"
-    figures = {
-        prefix + "yhigh_pct": high,
-        prefix + "ylow_pct": low,
-        prefix + "errors": logic_errors(t, vin, y, vref, vdd / 2, bounds),
-        prefix + "power_uw": -vdd * average(t, wave["i(vddrx)"], bounds[0], bounds[-1]) * 1e6,
-    }
-    rise, fall = edge_delays(t, vin, y, vref, vdd / 2, bounds)
-    figures[prefix + "tpd_rise_ps"] = float(np.max(rise)) * 1e12
-    figures[prefix + "tpd_fall_ps"] = float(np.max(fall)) * 1e12
-    figures[prefix + "tpd_ps"] = worst_delay(rise, fall) * 1e12
-    figures[prefix + "dcd_pct"] = duty_cycle_error(t, vin, y, vref, vdd / 2, bounds)
-    return figures
-
-
-def measure_off(job, folder):
-    wave = read_table(folder / "wave.txt", ["time", "v(in)", "i(vddrx)"])
-    bounds = settled_bounds(wave["time"], wave["v(in)"], job.swing.vref, OFF_CYCLES)
-    current = -average(wave["time"], wave["i(vddrx)"], bounds[0], bounds[-1])
-    return {f"rx_off.idd_na_clocked_{job.swing.name}": current * 1e9}
 
 
 def measure_enable(job, folder):
@@ -808,37 +583,17 @@ def measure_enable(job, folder):
 def run_job(job, netlists, build=BUILD):
     folder = build / job.name
     started = time.monotonic()
-    if job.kind == "dc":
-        text = run_ngspice(folder, dc_deck(job.corner, job.swing, job.extracted), netlists)
-        figures = measure_dc(job, folder, text)
-    elif job.kind == "tran":
-        run_ngspice(folder, tran_deck(job.corner, job.swing), netlists)
-        figures = measure_tran(job, folder)
-    elif job.kind == "off":
-        run_ngspice(folder, off_deck(job.corner, job.swing), netlists)
-        figures = measure_off(job, folder)
-    elif job.kind == "enable":
-        run_ngspice(folder, enable_deck(job.corner, job.swing, job.variant, job.ramp, job.others), netlists)
-        figures = measure_enable(job, folder)
-    else:
-        raise MeasurementError(f"no job kind {job.kind}")
-    figures = {f"{job.corner.name}.{name}": value for name, value in figures.items()}
+    run_ngspice(folder, enable_deck(job.corner, job.swing, job.variant, job.ramp, job.others), netlists)
+    figures = {f"{job.corner.name}.{name}": value for name, value in measure_enable(job, folder).items()}
     return figures, time.monotonic() - started
 
 
-def plan(corners, every_corner, extracted=False):
+def plan(corners, every_corner):
     ci = [corners[name] for name in CI_CORNERS]
     full = list(corners.values()) if every_corner else ci
     s085 = SWINGS["s085"]
     design = corners["ss_m40"]
-    jobs = [Job("dc", corner, swing, extracted=extracted) for corner in corners.values() for swing in SWINGS.values()]
-    jobs += [Job("tran", corner, swing) for corner in full for swing in SWINGS.values()]
-    jobs += [Job("off", corner, s085) for corner in full]
-
-    # Keep the enable runs on the schematic, because they probe MN34 and MN35 by name
-    if extracted:
-        return jobs
-    jobs += [Job("enable", corner, swing) for corner in full for swing in SWINGS.values()]
+    jobs = [Job("enable", corner, swing) for corner in full for swing in SWINGS.values()]
 
     # Compare the original gating with the non-overlapping one
     for variant in ("original", "new"):
@@ -851,43 +606,65 @@ def plan(corners, every_corner, extracted=False):
     return jobs
 
 
-# verdicts against the specification
+# bench decks through signoff sim
 
-def spec_figures(figures, corners):
-    derived = {}
-    for corner in corners:
-        supply = [figures.get(f"{corner}.biasgen_dc.isupply_ua_{name}") for name in SWINGS]
-        if None not in supply:
-            derived[f"{corner}.biasgen_dc.isupply_ua"] = max(supply)
-        for level in ("low", "high", "clocked"):
-            value = figures.get(f"{corner}.rx_off.idd_na_{level}_s085")
-            if value is not None:
-                derived[f"{corner}.rx_off.idd_na_{level}"] = value
-        enable = f"{corner}.enable.s085.new.{EDGE * 1e12:.0f}ps.none."
-        for name in ("first_good_cycle", "neighbour_dcd_pct"):
-            if enable + name in figures:
-                derived[f"{corner}.rx_enable.{name}"] = figures[enable + name]
-    return derived
+SIM_LINE = re.compile(r"^(\w+) (\w+)( mismatch)?: (.*)$")
+SIM_FIGURE = re.compile(r"^(\w+)=(" + NUMBER + r"|none)$")
+SIM_SPREAD = re.compile(r"^(\w+)=(?:none|" + NUMBER + r"\.\." + NUMBER + r"\(sigma (" + NUMBER + r")\))$")
 
 
-def verdicts(figures, corners):
-    results = {}
-    for name, row in load_rows().items():
-        if "samples" in row:
+def sim_command(bench, every_corner, schematic):
+    command = ["signoff", "sim", CONFIGS[every_corner], bench]
+    return command + ["--schematic"] if schematic else command
+
+
+def parse_sim(bench, text):
+    """Figures of one signoff sim run, keyed CORNER.BENCH.NAME; a figure printed as none is left out.
+
+    Every line that names the bench must be a corner followed by name=value pairs, or the spread of
+    the mismatch samples, whose sigma is kept as NAME_sigma. A run that signoff voided or could not
+    read raises, so that no missing corner passes unseen.
+    """
+    figures, seen = {}, set()
+    for line in text.splitlines():
+        if not line.startswith(bench + " "):
             continue
-        for corner in corners:
-            key = f"{corner}.{row['figure']}"
-            if key not in figures:
-                continue
-            value = figures[key]
-            passed = not isinstance(value, str) and judge(value, row)
-            text = "pass" if passed else "fail"
-            if row.get("stretch"):
-                text += " (stretch)"
-            shown = value if isinstance(value, str) else f"{value:.4g}"
-            results[f"{corner}.{name}"] = (passed, bool(row.get("stretch")), f"{text}, {shown} against {limit_text(row)}")
-    return results
+        match = SIM_LINE.match(line)
+        if not match or match.group(1) != bench:
+            raise MeasurementError(f"signoff sim {bench}: unreadable line: {line}")
+        corner, spread, rest = match.group(2), bool(match.group(3)), match.group(4)
+        if (corner, spread) in seen:
+            raise MeasurementError(f"signoff sim {bench}: corner {corner} printed twice")
+        seen.add((corner, spread))
+        for pair in rest.split(", "):
+            figure = (SIM_SPREAD if spread else SIM_FIGURE).match(pair)
+            if not figure:
+                raise MeasurementError(f"signoff sim {bench} {corner}: {rest}")
+            if spread and figure.group(2) is not None:
+                figures[f"{corner}.{bench}.{figure.group(1)}_sigma"] = float(figure.group(2))
+            elif not spread and figure.group(2) != "none":
+                figures[f"{corner}.{bench}.{figure.group(1)}"] = float(figure.group(2))
+    if not any(not spread for _, spread in seen):
+        raise MeasurementError(f"signoff sim {bench} printed no figures")
+    return figures
 
+
+def run_bench(bench, every_corner, schematic):
+    started = time.monotonic()
+    command = sim_command(bench, every_corner, schematic)
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    except FileNotFoundError:
+        raise MeasurementError("signoff is not on PATH") from None
+    text = result.stdout + result.stderr
+    # Take exit status 1 as a missed row, which the study reports and signoff judges
+    if result.returncode not in (0, 1):
+        last = text.strip().splitlines()[-1] if text.strip() else "no output"
+        raise MeasurementError(f"{' '.join(command)} exited with {result.returncode}: {last}")
+    return parse_sim(bench, text), time.monotonic() - started
+
+
+# report
 
 def least_and_greatest(values):
     if not values:
@@ -907,11 +684,11 @@ def show(name, value, log=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m nuswing.study", description="Schematic study of RXBUF_EN and BIASGEN")
+    parser = argparse.ArgumentParser(prog="python -m nuswing.study", description="Study of RXBUF_EN and BIASGEN on the project's bench decks")
     parser.add_argument("--pvt", action="store_true",
-                        help="run every bench at the seven corners of nuswing_pvt, not only at tt_27 and ss_m40")
+                        help="run at the seven corners of nuswing_pvt, not only at tt_27 and ss_m40")
     parser.add_argument("--extracted", action="store_true",
-                        help="simulate build/extracted/RXBUF_EN.spice and BIASGEN.spice from signoff extract instead of the schematics")
+                        help="run the bench decks on the netlists of signoff extract instead of the schematics")
     parser.add_argument("--workers", type=int, default=MOST_WORKERS, choices=range(1, MOST_WORKERS + 1))
     args = parser.parse_args(argv)
     log = []
@@ -925,53 +702,50 @@ def main(argv=None):
         if problems:
             return 1
 
+    # Keep the enable runs on the schematic, because they probe MN34 and MN35 by name
     corners = load_corners()
     build = BUILD.with_name("study_extracted") if args.extracted else BUILD
+    jobs = [] if args.extracted else plan(corners, args.pvt)
     try:
-        netlists = cell_netlists(args.extracted)
+        netlists = cell_netlists()
     except MeasurementError as error:
         print(f"study: {error}", flush=True)
         return 1
-    jobs = plan(corners, args.pvt, args.extracted)
-    print(f"study: {len(jobs)} jobs on {args.workers} workers, run folders under {build}", flush=True)
+    print(f"study: {len(BENCHES)} benches through signoff sim and {len(jobs)} enable runs on {args.workers} workers", flush=True)
     started = time.monotonic()
     figures, failed = {}, []
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
-        pending = {pool.submit(run_job, job, netlists, build): job for job in jobs}
+        pending = {pool.submit(run_bench, bench, args.pvt, not args.extracted): bench for bench in BENCHES}
+        pending |= {pool.submit(run_job, job, netlists, build): job.name for job in jobs}
+        total = len(pending)
         for done, future in enumerate(as_completed(pending), start=1):
-            job = pending[future]
+            name = pending[future]
             try:
                 result, seconds = future.result()
             except MeasurementError as error:
-                failed.append(job.name)
-                print(f"study: [{done}/{len(jobs)}] {job.name} failed: {error}", flush=True)
+                failed.append(name)
+                print(f"study: [{done}/{total}] {name} failed: {error}", flush=True)
                 continue
-            print(f"study: [{done}/{len(jobs)}] {job.name} done in {seconds:.1f} s", flush=True)
-            for name in sorted(result):
-                show(name, result[name], log)
+            print(f"study: [{done}/{total}] {name} done in {seconds:.1f} s", flush=True)
+            for key in sorted(result):
+                show(key, result[key], log)
             figures.update(result)
 
-    # Judge the figures that match rows of the specification
-    figures.update(spec_figures(figures, corners))
-    results = verdicts(figures, corners)
-    for name in sorted(results):
-        show(f"verdict.{name}", results[name][2], log)
+    # Show the spread of the tail current
     tails = {key: value for key, value in figures.items() if ".biasgen_dc.itail_ua_" in key}
     if tails:
         least, greatest = least_and_greatest(tails)
         show("study.itail_ua_least", f"{tails[least]:.4g} ({least.split('.')[0]})", log)
         show("study.itail_ua_greatest", f"{tails[greatest]:.4g} ({greatest.split('.')[0]})", log)
-    binding = [name for name, (passed, stretch, _) in results.items() if not passed and not stretch]
-    show("study.binding_failures", len(binding), log)
-    show("study.failed_jobs", len(failed), log)
+    show("study.failed_runs", len(failed), log)
     show("study.wall_s", round(time.monotonic() - started, 1), log)
 
     build.mkdir(parents=True, exist_ok=True)
     command = "PYTHONPATH=. .venv/bin/python -m nuswing.study" + (" --pvt" if args.pvt else "") + (" --extracted" if args.extracted else "")
-    source = "Runs on the netlists of signoff extract" if args.extracted else "Schematic runs without parasitics"
-    header = [f"# Generated by {command}; do not edit", f"# {source}"]
+    source = "Bench decks on the netlists of signoff extract" if args.extracted else "Bench decks and enable runs on the schematics"
+    header = [f"# Generated by {command}; do not edit", f"# {source}; signoff sim prints the figures and judges nothing"]
     (build / "figures.txt").write_text("\n".join(header + log) + "\n")
-    return 1 if failed or binding else 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-# Tests of the schematic study measurements
+# Tests of the study's measurements
 
 import re
 from pathlib import Path
@@ -96,19 +96,16 @@ def test_cycle_bounds_count_input_rises():
         study.cycle_bounds(t, vin, VREF, 0.0, 4)
 
 
-# delays and duty cycle
+# duty cycle
 
-def test_delays_and_duty_cycle_against_hand_calculation():
+def test_duty_cycle_against_hand_calculation():
     t, vin, y, bounds = receiver_traces()
-    rise, fall = study.edge_delays(t, vin, y, VREF, VDD / 2, bounds)
 
     # Hand calculation: Y crosses 0.6 V in the middle of each 100 ps ramp, 300 ps after IN rises through
     # VREF and 400 ps after it falls through VREF. Y is high for 1.5 + 0.4 - 0.3 = 1.6 ns of 4 ns, that is
     # 40 %, against 37.5 % for IN, so the error is +2.5 points.
-    assert rise == pytest.approx([300e-12] * 4, abs=1e-15)
-    assert fall == pytest.approx([400e-12] * 4, abs=1e-15)
     assert study.duty_cycle_error(t, vin, y, VREF, VDD / 2, bounds) == pytest.approx(2.5, abs=1e-6)
-    assert study.logic_errors(t, vin, y, VREF, VDD / 2, bounds) == 0
+    assert all(study.cycle_logic_ok(t, vin, y, VREF, VDD / 2, bounds))
 
 
 def test_duty_cycle_error_changes_sign_with_the_slower_edge():
@@ -127,43 +124,6 @@ def test_input_pulse_is_high_for_the_duty_cycle_at_vref():
 
         # Allow for the seven digits that the deck prints
         assert study.time_above(t, v, swing.vref, delay, period + delay) / period == pytest.approx(study.DUTY, abs=1e-6)
-
-
-def test_worst_delay_takes_the_larger_edge_in_either_order():
-    assert study.worst_delay([1e-10, 2e-10], [3e-10]) == pytest.approx(3e-10)
-    assert study.worst_delay([3e-10], [1e-10, 2e-10]) == pytest.approx(3e-10)
-
-
-@pytest.mark.parametrize("rise, fall", [([], [1e-10]), ([1e-10], [np.nan])])
-def test_worst_delay_refuses_a_missing_delay(rise, fall):
-    with pytest.raises(MeasurementError):
-        study.worst_delay(rise, fall)
-
-
-def test_missing_output_pulse_is_a_logic_error_and_voids_the_duty_cycle():
-    t, vin, y, bounds = receiver_traces(skip=(2,))
-    assert study.logic_errors(t, vin, y, VREF, VDD / 2, bounds) == 1
-    with pytest.raises(MeasurementError):
-        study.duty_cycle_error(t, vin, y, VREF, VDD / 2, bounds)
-    with pytest.raises(MeasurementError):
-        study.edge_delays(t, vin, y, VREF, VDD / 2, bounds)
-
-
-def test_logic_sample_just_past_the_middle_of_the_phase():
-    # Move the middle of the rising ramp of Y 1 ps either side of the middle of the high phase of IN.
-    middle = 0.75e-9
-    t, vin, y, bounds = receiver_traces(rise_delay=middle - 1e-12)
-    assert study.logic_errors(t, vin, y, VREF, VDD / 2, bounds) == 0
-    t, vin, y, bounds = receiver_traces(rise_delay=middle + 1e-12)
-    assert study.logic_errors(t, vin, y, VREF, VDD / 2, bounds) == 4
-
-
-def test_output_levels_in_percent_of_vdd():
-    t = np.array([0.0, 1.0, 2.0, 3.0])
-    v = np.array([-0.06, 1.26, 0.0, 0.3])
-    assert study.output_levels(t, v, VDD, 0.0, 2.0) == pytest.approx((105.0, -5.0))
-    with pytest.raises(MeasurementError):
-        study.output_levels(t, v, VDD, 5.0, 6.0)
 
 
 def test_time_above_splits_crossing_segments():
@@ -250,34 +210,30 @@ def test_through_charge_counts_the_smaller_current_in_either_order():
         study.through_charge(t, gate, leak[:3], 0.0, 3.0)
 
 
-def test_trip_point_of_a_sweep():
-    vin = np.linspace(0.45, 0.65, 201)
-    y = np.clip((vin - 0.54) * 60 + 0.6, 0.0, 1.2)
-    assert study.trip_point(vin, y, 0.6) == pytest.approx(0.54, abs=1e-9)
+# signoff sim output
 
-    # Refuse a sweep that crosses back
+def test_sim_output_gives_figures_by_corner():
+    figures = study.parse_sim("rx_dc", (CASES / "sim_good.txt").read_text())
+    assert figures["tt_27.rx_dc.rxbuf_en_s085_offset_mv"] == pytest.approx(-1.8237)
+    assert figures["ss_m40.rx_dc.rxbuf_en_s065_ntail_mv"] == pytest.approx(24.081)
+    assert figures["tt_27.rx_dc.rxbuf_en_s085_offset_mv_sigma"] == pytest.approx(3.92)
+    assert "ss_m40.rx_dc.rxbuf_en_s085_offset_mv" not in figures
+    assert len(figures) == 8
+
+
+@pytest.mark.parametrize("name", ["sim_garbled.txt", "sim_voided.txt", "sim_twice.txt", "sim_mismatch.txt",
+                                  "sim_spread_garbled.txt", "sim_empty.txt"])
+def test_sim_output_refuses_a_garbled_or_voided_run(name):
     with pytest.raises(MeasurementError):
-        study.trip_point(vin, np.where(vin > 0.6, 0.0, y), 0.6)
-    with pytest.raises(MeasurementError):
-        study.trip_point(vin, np.zeros_like(vin), 0.6)
+        study.parse_sim("rx_dc", (CASES / name).read_text())
+
+
+def test_sim_command_names_the_configuration_and_the_schematic():
+    assert study.sim_command("rx250", False, True) == ["signoff", "sim", "signoff/nuswing.toml", "rx250", "--schematic"]
+    assert study.sim_command("rx250", True, False) == ["signoff", "sim", "signoff/nuswing_pvt.toml", "rx250"]
 
 
 # ngspice output
-
-def test_parse_values_reads_printed_figures():
-    values = study.parse_values((CASES / "dc_print.txt").read_text(), study.DC_NAMES)
-    assert values["itail"] == pytest.approx(3.21e-5)
-    assert values["ioff_high"] == pytest.approx(8.446e-10)
-
-
-def test_parse_values_refuses_a_garbled_or_missing_figure():
-    with pytest.raises(MeasurementError, match="no number"):
-        study.parse_values((CASES / "dc_print_garbled.txt").read_text(), study.DC_NAMES)
-    with pytest.raises(MeasurementError, match="did not print"):
-        study.parse_values((CASES / "dc_print.txt").read_text(), study.DC_NAMES + ["offset"])
-    with pytest.raises(MeasurementError, match="twice"):
-        study.parse_values("itail = 1e-5\nitail = 2e-5\n", ["itail"])
-
 
 def test_read_table_reads_columns():
     table = study.read_table(CASES / "wave_good.txt", ["time", "v(y)"])
@@ -294,41 +250,6 @@ def test_read_table_refuses_a_garbled_file(name):
 def test_read_table_refuses_a_missing_column():
     with pytest.raises(MeasurementError, match="no column"):
         study.read_table(CASES / "wave_good.txt", ["time", "v(vbias)"])
-
-
-def test_measure_tran_from_a_wave_file(tmp_path):
-    cycles = study.SKIP_CYCLES + study.MEASURED_CYCLES + 1
-    t, vin, y, _ = receiver_traces(cycles=cycles)
-    current = np.full_like(t, -25e-6)
-    lines = [" time v(in) v(y) i(vddrx)"] + [f" {a:.9e} {b:.9e} {c:.9e} {d:.9e}" for a, b, c, d in zip(t, vin, y, current)]
-    (tmp_path / "wave.txt").write_text("\n".join(lines) + "\n")
-    corner = study.Corner("tt_27", "tt", VDD, 27.0)
-    figures = study.measure_tran(study.Job("tran", corner, study.SWINGS["s085"]), tmp_path)
-    assert figures["rx250.RXBUF_EN_s085_tpd_ps"] == pytest.approx(400.0, abs=1e-3)
-    assert figures["rx250.RXBUF_EN_s085_dcd_pct"] == pytest.approx(2.5, abs=1e-4)
-    assert figures["rx250.RXBUF_EN_s085_power_uw"] == pytest.approx(30.0, abs=1e-6)
-    assert figures["rx250.RXBUF_EN_s085_errors"] == 0
-
-
-def test_measure_dc_from_printed_figures_and_a_sweep(tmp_path):
-    vin = np.linspace(0.45, 0.65, 201)
-    y = np.clip((vin - 0.54) * 60 + 0.6, 0.0, 1.2)
-    lines = [" v(in) v(y)"] + [f" {a:.9e} {b:.9e}" for a, b in zip(vin, y)]
-    (tmp_path / "sweep.txt").write_text("\n".join(lines) + "\n")
-    corner = study.Corner("tt_27", "tt", VDD, 27.0)
-    job = study.Job("dc", corner, study.SWINGS["s085"])
-    figures = study.measure_dc(job, tmp_path, (CASES / "dc_print.txt").read_text())
-
-    # Hand calculation: the trip point at 0.54 V lies 10 mV below VREF.
-    assert figures["rx_dc.RXBUF_EN_s085_offset_mv"] == pytest.approx(-10.0, abs=1e-6)
-    assert figures["biasgen_dc.itail_ua_s085"] == pytest.approx(32.1)
-    assert figures["rx_dc.RXBUF_EN_s085_ntail_mv"] == pytest.approx(102.9)
-    assert figures["biasgen_dc.vbias_capacitance_ff_s085"] == pytest.approx(171.0)
-
-    # Refuse a run whose sweep is missing
-    (tmp_path / "sweep.txt").unlink()
-    with pytest.raises(MeasurementError):
-        study.measure_dc(job, tmp_path, (CASES / "dc_print.txt").read_text())
 
 
 # schematics
@@ -420,52 +341,6 @@ def test_original_enable_gates_the_switches_from_en_and_enb():
 
 # specification
 
-LIMIT_CASES = [
-    ("biasgen_tail_s085", [15.0, 45.0], [14.99, 45.01]),
-    ("biasgen_tail_s065", [15.0, 45.0], [14.99, 45.01]),
-    ("biasgen_supply", [15.0], [15.01]),
-    ("rx_headroom_RXBUF_EN_s065", [100.0], [99.99]),
-    ("rx_offset_RXBUF_EN_s085", [-30.0, 30.0], [-30.01, 30.01]),
-    ("rx_high_RXBUF_EN_s085", [95.0], [94.99]),
-    ("rx_low_RXBUF_EN_s085", [-10.0, 5.0], [-10.01, 5.01]),
-    ("rx_logic_RXBUF_EN_s085", [0], [1]),
-    ("rx_duty_RXBUF_EN_s085", [-5.0, 5.0], [-5.01, 5.01]),
-    ("rx_duty_RXBUF_EN_s065", [-5.0, 5.0], [-5.01, 5.01]),
-    ("rx_delay_RXBUF_EN_s085", [0.0, 800.0], [-0.01, 800.01]),
-    ("rx_power_RXBUF_EN_s085", [30.0], [30.01]),
-    ("rx_enable_settle", [0, 4], [-1, 5]),
-    ("rx_enable_neighbour", [-5.0, 5.0], [-5.01, 5.01]),
-    ("rx_off_clocked", [0.0, 1000.0], [-0.01, 1000.01]),
-    ("rx_off_low", [1000.0], [1000.01]),
-    ("rx_off_high", [1000.0], [1000.01]),
-]
-
-
-@pytest.mark.parametrize("row, inside, outside", LIMIT_CASES)
-def test_rows_pass_at_the_limit_and_fail_just_past_it(row, inside, outside):
-    spec = study.load_rows()[row]
-    for value in inside:
-        assert study.judge(value, spec), f"{row} refused {value}"
-    for value in outside:
-        assert not study.judge(value, spec), f"{row} accepted {value}"
-
-
-def test_verdicts_fail_a_missing_figure_and_mark_stretch_rows():
-    figures = {
-        "ss_m40.rx_enable.first_good_cycle": "missing (the receiver is still wrong in the last of 12 cycles)",
-        "ss_m40.rx_dc.RXBUF_EN_s065_ntail_mv": 120.0,
-    }
-    results = study.verdicts(figures, ["ss_m40"])
-    assert results["ss_m40.rx_enable_settle"][:2] == (False, False)
-    assert results["ss_m40.rx_headroom_RXBUF_EN_s065"][:2] == (True, True)
-
-
-def test_supply_figure_takes_the_larger_swing_in_either_order():
-    for first, second in ((20.0, 30.0), (30.0, 20.0)):
-        figures = {"tt_27.biasgen_dc.isupply_ua_s085": first, "tt_27.biasgen_dc.isupply_ua_s065": second}
-        assert study.spec_figures(figures, ["tt_27"])["tt_27.biasgen_dc.isupply_ua"] == 30.0
-
-
 def test_tail_extremes_in_either_order():
     for values in ({"tt_m40.x": 36.0, "ss_150.x": 18.0}, {"ss_150.x": 18.0, "tt_m40.x": 36.0}):
         assert study.least_and_greatest(values) == ("ss_150.x", "tt_m40.x")
@@ -479,55 +354,3 @@ def test_corners_come_from_the_specification():
     assert len(corners) == 7
     assert corners["ss_m40"] == study.Corner("ss_m40", "ss", 1.08, -40.0)
     assert study.duty_limit() == 5
-
-
-# extracted netlists
-
-def test_extracted_netlists_are_read_from_signoff_extract(tmp_path, monkeypatch):
-    monkeypatch.setattr(study, "EXTRACTED", tmp_path)
-    for cell in ("RXBUF_EN", "BIASGEN"):
-        (tmp_path / f"{cell}.spice").write_text(f"* {cell}, extracted by Magic\n.subckt {cell} A B\n.ends\n")
-    text = study.cell_netlists(extracted=True)
-    assert ".subckt RXBUF_EN" in text and ".subckt BIASGEN" in text
-    assert "RXBUF_EN_ORIGINAL" not in text
-
-
-def test_missing_extracted_netlist_is_refused(tmp_path, monkeypatch):
-    monkeypatch.setattr(study, "EXTRACTED", tmp_path)
-    (tmp_path / "RXBUF_EN.spice").write_text(".subckt RXBUF_EN A B\n.ends\n")
-    with pytest.raises(MeasurementError, match="BIASGEN.spice is missing"):
-        study.cell_netlists(extracted=True)
-
-
-def test_extracted_netlist_without_its_subcircuit_is_refused(tmp_path, monkeypatch):
-    monkeypatch.setattr(study, "EXTRACTED", tmp_path)
-    (tmp_path / "RXBUF_EN.spice").write_text(".subckt RXBUF_EN_OLD A B\n.ends\n")
-    (tmp_path / "BIASGEN.spice").write_text(".subckt BIASGEN A B\n.ends\n")
-    with pytest.raises(MeasurementError, match="no subcircuit RXBUF_EN"):
-        study.cell_netlists(extracted=True)
-
-
-def test_extracted_plan_keeps_enable_runs_on_the_schematic():
-    corners = study.load_corners()
-    jobs = study.plan(corners, every_corner=False, extracted=True)
-    assert not [job for job in jobs if job.kind == "enable"]
-    assert all(job.extracted for job in jobs if job.kind == "dc")
-    schematic = study.plan(corners, every_corner=False)
-    assert {job.variant for job in schematic if job.kind == "enable"} == {"original", "new"}
-
-
-def test_extracted_dc_deck_takes_the_tail_from_the_receiver_supply():
-    corner, swing = study.load_corners()["tt_27"], study.SWINGS["s085"]
-    assert "let itail = -i(vddrx)" in study.dc_deck(corner, swing, extracted=True)
-    assert "xmn4" in study.dc_deck(corner, swing)
-
-
-def test_tail_current_agrees_with_the_receiver_supply_current(tmp_path):
-    corner, swing = study.load_corners()["tt_27"], study.SWINGS["s085"]
-    netlists = study.cell_netlists()
-    probed, _ = study.run_job(study.Job("dc", corner, swing), netlists, tmp_path / "probe")
-    supplied, _ = study.run_job(study.Job("dc", corner, swing, extracted=True), netlists, tmp_path / "supply")
-    name = "tt_27.biasgen_dc.itail_ua_s085"
-    print(f"tail from MN4 {probed[name]:.3f} uA, from the receiver supply {supplied[name]:.3f} uA")
-    assert 15 < probed[name] < 45
-    assert supplied[name] == pytest.approx(probed[name], rel=0.02)

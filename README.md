@@ -39,8 +39,8 @@ On a fresh machine the whole set-up is two commands. Run `make` first. It create
 | --- | --- |
 | `make` | creates `.venv`, installs the package, draws the GDS and LEF with `python -m nuswing.build` and extracts the netlists with `signoff extract signoff/nuswing.toml` |
 | `make lef` | copies the freshly built `build/lef/*.lef` over the committed `lef/` |
-| `make study` | runs the schematic study of the receiver and the bias, `python -m nuswing.study` |
-| `make study-extracted` | runs the same study on the netlists of `signoff extract`, `python -m nuswing.study --extracted` |
+| `make study` | runs the bench decks on the schematics through `signoff sim --schematic`, and the enable study, with `python -m nuswing.study` |
+| `make study-extracted` | runs the bench decks on the netlists of `signoff extract`, `python -m nuswing.study --extracted` |
 | `make pvt` | runs `signoff run signoff/nuswing_pvt.toml`, the specification at every corner |
 | `make clean` | removes `build/` |
 
@@ -60,6 +60,22 @@ Run `make lef` after any change to a generator and commit the result, since a te
 | Datasheets | `doc/datasheets/CELL.rst` | Liberty and the bench results |
 
 Committed views are generated files, and each names in its header the command that wrote it. Views that are not built yet stand as rows in `signoff/pending`.
+
+## Benches
+
+Each figure of the specification is measured once, in a plain ngspice deck under `benches/`. `signoff/benches.toml` names the decks, and both `signoff/nuswing.toml` and `signoff/nuswing_pvt.toml` include it, so CI and `make pvt` run the same decks on the extracted netlists.
+
+| Bench | What it measures |
+| --- | --- |
+| `biasgen_dc` | tail current of one RXBUF_EN fed by BIASGEN at each swing's VREF, BIASGEN's own supply current, and the supply current with the enables low and IN clocked |
+| `biasgen_start` | the tail current 1 us after the bias core is released from zero current |
+| `rx_dc` | trip point minus VREF and V(NTAIL) with IN low, at both swings, and over mismatch at tt_27 |
+| `rx250` | levels, logic errors, delay and duty-cycle error at 250 MHz with 10 fF and 65 fF on Y, the duty-cycle error with the receiver's VREF moved by 45 mV either way, and power at 10 fF |
+| `rx_off` | RXBUF_EN supply current with EN low, IN clocked, held high and held low |
+
+While you design, `signoff sim signoff/nuswing.toml BENCH` prints every figure of one bench at the CI corners. Add `--schematic` to simulate `cells/*.cdl` instead of the extracted netlists, and use `signoff/nuswing_pvt.toml` for all seven corners. `make study` runs every bench this way and writes the figures to `build/study/figures.txt`. It judges nothing, since only `signoff run` does.
+
+Two planted faults, `tests/faults/rx_in_vref_swap.patch` and `tests/faults/rx_tail_cut.patch`, swap IN and VREF and cut the tail node of RXBUF_EN. The faults check of `signoff/nuswing.toml` applies each to a copy, redraws and extracts RXBUF_EN alone, and expects a row to fail.
 
 ## Sign-off
 
