@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -68,3 +69,27 @@ def run(deck, cells, folder, vdd=1.2, temp=27, params=None, edit=None):
     if result.returncode != 0 or trouble:
         raise DeckError(f"ngspice failed on {deck} in {folder}: {'; '.join(trouble[:3]) or result.returncode}")
     return figures(log)
+
+
+# Rows of the specification
+
+LIMITS = ROOT / "signoff" / "nuswing.limits.toml"
+
+
+def rows():
+    return tomllib.loads(LIMITS.read_text())["spec"]
+
+
+def row_named(name):
+    return next(row for row in rows() if row["name"] == name)
+
+
+def row_reading(figure):
+    """The one row that reads BENCH.NAME."""
+    found = [row for row in rows() if row.get("figure") == figure]
+    assert len(found) == 1, f"the specification reads {figure} in {len(found)} rows"
+    return found[0]
+
+
+def within(value, row):
+    return row.get("min", float("-inf")) <= value <= row.get("max", float("inf"))

@@ -1,7 +1,6 @@
 # biasgen_dc and biasgen_start benches on stand-in cells
 
 import math
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -11,7 +10,6 @@ import decks
 ROOT = Path(__file__).resolve().parent.parent
 DC_DECK = ROOT / "benches" / "biasgen_dc.sp"
 START_DECK = ROOT / "benches" / "biasgen_start.sp"
-LIMITS = ROOT / "signoff" / "nuswing.limits.toml"
 TAIL_FIGURES = ("biasgen_dc.itail_ua_s085", "biasgen_dc.itail_ua_s065")
 OFF_FIGURES = ("biasgen_dc.off_idd_na", "biasgen_dc.starved_idd_na")
 
@@ -23,13 +21,8 @@ QUIET = {"supply085": 0, "supply065": 0, "tail085": 0, "tail065": 0, "leak_low":
 RISEN = 1 - math.exp(-1)
 
 
-def spec_row(figure):
-    rows = tomllib.loads(LIMITS.read_text())["spec"]
-    return next(row for row in rows if row["figure"] == figure)
-
-
-def within(value, row):
-    return row.get("min", float("-inf")) <= value <= row.get("max", float("inf"))
+spec_row = decks.row_reading
+within = decks.within
 
 
 def printed(figures, figure):

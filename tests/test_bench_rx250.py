@@ -11,7 +11,6 @@ import decks
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "rx250.sp"
-LIMITS = ROOT / "signoff" / "nuswing.limits.toml"
 BENCHES = ROOT / "signoff" / "benches.toml"
 SWINGS = {"s085": (0.85, 0.55), "s065": (0.65, 0.52)}
 LOADS = ("10f", "65f")
@@ -34,14 +33,10 @@ def run(folder, cells="rx250_ideal.spice", vdd=VDD, edit=None, **changes):
 
 
 def spec_row(swing, quantity):
-    figure = f"rx250.RXBUF_EN_{swing}_{quantity}"
-    rows = [row for row in tomllib.loads(LIMITS.read_text())["spec"] if row.get("figure") == figure]
-    assert len(rows) == 1, f"the specification reads {figure} in {len(rows)} rows"
-    return rows[0]
+    return decks.row_reading(f"rx250.RXBUF_EN_{swing}_{quantity}")
 
 
-def within(value, row):
-    return row.get("min", float("-inf")) <= value <= row.get("max", float("inf"))
+within = decks.within
 
 
 def slope_ps(swing, volts):

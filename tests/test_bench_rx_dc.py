@@ -1,6 +1,5 @@
 # rx_dc bench on stand-in cells
 
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -9,16 +8,13 @@ import decks
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "rx_dc.sp"
-LIMITS = ROOT / "signoff" / "nuswing.limits.toml"
 SWINGS = ("s085", "s065")
 OFFSET_ROWS = ("rx_offset_RXBUF_EN_s085", "rx_offset_RXBUF_EN_s065")
 HEADROOM_ROW = "rx_headroom_RXBUF_EN_s065"
 COMPARATOR = {"reference_gain": 1, "threshold_offset": 0, "sense": 1, "tail_drop": 0.45}
 
 
-def spec_row(name):
-    rows = tomllib.loads(LIMITS.read_text())["spec"]
-    return next(row for row in rows if row["name"] == name)
+spec_row = decks.row_named
 
 
 def quantity(row):
@@ -27,8 +23,7 @@ def quantity(row):
     return name
 
 
-def within(value, row):
-    return row.get("min", float("-inf")) <= value <= row.get("max", float("inf"))
+within = decks.within
 
 
 def comparator(folder, **changes):

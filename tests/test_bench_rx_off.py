@@ -1,6 +1,5 @@
 # rx_off bench on stand-in cells
 
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -9,20 +8,14 @@ import decks
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "rx_off.sp"
-LIMITS = ROOT / "signoff" / "nuswing.limits.toml"
 FIGURES = ("rx_off.idd_na_clocked", "rx_off.idd_na_high", "rx_off.idd_na_low")
 
 # Mean of IN over one period at the 0.85 V swing, as a fraction of the swing: the flat top plus one edge
 INPUT_MEAN = (0.375 * 4e-9 - 2 * 50e-12 * (1 - 0.55 / 0.85) + 50e-12) / 4e-9
 
 
-def spec_row(figure):
-    rows = tomllib.loads(LIMITS.read_text())["spec"]
-    return next(row for row in rows if row["figure"] == figure)
-
-
-def within(value, row):
-    return row.get("min", float("-inf")) <= value <= row.get("max", float("inf"))
+spec_row = decks.row_reading
+within = decks.within
 
 
 def printed(figures, figure):
