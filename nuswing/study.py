@@ -610,6 +610,10 @@ def plan(corners, every_corner):
 
 SIM_LINE = re.compile(r"^(\w+) (\w+)( mismatch)?: (.*)$")
 SIM_FIGURE = re.compile(r"^(\w+)=(" + NUMBER + r"|none)$")
+SIM_RANGE = re.compile(r"^(\w+)=(" + NUMBER + r")\.\.(" + NUMBER + r")$")
+SIM_MORE = re.compile(r" and \d+ more$")
+SIM_FOLDER = re.compile(r"runs in (\S+)$", re.MULTILINE)
+LOG_FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(" + NUMBER + r")(?:\s|$)")
 SIM_SPREAD = re.compile(r"^(\w+)=(?:none|" + NUMBER + r"\.\." + NUMBER + r"\(sigma (" + NUMBER + r")\))$")
 
 
@@ -621,9 +625,12 @@ def sim_command(bench, every_corner, schematic):
 def parse_sim(bench, text):
     """Figures of one signoff sim run, keyed CORNER.BENCH.NAME; a figure printed as none is left out.
 
+    signoff shortens a long line with "and N more"; run_bench reads the rest from the run logs.
     Every line that names the bench must be a corner followed by name=value pairs, or the spread of
-    the mismatch samples, whose sigma is kept as NAME_sigma. A run that signoff voided or could not
-    read raises, so that no missing corner passes unseen.
+    the mismatch samples, whose sigma is kept as NAME_sigma. A name that the deck printed more than
+    once, as a measure inside a loop does, comes as least..greatest and is kept as NAME_least and
+    NAME_greatest. A run that signoff voided or could not read raises, so that no missing corner
+    passes unseen.
     """
     figures, seen = {}, set()
     for line in text.splitlines():
@@ -633,10 +640,16 @@ def parse_sim(bench, text):
         if not match or match.group(1) != bench:
             raise MeasurementError(f"signoff sim {bench}: unreadable line: {line}")
         corner, spread, rest = match.group(2), bool(match.group(3)), match.group(4)
+        rest = SIM_MORE.sub("", rest)
         if (corner, spread) in seen:
             raise MeasurementError(f"signoff sim {bench}: corner {corner} printed twice")
         seen.add((corner, spread))
         for pair in rest.split(", "):
+            span = None if spread else SIM_RANGE.match(pair)
+            if span:
+                figures[f"{corner}.{bench}.{span.group(1)}_least"] = float(span.group(2))
+                figures[f"{corner}.{bench}.{span.group(1)}_greatest"] = float(span.group(3))
+                continue
             figure = (SIM_SPREAD if spread else SIM_FIGURE).match(pair)
             if not figure:
                 raise MeasurementError(f"signoff sim {bench} {corner}: {rest}")
@@ -661,7 +674,54 @@ def run_bench(bench, every_corner, schematic):
     if result.returncode not in (0, 1):
         last = text.strip().splitlines()[-1] if text.strip() else "no output"
         raise MeasurementError(f"{' '.join(command)} exited with {result.returncode}: {last}")
-    return parse_sim(bench, text), time.monotonic() - started
+    printed = parse_sim(bench, text)
+    folder = SIM_FOLDER.search(text)
+    if not folder:
+        raise MeasurementError(f"{' '.join(command)} named no run folder")
+    corners = {key.split(".")[0] for key in printed}
+    logged = {}
+    for corner in sorted(corners):
+        logged.update({f"{corner}.{bench}.{name}": value
+                       for name, value in log_figures(ROOT / folder.group(1) / bench / corner / "run.log").items()})
+    return merge_figures(printed, logged), time.monotonic() - started
+
+
+def log_figures(path):
+    """Every 'name = number' line of one ngspice log, named as signoff prints it (lower case).
+
+    A name printed more than once, as a measure inside a loop is, gives NAME_least and NAME_greatest.
+    """
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        match = LOG_FIGURE.match(line)
+        if match:
+            values.setdefault(match.group(1).lower(), []).append(float(match.group(2)))
+    figures = {}
+    for name, found in values.items():
+        if len(found) == 1:
+            figures[name] = found[0]
+        else:
+            figures[name + "_least"], figures[name + "_greatest"] = min(found), max(found)
+    return figures
+
+
+def merge_figures(printed, logged):
+    """The logged figures, after checking that each figure that signoff printed agrees with its log.
+
+    The spread of mismatch samples comes from runs whose logs lie elsewhere, so it is taken as printed.
+    """
+    merged = dict(logged)
+    for key, value in printed.items():
+        if key.endswith("_sigma"):
+            merged[key] = value
+            continue
+        if key not in logged:
+            raise MeasurementError(f"{key} is printed by signoff but missing from its run log")
+        if abs(logged[key] - value) > 1e-3 * max(abs(value), abs(logged[key])) + 1e-15:
+            raise MeasurementError(f"{key} is {value:g} in signoff's output and {logged[key]:g} in its run log")
+    return merged
 
 
 # report

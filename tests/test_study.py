@@ -222,10 +222,46 @@ def test_sim_output_gives_figures_by_corner():
 
 
 @pytest.mark.parametrize("name", ["sim_garbled.txt", "sim_voided.txt", "sim_twice.txt", "sim_mismatch.txt",
-                                  "sim_spread_garbled.txt", "sim_empty.txt"])
+                                  "sim_spread_garbled.txt", "sim_range_garbled.txt", "sim_empty.txt"])
 def test_sim_output_refuses_a_garbled_or_voided_run(name):
     with pytest.raises(MeasurementError):
         study.parse_sim("rx_dc", (CASES / name).read_text())
+
+
+def test_sim_output_keeps_the_extremes_of_a_repeated_figure():
+    figures = study.parse_sim("rx250", (CASES / "sim_repeated.txt").read_text())
+    assert figures["tt_27.rx250.yrise_least"] == pytest.approx(8.81e-09)
+    assert figures["tt_27.rx250.yrise_greatest"] == pytest.approx(4.54e-08)
+    assert figures["tt_27.rx250.rxbuf_en_s085_tpd_ps"] == pytest.approx(757.08)
+
+
+def test_run_log_gives_every_figure_and_the_extremes_of_a_repeated_one():
+    figures = study.log_figures(CASES / "log" / "run.log")
+    assert figures == {"rise_least": 1.0e-09, "rise_greatest": 3.0e-09, "ymax": 1.213137, "rxbuf_en_s085_tpd_ps": 757.077,
+                       "rxbuf_en_s085_dcd_pct": -7.10588}
+    with pytest.raises(MeasurementError):
+        study.log_figures(CASES / "log" / "absent.log")
+
+
+@pytest.mark.parametrize("printed, passes", [(757.08, True), (757.9, False), (None, False)])
+def test_printed_figures_must_agree_with_the_run_log(printed, passes):
+    logged = {"tt_27.rx250.rxbuf_en_s085_tpd_ps": 757.077}
+    shown = {"tt_27.rx250.rxbuf_en_s085_tpd_ps": printed} if printed else {"tt_27.rx250.rxbuf_en_s065_tpd_ps": 700.0}
+    if passes:
+        assert study.merge_figures(shown, logged) == logged
+    else:
+        with pytest.raises(MeasurementError):
+            study.merge_figures(shown, logged)
+
+
+def test_mismatch_spread_is_taken_as_printed():
+    printed = {"tt_27.rx_dc.rxbuf_en_s085_offset_mv_sigma": 3.92}
+    assert study.merge_figures(printed, {}) == printed
+
+
+def test_sim_output_cut_short_by_signoff_is_read():
+    figures = study.parse_sim("rx250", "rx250 tt_27: rxbuf_en_s085_tpd_ps=757.08, rxbuf_en_s085_dcd_pct=-7.1059 and 25 more\n")
+    assert figures == {"tt_27.rx250.rxbuf_en_s085_tpd_ps": 757.08, "tt_27.rx250.rxbuf_en_s085_dcd_pct": -7.1059}
 
 
 def test_sim_command_names_the_configuration_and_the_schematic():

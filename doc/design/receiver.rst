@@ -1,7 +1,9 @@
 Receiver design
 ===============
 
-This page describes the schematics of RXBUF_EN and BIASGEN with their sizes, and the study that set those sizes. The figures on this page come from ngspice runs with the kit's models, on ``cells/RXBUF_EN.cdl`` and ``cells/BIASGEN.cdl`` without parasitics, and on the netlists that ``signoff extract`` writes from the drawn layouts. Sign-off judges the extracted netlists with benches of its own, which are not built yet, so these runs show where the design stands and sign nothing off.
+This page describes the schematics of RXBUF_EN and BIASGEN with their sizes, the study that you run while you change them, and the figures of the present design. Every figure on this page comes from the bench decks under ``benches/`` or from the enable runs of the study. Sign-off runs the bench decks on the extracted netlists and judges the specification. The study runs the same decks on the schematics or on the extracted netlists and judges nothing. Each table names the command that made its figures.
+
+The present receiver meets its trip-point, mismatch and off-state rows, and BIASGEN meets its tail and start-up rows. With 10 fF on Y the receiver also keeps every binding 250 MHz figure of the 0.85 V swing inside its limit at all seven corners. With the 65 fF load that the rx250 bench now also puts on Y, it misses most of its 250 MHz rows. `Rows the present receiver misses`_ lists them, and a redesign of the receiver in a later issue is meant to meet them.
 
 Circuit
 -------
@@ -189,308 +191,457 @@ BIASGEN is a replica bias. MP0, with its gate on VSS, sets a reference current i
 Sizing
 ------
 
-The sizes were chosen at ss_m40, the design corner, and checked at tt_27 and at the five other corners of the specification. Each size keeps to the limits that ``python -m nuswing.study`` checks before it simulates. W per finger lies between 0.30 um and 0.95 um for sg13_lv_nmos and 1.10 um for sg13_lv_pmos, W per finger and L sit on a 0.01 um grid, and the pair runs at L from 0.30 um to 0.50 um.
+The sizes were chosen at ss_m40, the design corner, with 10 fF on Y. The runs on this page check them at all seven corners of the specification. Each size keeps to the limits that ``python -m nuswing.study`` checks before it simulates. W per finger lies between 0.30 um and 0.95 um for sg13_lv_nmos and 1.10 um for sg13_lv_pmos, W per finger and L sit on a 0.01 um grid, no L is shorter than 0.13 um, and the pair runs at L from 0.30 um to 0.50 um.
 
 The RXBUF_EN layout sets two rules on these sizes. Devices that share a diffusion strip must be equally wide, because the gate end cap of the narrower one would otherwise run 0.04 um beside the active area of the wider one, closer than the 0.07 um that Gat.d requires (SG13G2 Layout Rules Rev. 0.4, section 5.8). MN7 is therefore 0.30 um wide like MN9, and MP6 is as wide as MP2. The two gate rows of RXBUF_EN sit between its NMOS and PMOS bands, and tap cells in the rows above and below bound the bands from outside, so a finger in RXBUF_EN is at most 0.96 um wide for sg13_lv_nmos and 0.70 um for sg13_lv_pmos. The study checks only the limits given above, so it does not catch a PMOS finger between 0.70 um and 1.10 um in RXBUF_EN. The layout draws MN0, MN5 and MN4 in six fingers each, as the CDL gives them. BIASGEN draws its own bands and keeps only the limits given above.
 
 The pair uses the longest channel allowed, 0.50 um. At ss_m40 the threshold of the shorter devices is higher, so the longest channel leaves the most room for NTAIL with IN low. The replica pair in BIASGEN has the same size as the receiver's pair, and its MN4 the same size as the receiver's MN4.
 
-The duty-cycle error moves in opposite directions with temperature. At ss_m40 the fall of Y, which follows the rise of NOUT, is the slower edge, and at 125 C and 150 C the rise of Y is. The first sizes, with MP2 at 0.60 um and MN8 at 0.70 um, met the limits in the schematic but gave +5.06 points at ss_m40 on the 0.65 V swing in an ``--extracted --pvt`` run of the earlier layout, just past the limit. That run is not repeated on this page. The extracted netlist adds the drain and source junctions and the wiring, about 2.8 fF on NOUT and 2.2 fF on ND, and these slow the rise of NOUT most at ss_m40. MP2 is now 0.70 um against 0.60 um for MP1, so the output side of the mirror charges NOUT faster, and the systematic offset shrinks from about -15 mV to within about 7 mV. MN8 at 0.60 um then centres the hot and the cold corners. Changing the output inverter alone moved the hot corners about twice as fast as ss_m40, so it could not do this by itself. MP2 and MP6 are at the 0.70 um limit of the PMOS band.
+The duty-cycle error moves in opposite directions with temperature. With 10 fF on Y, the fall of Y, which follows the rise of NOUT, is the slower edge at ss_m40, and the rise of Y is the slower edge at 125 C and 150 C. MP2 was first as wide as MP1, 0.60 um, with MN8 at 0.70 um. The extracted netlist adds the drain and source junctions and the wiring on NOUT and ND. These delay the fall of Y, which follows the rise of NOUT, and they move the duty-cycle error most at ss_m40, as `Results after extraction`_ shows. MP2 is now 0.70 um against 0.60 um for MP1, so the output side of the mirror charges NOUT faster and the systematic offset of the pair shrinks. MN8 at 0.60 um then centres the hot and the cold corners. MP2 and MP6 are at the 0.70 um limit of the PMOS band.
 
-MN9 is sized for about 150 fF in eight fingers of 0.90 um by 1.90 um, which lay out more compactly than a few long fingers. The dc bench puts 144 fF to 189 fF on the whole VBIAS node over the seven corners and both swings, MN9 together with the gate of the replica MN4 and the drains on that node.
+The output inverter was sized for 10 fF. With 65 fF on Y the rise of Y through MP8 is the slower edge at every corner, and the receiver misses most of its 250 MHz rows.
+
+MN9 has 13.68 um2 of gate in eight fingers of 0.90 um by 1.90 um, which lay out more compactly than a few long fingers.
 
 Running the study
 -----------------
 
-Run the study from the top of the checkout:
+Run the study from the top of the checkout.
 
 .. code-block:: shell
 
    PYTHONPATH=. .venv/bin/python -m nuswing.study
 
-``make study`` runs the same command. It checks the sizes in both CDL files, writes one run folder per job under ``build/study/``, and runs at most four ngspice processes at a time, each held to one thread. It prints ``name = value`` for each figure as its job finishes, then one verdict line for each row of ``signoff/nuswing.limits.toml`` that it can judge, and it writes all of these lines to ``build/study/figures.txt``. It exits with status 1 when a job fails or a row that is not a stretch row fails.
+``make study`` runs the same study. The study first checks the sizes in both CDL files against the limits given in Sizing and stops if a size lies outside them. It then runs each of the five bench decks with ``signoff sim signoff/nuswing.toml BENCH --schematic``, which simulates the schematics at tt_27 and ss_m40. The signoff sim command shortens long lines and prints a figure that a deck measures more than once as a range, so the study reads every figure of each bench from the run log that signoff sim keeps for each corner. It checks each figure that signoff sim prints against that log. It also runs the enable study on the schematics with ngspice decks of its own, because those runs probe MN34 and MN35 by name. The study runs at most four jobs at a time, a job being one bench or one enable run, and ``--workers`` lowers that number. Each ngspice process is held to one thread.
 
-By default the study runs the DC benches at all seven corners and everything else at tt_27 and ss_m40. Add ``--pvt`` to run every bench at all seven corners of ``signoff/nuswing_pvt.limits.toml``. On four workers the default run takes about 45 s and the ``--pvt`` run about 75 s.
+Add ``--pvt`` to run the benches with ``signoff/nuswing_pvt.toml`` and the enable study at all seven corners of the specification. Add ``--extracted`` to run the benches on the netlists extracted from the drawn layouts instead of the schematics. That mode needs the GDS that ``make`` draws, runs no enable runs, and writes to ``build/study_extracted/`` instead of ``build/study/``. ``make study-extracted`` runs it at tt_27 and ss_m40. While you work on one bench, ``signoff sim signoff/nuswing.toml BENCH --schematic`` prints its figures alone.
+
+The study prints ``name = value`` for each figure as its job finishes and writes all of them to ``figures.txt`` in its folder. A bench figure is named CORNER.BENCH.NAME in lower case, for example ``tt_27.rx250.rxbuf_en_s085_dcd_65f_pct``, and the spread over the mismatch samples at tt_27 appears as NAME_sigma. The run logs also hold the intermediate measures of the decks. A name that ends in _least or _greatest holds the least or the greatest value of a measure that a deck repeats in a loop, such as the crossing times ``yrise`` and ``yfall`` of rx250, and is not a figure to report. An enable figure is named CORNER.enable.SWING.GATING.EDGE.OTHERS.NAME, for example ``ss_m40.enable.s085.original.500ps.none.through_charge_fc``. Each enable run keeps its deck and its waveforms in a folder of its own under ``build/study/``.
+
+The study judges nothing. It prints no verdict, and it counts a run as failed only when signoff sim stops with a status other than 0 or 1, when the study cannot read its output or the run log of a corner, when a figure that signoff sim prints is missing from the run log or differs from it, or when an enable run cannot be measured. Status 1 from signoff sim means a missed row, and the study keeps the figures of that run. The study then exits with status 1 if any run failed. To judge the specification, run ``signoff run signoff/nuswing.toml`` at the CI corners or ``make pvt`` at all seven corners.
+
+On four workers, ``PYTHONPATH=. .venv/bin/python -m nuswing.study --pvt`` took 204 s and ``PYTHONPATH=. .venv/bin/python -m nuswing.study --extracted --pvt`` took 221 s. Neither run counted a failed run, and each wrote figures of all five benches at all seven corners to its ``figures.txt``.
 
 The study runs these benches.
 
 .. list-table:: Study benches
    :header-rows: 1
-   :widths: 12 88
+   :widths: 14 86
 
    * - Bench
      - What it measures
-   * - dc
-     - With EN high and IN at 0 V, the tail current in MN4, V(NTAIL), VBIAS and the supply currents of BIASGEN and RXBUF_EN. A sweep of IN over VREF plus and minus 100 mV gives the trip point at which Y crosses half of VDD. With EN low, the supply current of RXBUF_EN with IN at 0 V and at the top of the swing. An AC current into VBIAS gives the resistance of the node at 1 kHz and its capacitance at 10 MHz.
-   * - tran
-     - RXBUF_EN on BIASGEN at 250 MHz, duty cycle 37.5 % at VREF, 50 ps straight ramps and 10 fF on Y, over 10 cycles after 2 cycles of settling.
-   * - off
-     - The supply current of RXBUF_EN with EN low and IN clocked at the 0.85 V swing, averaged over 10 cycles with tightened tolerances.
+   * - biasgen_dc
+     - One RXBUF_EN on its own BIASGEN at each swing, EN high and IN at 0 V. The tail current is the supply current of the receiver, and the BIASGEN supply current is the larger of the two swings. With IN clocked at the 0.85 V swing, the bench also measures the supply current of a BIASGEN and a receiver whose EN is low, and of the same pair with the receiver's EN high. BIASGEN has no enable input yet, so it runs in both cases.
+   * - biasgen_start
+     - VBIAS held at VSS by a switch until 10 ns and then released. The tail current of a receiver with IN at 0 V, 1 us after the release.
+   * - rx_dc
+     - V(NTAIL) with EN high and IN at 0 V. A sweep of IN over VREF plus and minus 100 mV gives the trip point at which Y rises through half of VDD, and a sweep in which Y crosses more than once gives none. At tt_27 the specification also draws 30 mismatch samples.
+   * - rx250
+     - IN at 250 MHz with a duty cycle of 37.5 % at VREF and 50 ps straight ramps. Each swing has one BIASGEN and six receivers, with 10 fF and with 65 fF on Y at the nominal VREF, and with the same two loads while the receiver's VREF is moved by +45 mV and by -45 mV. BIASGEN stays on the nominal VREF. The 65 fF stand for the inputs of four kit sg13g2_inv_4 cells and 20 fF of wire. The bench measures 10 cycles after 2 cycles of settling.
+   * - rx_off
+     - The supply current of RXBUF_EN with EN low on the 0.85 V swing, with IN clocked over 10 cycles, with IN held at 0.85 V and with IN held at 0 V.
    * - enable
-     - One BIASGEN, one running receiver and one receiver whose EN starts to rise at 25.5 ns, 1 ns into a high phase of IN. Optionally six more receivers on the same VBIAS, either disabled or running in phase.
+     - Run by the study alone, on the schematics. One BIASGEN, one running receiver and one receiver whose EN starts to rise at 25.5 ns, 1 ns into a high phase of IN, with 10 fF on each Y. Optionally six more receivers on the same VBIAS, either disabled or running in phase.
 
-The figures follow the definitions of the specification. A delay runs from IN crossing VREF to Y crossing half of VDD, and the larger of the two is the delay figure. The duty-cycle error is the high fraction of Y, taken at half of VDD, minus that of IN, taken at VREF, in points, averaged over the measured cycles. A logic error is a cycle in which Y, sampled in the middle of the high and of the low phase of IN, is on the wrong side of half of VDD. The levels are the extremes of Y in percent of VDD. The power is VDD times the average supply current of RXBUF_EN alone, without BIASGEN.
+The figures follow the definitions of the specification. A delay runs from IN crossing VREF to Y crossing half of VDD, and each delay figure is the largest over the measured cycles. The delay row takes the larger of the rise and the fall delay. The duty-cycle error is the fall delay minus the rise delay, averaged over the cycles, in percent of the period, which equals the high fraction of Y at half of VDD minus that of IN at VREF, in points. A logic error is a cycle in which Y, sampled in the middle of the high and of the low phase of IN, is on the wrong side of half of VDD. The levels are the extremes of Y in percent of VDD. The power is VDD times the average supply current of the receiver with 10 fF on Y, without BIASGEN. The level, logic, delay and duty-cycle rows take the worse of the 10 fF and the 65 fF figure, and the rx_duty_offset rows take the figure of the four shifted runs that is largest in magnitude. Where Y does not rise through half of VDD within the high phase of IN and fall within the low phase, exactly once each way in every cycle, the bench prints no duty-cycle error for that run.
 
 Results at tt_27 and ss_m40
 ---------------------------
 
-These are the schematic figures of the default run, ``PYTHONPATH=. .venv/bin/python -m nuswing.study``.
+These figures come from ``signoff run signoff/nuswing.toml``, which runs the bench decks on the extracted netlists at the two CI corners and judges every row. ``signoff run signoff/nuswing_pvt.toml`` gives the same figures at these two corners. The DC figures at these corners are in `Bias at all seven corners`_, and the off-state currents and the schematic 250 MHz figures are in `Results after extraction`_.
 
-.. list-table:: RXBUF_EN on BIASGEN, schematic, default run
+.. list-table:: RXBUF_EN on BIASGEN at 250 MHz, 0.85 V swing, extracted netlists, ``signoff run signoff/nuswing.toml``
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 30 13 13 13 13 18
 
    * - Figure (row)
-     - tt_27, 0.85 V
-     - tt_27, 0.65 V
-     - ss_m40, 0.85 V
-     - ss_m40, 0.65 V
+     - tt_27, 10 fF
+     - tt_27, 65 fF
+     - ss_m40, 10 fF
+     - ss_m40, 65 fF
      - Limit
-   * - Rise delay (ps)
-     - 303
-     - 306
-     - 320
-     - 281
-     -
-   * - Fall delay (ps)
-     - 244
-     - 258
-     - 334
-     - 371
-     -
-   * - Delay (rx_delay)
-     - 303
-     - 306
-     - 334
-     - 371
-     - 0 to 800 ps
+   * - Rise delay, ps (rx_delay)
+     - 318
+     - 757
+     - 341
+     - 918
+     - at least 0, at most 800 ps
+   * - Fall delay, ps (rx_delay)
+     - 302
+     - 473
+     - 429
+     - 641
+     - at least 0, at most 800 ps
    * - Duty-cycle error (rx_duty)
-     - -1.47
-     - -1.22
-     - +0.35
-     - +2.25
-     - -5 to 5 points
+     - -0.41
+     - -7.11
+     - +2.20
+     - -6.95
+     - at least -5, at most 5 points
+   * - Duty-cycle error, VREF +45 mV (rx_duty_offset)
+     - -0.79
+     - -8.64
+     - +1.10
+     - -10.70
+     - at least -5, at most 5 points
+   * - Duty-cycle error, VREF -45 mV (rx_duty_offset)
+     - +0.37
+     - -5.45
+     - +4.92
+     - -2.11
+     - at least -5, at most 5 points
    * - Logic errors (rx_logic)
      - 0
+     - 10
      - 0
-     - 0
-     - 0
-     - 0
+     - 10
+     - at most 0
    * - Y high (rx_high)
+     - 101.1
+     - 97.4
      - 101.8
-     - 101.6
-     - 102.9
-     - 102.6
+     - 90.9
      - at least 95 % of VDD
    * - Y low (rx_low)
-     - -0.9
-     - -0.7
-     - -2.8
-     - -2.6
-     - -10 to 5 % of VDD
-   * - Power (rx_power, stretch)
-     - 44.1
-     - 45.6
-     - 32.0
-     - 32.8
-     - 0 to 60 uW
-   * - Trip point minus VREF (rx_offset)
-     - -1.8
-     - -2.3
-     - -6.4
-     - -6.7
-     - -30 to 30 mV
-   * - Tail current, IN at 0 V (biasgen_tail)
-     - 31.1
-     - 30.6
-     - 22.3
-     - 20.9
-     - 15 to 45 uA
-   * - V(NTAIL), IN at 0 V (rx_headroom at 0.65 V, stretch)
-     - 92
-     - 71
-     - 44
-     - 24
-     - at least 100 mV
-   * - BIASGEN supply current (biasgen_supply, stretch)
-     - 32.8
-     - 32.7
-     - 25.5
-     - 25.1
-     - at most 40 uA
-   * - VBIAS (mV)
-     - 441
-     - 456
-     - 526
-     - 581
+     - -0.69
+     - -0.32
+     - -2.13
+     - -0.52
+     - at least -10, at most 5 % of VDD
+   * - Power, uW (rx_power, stretch)
+     - 44.6
      -
-   * - Supply current, EN low, IN at 0 V (rx_off_low, nA)
-     - 0.996
-     - 0.975
-     - 0.010
-     - 0.010
-     - 0 to 1000 nA
-   * - Supply current, EN low, IN at the swing (rx_off_high, nA)
-     - 1.194
-     - 1.064
-     - 0.010
-     - 0.010
-     - 0 to 1000 nA
-   * - Supply current, EN low, IN clocked (rx_off_clocked, nA)
-     - 5.612
+     - 32.4
      -
-     - 0.043
-     -
-     - 0 to 1000 nA
+     - at least 0, at most 30 uW
 
-Every row of the specification that these runs reach passes at both corners except rx_headroom_RXBUF_EN_s065, a stretch row. V(NTAIL) at the 0.65 V swing reaches 71 mV at tt_27 and 24 mV at ss_m40. MN0 must carry the whole tail with VREF at 0.52 V, close to its threshold at ss_m40. A wider pair or a smaller tail raises V(NTAIL) only slowly, and both cost speed or tail current at the hot corners. The clocked off current is measured on the 0.85 V swing only.
+.. list-table:: RXBUF_EN on BIASGEN at 250 MHz, 0.65 V swing, extracted netlists, ``signoff run signoff/nuswing.toml``
+   :header-rows: 1
+   :widths: 30 13 13 13 13 18
+
+   * - Figure (row)
+     - tt_27, 10 fF
+     - tt_27, 65 fF
+     - ss_m40, 10 fF
+     - ss_m40, 65 fF
+     - Limit
+   * - Rise delay, ps (rx_delay)
+     - 347
+     - 753
+     - 316
+     - 852
+     - at least 0, at most 800 ps
+   * - Fall delay, ps (rx_delay)
+     - 316
+     - 490
+     - 469
+     - 696
+     - at least 0, at most 800 ps
+   * - Duty-cycle error (rx_duty)
+     - -0.79
+     - -6.56
+     - +3.81
+     - -3.90
+     - at least -5, at most 5 points
+   * - Duty-cycle error, VREF +45 mV (rx_duty_offset)
+     - -3.16
+     - -10.74
+     - +0.52
+     - -10.15
+     - at least -5, at most 5 points
+   * - Duty-cycle error, VREF -45 mV (rx_duty_offset)
+     - +1.46
+     - -3.14
+     - +9.84
+     - +4.38
+     - at least -5, at most 5 points
+   * - Logic errors (rx_logic)
+     - 0
+     - 10
+     - 0
+     - 10
+     - at most 0
+   * - Y high (rx_high)
+     - 100.9
+     - 97.5
+     - 101.6
+     - 93.3
+     - at least 95 % of VDD
+   * - Y low (rx_low)
+     - -0.45
+     - -0.26
+     - -1.85
+     - -0.49
+     - at least -10, at most 5 % of VDD
+   * - Power, uW (rx_power, stretch)
+     - 46.0
+     -
+     - 33.2
+     -
+     - at least 0, at most 30 uW
+
+The power is measured with 10 fF only. At these two corners the run meets rx_low at both swings. It misses rx_high, rx_logic, rx_duty, rx_duty_offset and rx_delay at both swings, and the stretch row rx_power. With 10 fF alone, only the duty-cycle error at ss_m40 on the 0.65 V swing with VREF moved by -45 mV and the power, a stretch row, lie outside their limits. All other misses come from the 65 fF load.
+
+With 65 fF at tt_27, Y rises later than the middle of the input's high phase, which lies 750 ps after IN crosses VREF. Every one of the 10 cycles therefore counts as a logic error, although the delay at tt_27 stays inside its limit.
 
 Bias at all seven corners
 -------------------------
 
-The tail target covers every corner of the specification. The dc bench runs at all seven corners in the default run.
+The tail target covers every corner of the specification. The figures below come from ``signoff run signoff/nuswing_pvt.toml`` on the extracted netlists. ``PYTHONPATH=. .venv/bin/python -m nuswing.study --pvt`` prints the same tail currents, BIASGEN supply currents, V(NTAIL) and trip points on the schematics to the digits it shows. The start-up tail differs slightly and is compared in `Results after extraction`_.
 
-.. list-table:: Tail current and bias, EN high, IN at 0 V, default run
+.. list-table:: Bias and trip point, EN high, IN at 0 V, extracted netlists, ``signoff run signoff/nuswing_pvt.toml``
    :header-rows: 1
-   :widths: 12 11 11 11 11 11 11 11 11
+   :widths: 10 10 10 10 12 10 10 14 14
 
    * - Corner
      - Tail, 0.85 V (uA)
      - Tail, 0.65 V (uA)
+     - Tail 1 us after start-up (uA)
      - BIASGEN supply (uA)
      - V(NTAIL), 0.85 V (mV)
      - V(NTAIL), 0.65 V (mV)
-     - VBIAS, 0.85 V (mV)
-     - VBIAS node (fF)
-     - VBIAS node at 1 kHz (kOhm)
+     - Trip point minus VREF, 0.85 V (mV)
+     - Trip point minus VREF, 0.65 V (mV)
    * - tt_27
      - 31.05
      - 30.63
+     - 31.08
      - 32.81
-     - 92
-     - 71
-     - 441
-     - 165
-     - 3.9
+     - 92.1
+     - 71.1
+     - -1.8
+     - -2.3
    * - ss_m40
      - 22.32
      - 20.93
+     - 22.53
      - 25.46
-     - 44
-     - 24
-     - 526
-     - 176
-     - 6.5
+     - 43.9
+     - 24.1
+     - -6.4
+     - -6.7
    * - tt_m40
      - 35.49
      - 34.39
+     - 35.34
      - 38.16
-     - 66
-     - 44
-     - 487
-     - 178
-     - 3.9
+     - 66.3
+     - 44.5
+     - -3.4
+     - -4.0
    * - tt_125
      - 26.68
-     - 26.61
+     - 26.62
+     - 26.71
      - 27.90
-     - 129
-     - 111
-     - 377
-     - 155
-     - 4.7
+     - 129.3
+     - 110.6
+     - +1.3
+     - +1.2
    * - ss_27
      - 19.77
      - 19.33
+     - 19.81
      - 21.80
-     - 70
-     - 51
-     - 468
-     - 159
-     - 5.4
+     - 70.1
+     - 50.6
+     - -5.6
+     - -5.9
    * - ss_125
      - 17.37
      - 17.29
+     - 17.35
      - 18.81
-     - 107
-     - 91
-     - 398
-     - 146
-     - 6.0
+     - 107.0
+     - 90.5
+     - -4.0
+     - -3.7
    * - ss_150
      - 17.00
      - 16.96
+     - 16.98
      - 18.38
-     - 116
-     - 100
-     - 380
-     - 144
-     - 6.3
+     - 116.1
+     - 100.4
+     - -3.7
+     - -3.0
+   * - Limit
+     - at least 15, at most 45
+     - at least 15, at most 45
+     - at least 15, at most 45
+     - at most 15 (stretch)
+     -
+     - at least 100 (stretch)
+     - at least -30, at most 30
+     - at least -30, at most 30
 
-The tail stays between 16.96 uA (ss_150, 0.65 V) and 35.49 uA (tt_m40, 0.85 V). The BIASGEN supply current is the larger of the two swings. The VBIAS node figures are those at the 0.85 V swing with EN low on the receiver.
+The tail currents, the start-up tail and the trip points meet their rows at every corner. Over 30 mismatch samples at tt_27 the run puts the three-sigma bounds of the trip point at -13.0 mV and +11.4 mV on the 0.85 V swing, which meets rx_mismatch_RXBUF_EN_s085.
 
-V(NTAIL) at the 0.65 V swing stays under 100 mV at every corner except tt_125 and ss_150, so the stretch row rx_headroom_RXBUF_EN_s065 fails at the other five.
+V(NTAIL) at the 0.65 V swing stays under 100 mV at every corner except tt_125 and ss_150, so the stretch row rx_headroom_RXBUF_EN_s065 is missed at the other five. MN0 must carry the whole tail with VREF at 0.52 V, close to its threshold at ss_m40. A wider pair or a smaller tail raises V(NTAIL) only slowly, and both cost speed or tail current at the hot corners.
+
+BIASGEN runs its replica at the full tail current, so its own supply current exceeds the stretch row biasgen_supply at every corner. BIASGEN has no enable input yet and keeps running while the receivers' EN is low, so biasgen_dc also misses biasgen_off and the stretch row biasgen_off_starved at every corner. `Rows the present receiver misses`_ gives their figures.
 
 Enabling a receiver
 -------------------
 
-In the enable bench the second receiver's EN rises in 50 ps, and the study counts the input cycles after EN crosses half of VDD until every later cycle of that receiver is correct with its duty-cycle error within the limit. It also reports the number of cycles until the cycle average of NGATE stays within 5 mV of its final value, the VBIAS dip below its average over the three cycles before the enable, and the worst duty-cycle error of the running receiver over the 10 cycles from the one in which EN rises.
+In the enable runs the second receiver's EN rises in 50 ps. The study counts the input cycles after EN crosses half of VDD until every later cycle of that receiver is correct with its duty-cycle error within the limit of rx_duty_RXBUF_EN_s085. It also reports the number of cycles until the cycle average of NGATE stays within 5 mV of its final value, the charge that the new receiver draws from VBIAS over the 10 cycles from the enable, the VBIAS dip below its average over the three cycles before the enable, and the worst duty-cycle error of the running receiver over the 10 cycles from the one in which EN rises. VBIAS in the tables is that average. The study measures all of these from the waveforms itself.
 
-.. list-table:: Enable with one running receiver, EN edge 50 ps, schematic, default run
+.. list-table:: Enable with one running receiver, EN edge 50 ps, 0.85 V swing, schematic, ``PYTHONPATH=. .venv/bin/python -m nuswing.study --pvt``
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 10 10 13 12 12 10 17 16
 
-   * - Figure (row)
-     - tt_27, 0.85 V
-     - tt_27, 0.65 V
-     - ss_m40, 0.85 V
-     - ss_m40, 0.65 V
-     - Limit
-   * - Cycles until correct (rx_enable_settle)
+   * - Corner
+     - VBIAS (mV)
+     - Cycles until correct (rx_enable_settle)
+     - Cycles until NGATE settles
+     - Charge drawn from VBIAS (fC)
+     - VBIAS dip (mV)
+     - Running receiver, worst duty-cycle error (rx_enable_neighbour)
+     - Running receiver before the enable (points)
+   * - tt_27
+     - 441
      - 0
      - 0
+     - 5.2
+     - 17.4
+     - -1.52
+     - -1.47
+   * - ss_m40
+     - 526
      - 0
      - 0
-     - 0 to 4 cycles
-   * - Cycles until NGATE settles
+     - 7.7
+     - 22.4
+     - +0.36
+     - +0.35
+   * - tt_m40
+     - 487
      - 0
      - 0
+     - 6.5
+     - 19.8
+     - -0.66
+     - -0.60
+   * - tt_125
+     - 377
+     - 0
+     - 0
+     - 4.0
+     - 14.7
+     - -2.24
+     - -2.16
+   * - ss_27
+     - 468
+     - 0
+     - 0
+     - 6.1
+     - 20.3
+     - -2.45
+     - -2.08
+   * - ss_125
+     - 398
+     - 0
+     - 0
+     - 4.7
+     - 17.8
+     - -3.92
+     - -3.57
+   * - ss_150
+     - 380
+     - 0
+     - 0
+     - 4.4
+     - 16.9
+     - -4.06
+     - -3.71
+   * - Limit
+     -
+     - at least 0, at most 4 cycles
+     -
+     -
+     -
+     - at least -5, at most 5 points
+     -
+
+.. list-table:: Enable with one running receiver, EN edge 50 ps, 0.65 V swing, schematic, ``PYTHONPATH=. .venv/bin/python -m nuswing.study --pvt``
+   :header-rows: 1
+   :widths: 10 10 13 12 12 10 17 16
+
+   * - Corner
+     - VBIAS (mV)
+     - Cycles until correct
+     - Cycles until NGATE settles
+     - Charge drawn from VBIAS (fC)
+     - VBIAS dip (mV)
+     - Running receiver, worst duty-cycle error (points)
+     - Running receiver before the enable (points)
+   * - tt_27
+     - 456
+     - 0
+     - 0
+     - 5.7
+     - 18.4
+     - -1.33
+     - -1.22
+   * - ss_m40
+     - 581
      - 0
      - 1
-     -
-   * - Charge drawn from VBIAS (fC)
-     - 5.2
-     - 5.7
-     - 7.7
      - 9.8
-     -
-   * - VBIAS dip (mV)
-     - 17.4
-     - 18.4
-     - 22.4
      - 28.6
-     -
-   * - Running receiver, worst duty-cycle error (rx_enable_neighbour)
-     - -1.52
-     - -1.33
-     - +0.36
      - +2.26
-     - -5 to 5 points
-   * - Running receiver before the enable (points)
-     - -1.47
-     - -1.22
-     - +0.35
      - +2.25
-     -
+   * - tt_m40
+     - 519
+     - 0
+     - 0
+     - 7.7
+     - 23.5
+     - +0.41
+     - +0.26
+   * - tt_125
+     - 386
+     - 0
+     - 0
+     - 4.0
+     - 14.1
+     - -3.16
+     - -3.06
+   * - ss_27
+     - 488
+     - 0
+     - 0
+     - 6.8
+     - 21.6
+     - -0.82
+     - -0.40
+   * - ss_125
+     - 406
+     - 0
+     - 0
+     - 4.8
+     - 17.1
+     - -3.91
+     - -3.53
+   * - ss_150
+     - 387
+     - 0
+     - 0
+     - 4.4
+     - 16.0
+     - -4.45
+     - -4.08
 
-These runs use two receivers, not the eight of the rx_enable bench, which is not built yet. The rx_enable rows are judged here on the 0.85 V swing only, as the specification defines them, and the 0.65 V columns are for information.
+The new receiver is correct from its first cycle at every corner and both swings, and NGATE settles within one cycle. The enable moves the running receiver's duty-cycle error by at most 0.49 points, at ss_m40 on the 0.85 V swing, so the worst error of the running receiver mostly follows its own error before the enable, which is largest at ss_150.
+
+These runs use two receivers, not the eight of the rx_enable bench, which is not written yet. The rx_enable rows apply to the 0.85 V swing only, and the 0.65 V figures are for information. The study judges neither row, but every 0.85 V figure lies inside the limits that the specification sets for them.
 
 Make-before-break enable (issue 4, case 1)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The original plan gated MN34 from EN and MN35 from ENB, so that both conducted for an inverter delay at each EN edge. The study builds that variant from the same CDL with only the two gates moved, and runs it against the NOR gating at ss_m40 on the 0.85 V swing, with EN edges of 500 ps and 2 ns. The charge through MN34 and MN35 together counts, at each instant, the smaller of the two drain currents, so that it holds only current that passes through both switches from VBIAS to VSS. The charge drawn from VBIAS also holds the charge of the MN4 gate.
 
-.. list-table:: Enable gating at ss_m40, 0.85 V swing, schematic, default run
+.. list-table:: Enable gating at ss_m40, 0.85 V swing, schematic, ``PYTHONPATH=. .venv/bin/python -m nuswing.study --pvt``
    :header-rows: 1
    :widths: 28 18 18 18 18
 
@@ -530,14 +681,14 @@ The original plan gated MN34 from EN and MN35 from ENB, so that both conducted f
      - 0
      - 0
 
-The case held. With the original gating, VBIAS is shorted to VSS through both switches during the EN edge, and the charge grows with the edge time, from 3.2 fC at 500 ps to 6.2 fC at 2 ns. The NOR pair removes that path and lowers the VBIAS dip from 34.3 mV to 21.6 mV at 500 ps. With two receivers on the present BIASGEN, the NOR pair moves the running receiver's duty-cycle error by at most 1.00 points, and the original gating by 1.59 points with the 2 ns edge.
+The case held. With the original gating, VBIAS is shorted to VSS through both switches during the EN edge, and the charge through them grows with the edge time. The NOR pair removes that path and lowers the VBIAS dip at both edges. With two receivers on the present BIASGEN, the NOR pair also moves the running receiver's duty-cycle error less than the original gating at both edges.
 
 Enable beside six other receivers (issue 4, case 3)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Eight receivers share one BIASGEN at ss_m40 on the 0.85 V swing, and one of them is enabled with a 500 ps EN edge beside a running one. The other six are either disabled or running in phase on the same IN.
 
-.. list-table:: One enable among eight receivers, ss_m40, 0.85 V swing, schematic, default run
+.. list-table:: One enable among eight receivers, ss_m40, 0.85 V swing, schematic, ``PYTHONPATH=. .venv/bin/python -m nuswing.study --pvt``
    :header-rows: 1
    :widths: 40 30 30
 
@@ -562,240 +713,791 @@ Running receivers hold their MN4 gates on VBIAS through MN34, so six of them add
 Transient figures at every corner
 ---------------------------------
 
-The ``--pvt`` run repeats the tran, off and enable benches at all seven corners. Its figures at tt_27 and ss_m40 equal those of the default run.
+``signoff run signoff/nuswing_pvt.toml`` runs the same decks on the extracted netlists at all seven corners. Its figures at tt_27 and ss_m40 equal those in `Results at tt_27 and ss_m40`_, so the tables below give the five other corners against the same limits. The delay is the larger of the rise and the fall delay. The schematic figures at the same corners follow the extracted ones, and `Results after extraction`_ compares the two.
 
-.. code-block:: shell
-
-   PYTHONPATH=. .venv/bin/python -m nuswing.study --pvt
-
-.. list-table:: 250 MHz figures at every corner, schematic, --pvt run
+.. list-table:: 250 MHz figures at the other five corners, 0.85 V swing, extracted netlists, ``signoff run signoff/nuswing_pvt.toml``
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 11 12 12 13 13 13 12 12
 
    * - Corner
-     - Delay, 0.85 V (ps)
-     - Duty error, 0.85 V (points)
-     - Delay, 0.65 V (ps)
-     - Duty error, 0.65 V (points)
-     - Trip point minus VREF, 0.85 V (mV)
-     - EN low, IN clocked (nA)
-   * - tt_27
-     - 303
-     - -1.47
-     - 306
-     - -1.22
-     - -1.8
-     - 5.612
-   * - ss_m40
-     - 334
-     - +0.35
-     - 371
-     - +2.25
-     - -6.4
-     - 0.043
+     - Delay, 10 fF (ps)
+     - Delay, 65 fF (ps)
+     - Duty-cycle error, 10 fF (points)
+     - Duty-cycle error, 65 fF (points)
+     - Y high, 65 fF (% of VDD)
+     - Logic errors, 65 fF
+     - Power, 10 fF (uW)
    * - tt_m40
-     - 244
-     - -0.60
-     - 237
-     - +0.26
-     - -3.4
-     - 0.328
+     - 274
+     - 629
+     - +0.45
+     - -4.70
+     - 99.2
+     - 0
+     - 52.0
    * - tt_125
-     - 366
-     - -2.16
-     - 410
-     - -3.05
-     - 1.3
-     - 61.560
+     - 388
+     - 903
+     - -1.19
+     - -9.61
+     - 93.7
+     - 10
+     - 38.6
    * - ss_27
-     - 448
-     - -2.08
-     - 403
-     - -0.41
-     - -5.6
-     - 1.552
+     - 472
+     - 1172
+     - -0.23
+     - -13.72
+     - 81.2
+     - 10
+     - 27.4
    * - ss_125
-     - 548
-     - -3.57
-     - 558
-     - -3.53
-     - -4.0
-     - 22.780
+     - 578
+     - 1420
+     - -1.84
+     - -19.98
+     - 72.5
+     - 10
+     - 23.8
    * - ss_150
-     - 562
-     - -3.71
-     - 586
-     - -4.08
-     - -3.7
-     - 40.410
-   * - Limit
-     - 0 to 800
-     - -5 to 5
-     - 0 to 800
-     - -5 to 5
-     - -30 to 30
-     - 0 to 1000
+     - 593
+     - 1462
+     - -2.04
+     - -21.00
+     - 71.2
+     - 10
+     - 23.4
 
-No logic error occurs at any corner, and every binding row that the study judges passes at all seven corners. Over all seven corners and both swings the duty-cycle error stays between -4.08 and +2.25 points and the delay at most 586 ps.
+.. list-table:: 250 MHz figures at the other five corners, 0.65 V swing, extracted netlists, ``signoff run signoff/nuswing_pvt.toml``
+   :header-rows: 1
+   :widths: 11 12 12 13 13 13 12 12
+
+   * - Corner
+     - Delay, 10 fF (ps)
+     - Delay, 65 fF (ps)
+     - Duty-cycle error, 10 fF (points)
+     - Duty-cycle error, 65 fF (points)
+     - Y high, 65 fF (% of VDD)
+     - Logic errors, 65 fF
+     - Power, 10 fF (uW)
+   * - tt_m40
+     - 294
+     - 603
+     - +0.93
+     - -3.47
+     - 99.4
+     - 0
+     - 54.1
+   * - tt_125
+     - 466
+     - 952
+     - -3.03
+     - -10.78
+     - 92.1
+     - 10
+     - 39.4
+   * - ss_27
+     - 484
+     - 1100
+     - +0.70
+     - -11.00
+     - 83.2
+     - 10
+     - 28.4
+   * - ss_125
+     - 633
+     - 1421
+     - -3.05
+     - -20.38
+     - 69.3
+     - 10
+     - 24.3
+   * - ss_150
+     - 664
+     - 1484
+     - -3.73
+     - -22.29
+     - 66.8
+     - 10
+     - 23.8
+
+.. list-table:: Duty-cycle error with VREF moved, other five corners, extracted netlists, ``signoff run signoff/nuswing_pvt.toml``
+   :header-rows: 1
+   :widths: 11 11 11 11 11 11 11 11 12
+
+   * - Corner
+     - 0.85 V, +45 mV, 10 fF
+     - 0.85 V, +45 mV, 65 fF
+     - 0.85 V, -45 mV, 10 fF
+     - 0.85 V, -45 mV, 65 fF
+     - 0.65 V, +45 mV, 10 fF
+     - 0.65 V, +45 mV, 65 fF
+     - 0.65 V, -45 mV, 10 fF
+     - 0.65 V, -45 mV, 65 fF
+   * - tt_m40
+     - -0.09
+     - -6.21
+     - +1.56
+     - -2.80
+     - -1.19
+     - -6.86
+     - +3.53
+     - +0.10
+   * - tt_125
+     - -1.49
+     - -11.29
+     - -0.68
+     - -8.10
+     - -5.88
+     - -16.35
+     - -0.90
+     - -7.08
+   * - ss_27
+     - -0.82
+     - -17.75
+     - +1.34
+     - -9.46
+     - -2.52
+     - -18.95
+     - +4.71
+     - -3.80
+   * - ss_125
+     - -2.02
+     - none
+     - -1.22
+     - -16.44
+     - -6.39
+     - none
+     - -0.19
+     - -13.21
+   * - ss_150
+     - -2.18
+     - none
+     - -1.56
+     - -17.58
+     - -7.09
+     - none
+     - -1.02
+     - -15.06
+
+With 10 fF on Y no logic error occurs at any corner, Y high reaches at least 100.7 % of VDD, and the delays and the duty-cycle errors at the nominal VREF stay inside their limits. The low level of Y stays inside its limit at every corner and load. With 65 fF the rise of Y is the slow edge at every corner, and the slow corners suffer most. At ss_125 and ss_150, in the +45 mV run with 65 fF, Y rises through half of VDD only after IN has fallen back through VREF, so the bench prints no duty-cycle error for that run (none in the table). The seven-corner run therefore reports rx_duty_offset_RXBUF_EN_s085 and rx_duty_offset_RXBUF_EN_s065 as not measured. The CI run judges both rows at tt_27 and ss_m40.
+
+On the schematics, ``PYTHONPATH=. .venv/bin/python -m nuswing.study --pvt`` gives the figures below at the same five corners.
+
+.. list-table:: 250 MHz figures at the other five corners, 0.85 V swing, schematic, ``PYTHONPATH=. .venv/bin/python -m nuswing.study --pvt``
+   :header-rows: 1
+   :widths: 11 12 12 13 13 13 12 12
+
+   * - Corner
+     - Delay, 10 fF (ps)
+     - Delay, 65 fF (ps)
+     - Duty-cycle error, 10 fF (points)
+     - Duty-cycle error, 65 fF (points)
+     - Y high, 65 fF (% of VDD)
+     - Logic errors, 65 fF
+     - Power, 10 fF (uW)
+   * - tt_m40
+     - 241
+     - 612
+     - -0.54
+     - -5.91
+     - 99.3
+     - 0
+     - 51.8
+   * - tt_125
+     - 363
+     - 872
+     - -2.09
+     - -10.77
+     - 93.7
+     - 10
+     - 38.4
+   * - ss_27
+     - 444
+     - 1140
+     - -2.01
+     - -15.84
+     - 80.9
+     - 10
+     - 27.1
+   * - ss_125
+     - 543
+     - 1378
+     - -3.45
+     - -21.90
+     - 72.0
+     - 10
+     - 23.6
+   * - ss_150
+     - 557
+     - 1418
+     - -3.61
+     - -22.86
+     - 70.7
+     - 10
+     - 23.2
+
+.. list-table:: 250 MHz figures at the other five corners, 0.65 V swing, schematic, ``PYTHONPATH=. .venv/bin/python -m nuswing.study --pvt``
+   :header-rows: 1
+   :widths: 11 12 12 13 13 13 12 12
+
+   * - Corner
+     - Delay, 10 fF (ps)
+     - Delay, 65 fF (ps)
+     - Duty-cycle error, 10 fF (points)
+     - Duty-cycle error, 65 fF (points)
+     - Y high, 65 fF (% of VDD)
+     - Logic errors, 65 fF
+     - Power, 10 fF (uW)
+   * - tt_m40
+     - 237
+     - 573
+     - +0.25
+     - -4.43
+     - 99.6
+     - 0
+     - 53.8
+   * - tt_125
+     - 407
+     - 890
+     - -3.01
+     - -11.05
+     - 93.0
+     - 10
+     - 39.1
+   * - ss_27
+     - 403
+     - 1047
+     - -0.45
+     - -12.44
+     - 84.0
+     - 10
+     - 28.1
+   * - ss_125
+     - 556
+     - 1343
+     - -3.51
+     - -20.89
+     - 70.9
+     - 10
+     - 24.1
+   * - ss_150
+     - 583
+     - 1401
+     - -4.05
+     - -22.57
+     - 68.6
+     - 10
+     - 23.6
+
+.. list-table:: Duty-cycle error with VREF moved, other five corners, schematic, ``PYTHONPATH=. .venv/bin/python -m nuswing.study --pvt``
+   :header-rows: 1
+   :widths: 11 11 11 11 11 11 11 11 12
+
+   * - Corner
+     - 0.85 V, +45 mV, 10 fF
+     - 0.85 V, +45 mV, 65 fF
+     - 0.85 V, -45 mV, 10 fF
+     - 0.85 V, -45 mV, 65 fF
+     - 0.65 V, +45 mV, 10 fF
+     - 0.65 V, +45 mV, 65 fF
+     - 0.65 V, -45 mV, 10 fF
+     - 0.65 V, -45 mV, 65 fF
+   * - tt_m40
+     - -0.87
+     - -7.19
+     - +0.14
+     - -4.49
+     - -1.35
+     - -7.23
+     - +2.17
+     - -1.65
+   * - tt_125
+     - -2.21
+     - -12.32
+     - -1.80
+     - -9.46
+     - -5.25
+     - -15.81
+     - -1.42
+     - -7.97
+   * - ss_27
+     - -2.29
+     - -19.51
+     - -1.10
+     - -12.33
+     - -2.86
+     - -19.28
+     - +2.43
+     - -6.64
+   * - ss_125
+     - -3.41
+     - -25.61
+     - -3.18
+     - -18.70
+     - -6.10
+     - none
+     - -1.44
+     - -14.82
+   * - ss_150
+     - -3.53
+     - none
+     - -3.43
+     - -19.73
+     - -6.68
+     - none
+     - -2.07
+     - -16.40
+
+On the schematics too, no logic error occurs with 10 fF on Y at any corner, and the low level of Y stays inside its limit at every corner and load. The bench prints no duty-cycle error for the +45 mV run with 65 fF at ss_150 on the 0.85 V swing and at ss_125 and ss_150 on the 0.65 V swing (none in the table). At ss_125 on the 0.85 V swing it prints one on the schematic, unlike on the extracted netlist.
+
+Rows the present receiver misses
+--------------------------------
+
+The present design misses the rows below in ``signoff run signoff/nuswing.toml`` and ``signoff run signoff/nuswing_pvt.toml``, on the extracted netlists. A redesign of the receiver in a later issue is meant to meet the receiver rows. BIASGEN has no enable input yet and runs its replica at the full tail current, and a redesign of BIASGEN is meant to meet its three rows.
+
+.. list-table:: Missed rows, extracted netlists, ``signoff run signoff/nuswing.toml`` and ``signoff run signoff/nuswing_pvt.toml``
+   :header-rows: 1
+   :widths: 30 36 34
+
+   * - Row
+     - Corners at which it is missed
+     - Worst figure
+   * - rx_high_RXBUF_EN_s085
+     - ss_m40, tt_125, ss_27, ss_125, ss_150
+     - 71.2 % of VDD at ss_150, 65 fF
+   * - rx_high_RXBUF_EN_s065
+     - ss_m40, tt_125, ss_27, ss_125, ss_150
+     - 66.8 % of VDD at ss_150, 65 fF
+   * - rx_logic_RXBUF_EN_s085
+     - every corner except tt_m40
+     - 10 errors, 65 fF
+   * - rx_logic_RXBUF_EN_s065
+     - every corner except tt_m40
+     - 10 errors, 65 fF
+   * - rx_duty_RXBUF_EN_s085
+     - every corner except tt_m40
+     - -21.00 points at ss_150, 65 fF
+   * - rx_duty_RXBUF_EN_s065
+     - tt_27, tt_125, ss_27, ss_125, ss_150
+     - -22.29 points at ss_150, 65 fF
+   * - rx_duty_offset_RXBUF_EN_s085
+     - tt_27, ss_m40, tt_m40, tt_125, ss_27, not measured at ss_125 and ss_150
+     - -17.75 points at ss_27, 65 fF, VREF +45 mV
+   * - rx_duty_offset_RXBUF_EN_s065
+     - tt_27, ss_m40, tt_m40, tt_125, ss_27, not measured at ss_125 and ss_150
+     - -18.95 points at ss_27, 65 fF, VREF +45 mV
+   * - rx_delay_RXBUF_EN_s085
+     - ss_m40, tt_125, ss_27, ss_125, ss_150
+     - 1462 ps at ss_150, 65 fF
+   * - rx_delay_RXBUF_EN_s065
+     - ss_m40, tt_125, ss_27, ss_125, ss_150
+     - 1484 ps at ss_150, 65 fF
+   * - rx_power_RXBUF_EN_s085 (stretch)
+     - tt_27, ss_m40, tt_m40, tt_125
+     - 52.0 uW at tt_m40, 10 fF
+   * - rx_power_RXBUF_EN_s065 (stretch)
+     - tt_27, ss_m40, tt_m40, tt_125
+     - 54.1 uW at tt_m40, 10 fF
+   * - rx_headroom_RXBUF_EN_s065 (stretch)
+     - tt_27, ss_m40, tt_m40, ss_27, ss_125
+     - 24.1 mV at ss_m40
+   * - biasgen_supply (stretch)
+     - every corner
+     - 38.16 uA at tt_m40
+   * - biasgen_off
+     - every corner
+     - 38165 nA at tt_m40
+   * - biasgen_off_starved (stretch)
+     - every corner
+     - 78224 nA at tt_m40
+
+The rx_duty_offset rows are missed with 10 fF as well. On the 0.65 V swing the duty-cycle error with 10 fF leaves its limit at ss_m40 with VREF moved by -45 mV and at tt_125, ss_125 and ss_150 with VREF moved by +45 mV. Every other row of RXBUF_EN and BIASGEN that these runs judge is met. They are the tail and start-up rows of BIASGEN, the trip-point and mismatch rows, rx_low at both swings and the three off-state rows.
 
 Results after extraction
 ------------------------
 
-With ``--extracted`` the study simulates ``build/extracted/RXBUF_EN.spice`` and ``build/extracted/BIASGEN.spice``, the netlists that ``signoff extract signoff/nuswing.toml`` writes from the drawn layouts, with their junctions and wiring capacitance. The figures below come from the layouts drawn on the kit's cell edges, with NWell from 1.75 um and the NMOS fingers hanging from 1.44 um. Against the layouts before that change the delays moved by at most 1 ps, the duty-cycle errors by at most 0.01 points and the off-state currents by under 1 %. It runs the dc, tran and off benches but not the enable benches, which probe MN34 and MN35 by name, a name that extracted devices lose. In this mode the DC tail figure is the receiver's supply current with IN at 0 V, which equals the MN4 current, and a test compares the two at tt_27. These runs are the project's own check of the layout. Sign-off judges the same netlists with its own benches, which are not built yet.
+Sign-off judges the netlists that it extracts from the drawn layouts. These netlists carry the drain and source junctions and the wiring capacitance, and no wiring resistance. To see what extraction changes, compare the two study runs, which simulate the same decks on the schematics and on the extracted netlists.
 
 .. code-block:: shell
 
-   signoff extract signoff/nuswing.toml
+   PYTHONPATH=. .venv/bin/python -m nuswing.study --pvt
    PYTHONPATH=. .venv/bin/python -m nuswing.study --extracted --pvt
 
-.. list-table:: RXBUF_EN on BIASGEN, extracted netlists, --extracted --pvt run
+Since the extracted netlists add no resistance, the two runs print the same tail currents, BIASGEN supply currents, V(NTAIL) and trip points, and these equal the figures of ``signoff run signoff/nuswing_pvt.toml`` in `Bias at all seven corners`_. The start-up tail and the off-state currents differ, as the table below shows with the digits that the study prints. The extracted figures in it equal those of ``signoff run signoff/nuswing_pvt.toml``.
+
+.. list-table:: Start-up tail and off-state supply current, schematic from ``PYTHONPATH=. .venv/bin/python -m nuswing.study --pvt``, extracted from ``PYTHONPATH=. .venv/bin/python -m nuswing.study --extracted --pvt``
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 10 11 11 11 11 11 11 12 12
+
+   * - Corner
+     - Tail 1 us after start-up, schematic (uA)
+     - Tail 1 us after start-up, extracted (uA)
+     - EN low, IN clocked, schematic (nA)
+     - EN low, IN clocked, extracted (nA)
+     - EN low, IN at 0.85 V, schematic (nA)
+     - EN low, IN at 0.85 V, extracted (nA)
+     - EN low, IN at 0 V, schematic (nA)
+     - EN low, IN at 0 V, extracted (nA)
+   * - tt_27
+     - 31.25
+     - 31.08
+     - 5.613
+     - 11.73
+     - 1.194
+     - 1.187
+     - 0.9958
+     - 0.9868
+   * - ss_m40
+     - 22.10
+     - 22.53
+     - 0.04324
+     - 0.2022
+     - 0.01001
+     - 0.009201
+     - 0.0101
+     - 0.009186
+   * - tt_m40
+     - 35.34
+     - 35.34
+     - 0.3279
+     - 1.593
+     - 0.06725
+     - 0.06302
+     - 0.06632
+     - 0.06142
+   * - tt_125
+     - 26.79
+     - 26.71
+     - 61.62
+     - 67.84
+     - 61.43
+     - 61.41
+     - 50.81
+     - 50.79
+   * - ss_27
+     - 19.74
+     - 19.81
+     - 1.553
+     - 4.573
+     - 0.1725
+     - 0.171
+     - 0.1427
+     - 0.141
+   * - ss_125
+     - 17.30
+     - 17.35
+     - 22.81
+     - 29.68
+     - 14.67
+     - 14.66
+     - 12.02
+     - 12.01
+   * - ss_150
+     - 16.97
+     - 16.98
+     - 40.45
+     - 47.36
+     - 35.42
+     - 35.41
+     - 29.15
+     - 29.14
+   * - Limit
+     - at least 15, at most 45
+     - at least 15, at most 45
+     - at least 0, at most 1000
+     - at least 0, at most 1000
+     - at least 0, at most 1000
+     - at least 0, at most 1000
+     - at least 0, at most 1000
+     - at least 0, at most 1000
+
+Extraction raises the supply current with IN clocked at every corner and leaves the currents with IN held nearly unchanged. All of them stay far inside the rx_off rows. Over the 30 mismatch samples at tt_27, the trip point has a sigma of 3.92 mV on the schematic and 4.08 mV on the extracted netlist at the 0.85 V swing, and 3.98 mV and 4.13 mV at the 0.65 V swing.
+
+Both study runs also give the 250 MHz figures at all seven corners. The extracted figures of ``PYTHONPATH=. .venv/bin/python -m nuswing.study --extracted --pvt`` equal those in the rx250 run logs of ``signoff run signoff/nuswing.toml`` and ``signoff run signoff/nuswing_pvt.toml`` to the four digits that the study prints, so the extracted tables in `Results at tt_27 and ss_m40`_ and `Transient figures at every corner`_ serve for the comparison. The schematic figures at tt_27 and ss_m40 are below, and those at the five other corners are in `Transient figures at every corner`_.
+
+.. list-table:: RXBUF_EN on BIASGEN at 250 MHz, 0.85 V swing, schematic, ``PYTHONPATH=. .venv/bin/python -m nuswing.study --pvt``
+   :header-rows: 1
+   :widths: 36 16 16 16 16
 
    * - Figure (row)
-     - tt_27, 0.85 V
-     - tt_27, 0.65 V
-     - ss_m40, 0.85 V
-     - ss_m40, 0.65 V
-     - Limit
-   * - Rise delay (ps)
-     - 322
-     - 350
-     - 340
-     - 316
-     -
-   * - Fall delay (ps)
-     - 302
-     - 316
-     - 429
-     - 469
-     -
-   * - Delay (rx_delay)
-     - 322
-     - 350
-     - 429
-     - 469
-     - 0 to 800 ps
+     - tt_27, 10 fF
+     - tt_27, 65 fF
+     - ss_m40, 10 fF
+     - ss_m40, 65 fF
+   * - Rise delay, ps (rx_delay)
+     - 299
+     - 734
+     - 321
+     - 898
+   * - Fall delay, ps (rx_delay)
+     - 244
+     - 401
+     - 333
+     - 530
    * - Duty-cycle error (rx_duty)
-     - -0.50
-     - -0.83
-     - +2.23
-     - +3.83
-     - -5 to 5 points
+     - -1.38
+     - -8.31
+     - +0.31
+     - -9.19
+   * - Duty-cycle error, VREF +45 mV (rx_duty_offset)
+     - -1.58
+     - -9.68
+     - -0.35
+     - -12.44
+   * - Duty-cycle error, VREF -45 mV (rx_duty_offset)
+     - -0.90
+     - -6.97
+     - +1.99
+     - -5.54
    * - Logic errors (rx_logic)
      - 0
      - 0
      - 0
-     - 0
-     - 0
-   * - Y high (rx_high)
-     - 101.1
-     - 100.9
+     - 10
+   * - Y high, % of VDD (rx_high)
      - 101.8
-     - 101.6
-     - at least 95 % of VDD
-   * - Y low (rx_low)
-     - -0.7
-     - -0.4
-     - -2.1
-     - -1.9
-     - -10 to 5 % of VDD
-   * - Power (rx_power, stretch)
+     - 97.4
+     - 102.9
+     - 90.7
+   * - Y low, % of VDD (rx_low)
+     - -0.93
+     - -0.41
+     - -2.79
+     - -0.65
+   * - Power, uW (rx_power, stretch)
      - 44.4
-     - 45.9
-     - 32.3
-     - 33.2
-     - 0 to 60 uW
-   * - Trip point minus VREF (rx_offset)
-     - -1.8
-     - -2.3
-     - -6.4
-     - -6.7
-     - -30 to 30 mV
-   * - Supply current, EN low, IN at 0 V (rx_off_low, nA)
-     - 0.987
-     - 0.966
-     - 0.009
-     - 0.009
-     - 0 to 1000 nA
-   * - Supply current, EN low, IN at the swing (rx_off_high, nA)
-     - 1.187
-     - 1.057
-     - 0.009
-     - 0.009
-     - 0 to 1000 nA
+     -
+     - 32.1
+     -
 
-.. list-table:: 250 MHz figures at every corner, extracted netlists, --extracted --pvt run
+.. list-table:: RXBUF_EN on BIASGEN at 250 MHz, 0.65 V swing, schematic, ``PYTHONPATH=. .venv/bin/python -m nuswing.study --pvt``
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 36 16 16 16 16
+
+   * - Figure (row)
+     - tt_27, 10 fF
+     - tt_27, 65 fF
+     - ss_m40, 10 fF
+     - ss_m40, 65 fF
+   * - Rise delay, ps (rx_delay)
+     - 304
+     - 709
+     - 282
+     - 819
+   * - Fall delay, ps (rx_delay)
+     - 257
+     - 418
+     - 371
+     - 586
+   * - Duty-cycle error (rx_duty)
+     - -1.20
+     - -7.28
+     - +2.23
+     - -5.81
+   * - Duty-cycle error, VREF +45 mV (rx_duty_offset)
+     - -3.02
+     - -10.81
+     - -0.23
+     - -11.04
+   * - Duty-cycle error, VREF -45 mV (rx_duty_offset)
+     - +0.45
+     - -4.55
+     - +6.73
+     - +0.67
+   * - Logic errors (rx_logic)
+     - 0
+     - 0
+     - 0
+     - 10
+   * - Y high, % of VDD (rx_high)
+     - 101.6
+     - 97.8
+     - 102.6
+     - 93.4
+   * - Y low, % of VDD (rx_low)
+     - -0.68
+     - -0.36
+     - -2.56
+     - -0.63
+   * - Power, uW (rx_power, stretch)
+     - 45.8
+     -
+     - 32.8
+     -
+
+The next two tables give the change from the schematic to the extracted netlist at every corner. Each entry is the figure of the extracted run minus that of the schematic run.
+
+.. list-table:: Extracted minus schematic at 250 MHz, 0.85 V swing, ``PYTHONPATH=. .venv/bin/python -m nuswing.study --extracted --pvt`` minus ``PYTHONPATH=. .venv/bin/python -m nuswing.study --pvt``
+   :header-rows: 1
+   :widths: 10 11 11 11 11 12 12 11 11
 
    * - Corner
-     - Delay, 0.85 V (ps)
-     - Duty error, 0.85 V (points)
-     - Delay, 0.65 V (ps)
-     - Duty error, 0.65 V (points)
-     - Trip point minus VREF, 0.85 V (mV)
-     - EN low, IN clocked (nA)
+     - Rise delay, 10 fF (ps)
+     - Rise delay, 65 fF (ps)
+     - Fall delay, 10 fF (ps)
+     - Fall delay, 65 fF (ps)
+     - Duty-cycle error, 10 fF (points)
+     - Duty-cycle error, 65 fF (points)
+     - Y high, 65 fF (points of VDD)
+     - Power, 10 fF (uW)
    * - tt_27
-     - 322
-     - -0.50
-     - 350
-     - -0.83
-     - -1.8
-     - 11.72
+     - +19
+     - +23
+     - +58
+     - +71
+     - +0.97
+     - +1.20
+     - -0.1
+     - +0.24
    * - ss_m40
-     - 429
-     - +2.23
-     - 469
-     - +3.83
-     - -6.4
-     - 0.200
+     - +20
+     - +21
+     - +95
+     - +110
+     - +1.89
+     - +2.24
+     - +0.2
+     - +0.30
    * - tt_m40
-     - 274
-     - +0.39
-     - 294
-     - +0.92
-     - -3.4
-     - 1.591
+     - +15
+     - +17
+     - +54
+     - +66
+     - +0.99
+     - +1.21
+     - -0.1
+     - +0.25
    * - tt_125
-     - 391
-     - -1.25
-     - 470
-     - -3.10
-     - 1.3
-     - 67.78
+     - +25
+     - +31
+     - +61
+     - +77
+     - +0.91
+     - +1.16
+     - 0.0
+     - +0.27
    * - ss_27
-     - 475
-     - -0.30
-     - 485
-     - +0.72
-     - -5.6
-     - 4.570
+     - +28
+     - +32
+     - +99
+     - +117
+     - +1.79
+     - +2.12
+     - +0.4
+     - +0.23
    * - ss_125
-     - 583
-     - -1.95
-     - 636
-     - -3.09
-     - -4.0
-     - 29.65
+     - +35
+     - +42
+     - +100
+     - +118
+     - +1.61
+     - +1.92
+     - +0.5
+     - +0.20
    * - ss_150
-     - 597
-     - -2.13
-     - 667
-     - -3.78
-     - -3.7
-     - 47.32
-   * - Limit
-     - 0 to 800
-     - -5 to 5
-     - 0 to 800
-     - -5 to 5
-     - -30 to 30
-     - 0 to 1000
+     - +36
+     - +44
+     - +99
+     - +118
+     - +1.56
+     - +1.86
+     - +0.5
+     - +0.20
 
-Every binding row that the study judges passes at all seven corners on the extracted netlists, and no logic error occurs. The duty-cycle error stays between -3.78 and +3.83 points and the delay at most 667 ps. Against the schematic, extraction slows the fall of Y at ss_m40 most, which moves the cold corner up and the hot corners less.
+.. list-table:: Extracted minus schematic at 250 MHz, 0.65 V swing, ``PYTHONPATH=. .venv/bin/python -m nuswing.study --extracted --pvt`` minus ``PYTHONPATH=. .venv/bin/python -m nuswing.study --pvt``
+   :header-rows: 1
+   :widths: 10 11 11 11 11 12 12 11 11
+
+   * - Corner
+     - Rise delay, 10 fF (ps)
+     - Rise delay, 65 fF (ps)
+     - Fall delay, 10 fF (ps)
+     - Fall delay, 65 fF (ps)
+     - Duty-cycle error, 10 fF (points)
+     - Duty-cycle error, 65 fF (points)
+     - Y high, 65 fF (points of VDD)
+     - Power, 10 fF (uW)
+   * - tt_27
+     - +43
+     - +44
+     - +59
+     - +72
+     - +0.41
+     - +0.72
+     - -0.3
+     - +0.23
+   * - ss_m40
+     - +35
+     - +34
+     - +98
+     - +110
+     - +1.58
+     - +1.92
+     - -0.2
+     - +0.39
+   * - tt_m40
+     - +30
+     - +30
+     - +57
+     - +68
+     - +0.68
+     - +0.96
+     - -0.2
+     - +0.31
+   * - tt_125
+     - +60
+     - +62
+     - +59
+     - +73
+     - -0.02
+     - +0.27
+     - -0.9
+     - +0.25
+   * - ss_27
+     - +53
+     - +53
+     - +99
+     - +111
+     - +1.15
+     - +1.44
+     - -0.8
+     - +0.24
+   * - ss_125
+     - +77
+     - +78
+     - +95
+     - +98
+     - +0.46
+     - +0.51
+     - -1.7
+     - +0.17
+   * - ss_150
+     - +81
+     - +83
+     - +94
+     - +93
+     - +0.32
+     - +0.28
+     - -1.8
+     - +0.18
+
+Extraction delays both edges of Y at every corner. On the 0.85 V swing it delays the fall of Y, which follows the rise of NOUT, at least twice as much as the rise of Y. On the 0.65 V swing the rise of Y is delayed more than on the 0.85 V swing, most at ss_125 and ss_150, so the two edges move by more similar amounts. The fall of Y is delayed most at the ss corners.
+
+Since the fall of Y is the edge that moves more, extraction raises the duty-cycle error at every corner and load except tt_125 on the 0.65 V swing with 10 fF, and it raises it most at ss_m40. At the nominal VREF with 65 fF the error is negative, so the extracted figures lie closer to zero than the schematic ones. At the nominal VREF with 10 fF at ss_m40 the error is positive, and extraction moves it away from zero. Y high with 65 fF changes by at most half a point of VDD on the 0.85 V swing, and on the 0.65 V swing extraction lowers it most at ss_125 and ss_150. The power rises by less than 0.4 uW.
+
+The logic errors with 65 fF are the same in both runs except at tt_27 on both swings, where the schematic shows none and the extracted netlist shows one in every cycle. At tt_27 with 65 fF the rise of Y on the schematic comes just before the middle of the input's high phase, and on the extracted netlist just after it.
+
+Against the limits of the specification, the schematic figures lie outside the limits of rx_high, rx_delay and the stretch row rx_power at the same corners as the extracted ones. The schematic logic errors stay inside the rx_logic limit at tt_27 on both swings. Its duty-cycle error lies outside the rx_duty limit at tt_m40 on the 0.85 V swing and at ss_m40 on the 0.65 V swing as well. On the 0.85 V swing the schematic gives the rx_duty_offset figure at ss_125, and it lies outside the limit. With 10 fF alone, the schematic figures lie outside their limits in the same four offset runs on the 0.65 V swing as the extracted ones, which `Rows the present receiver misses`_ names. The schematic figures therefore lie outside the limits of the same 250 MHz rows as the extracted ones, so extraction is not what makes the present receiver miss them.
 
 What the study does not cover
 -----------------------------
 
-The study does not run the mismatch models, so rx_mismatch_RXBUF_EN_s085 is not judged here. It does not run the 1 GHz bench, the VREF window, the start-up bench or the off-state comparison of an NMOS and a PMOS switch. The enable runs use the schematics only and stop at eight receivers with one being enabled, and the case of seven enabled at once (rx_enable_all) is not run.
+No run on this page measures the following.
+
+- The rx_enable bench is not written yet, so sign-off judges neither rx_enable_settle nor rx_enable_neighbour. The enable runs of the study stand in for them on the schematics only, with 10 fF on Y and EN edges from 50 ps to 2 ns. The bench is also to run the slowest EN edge of the Liberty grid. No run enables seven receivers at once, so the stretch row rx_enable_all is not measured either.
+- The rx_vref bench, which sweeps VREF for the stretch rows rx_vref_window_s085 and rx_vref_window_s065, is not written yet.
+- The 1 GHz bench is not written yet, so the stretch rows rx1g_logic and rx1g_duty are not measured at either swing.
+- The off-state comparison of an NMOS and a PMOS switch, the stretch row offstate_pmos_over_nmos, is not run.
+- No Liberty files exist yet, so no timing arc of RXBUF_EN is characterised at either swing.
+- The duty-cycle error of the +45 mV run with 65 fF at ss_150 on both swings and at ss_125 on the 0.65 V swing is not measured on the schematic or on the extracted netlist. In those runs Y does not rise through half of VDD within the high phase of IN and fall within the low phase, exactly once each way in every cycle, so the rx250 bench prints no duty-cycle error. On the extracted netlist the same holds at ss_125 on the 0.85 V swing.
