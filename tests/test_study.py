@@ -236,11 +236,11 @@ def test_sim_output_keeps_the_extremes_of_a_repeated_figure():
 
 
 def test_run_log_gives_every_figure_and_the_extremes_of_a_repeated_one():
-    figures = study.log_figures(CASES / "log" / "run.log")
+    figures = study.log_figures(CASES / "run_log.txt")
     assert figures == {"rise_least": 1.0e-09, "rise_greatest": 3.0e-09, "ymax": 1.213137, "rxbuf_en_s085_tpd_ps": 757.077,
                        "rxbuf_en_s085_dcd_pct": -7.10588}
     with pytest.raises(MeasurementError):
-        study.log_figures(CASES / "log" / "absent.log")
+        study.log_figures(CASES / "absent_log.txt")
 
 
 @pytest.mark.parametrize("printed, passes", [(757.08, True), (757.9, False), (None, False)])
