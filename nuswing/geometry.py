@@ -95,18 +95,6 @@ def contact_span(d, x, y0, y1):
     return bottom, bottom + height
 
 
-def contact_row(d, y, x0, x1):
-    """Place a row of Cont centred at y over x0..x1."""
-    size, space = d.rules.nm("Cnt.a"), d.rules.nm("Cnt.b")
-    count = max(1, (x1 - x0 - size) // (size + space) + 1)
-    width = count * size + (count - 1) * space
-    left = snap((x0 + x1 - width) / 2)
-    for n in range(count):
-        x = left + n * (size + space)
-        d.rect("Cont", x, y - size // 2, x + size, y + size // 2)
-    return left, left + width
-
-
 def via1(d, x, y, metal1_vertical=True, metal2_horizontal=True):
     """Via1 with its Metal1 and Metal2 enclosures; the end caps lie along each metal's direction."""
     half = d.rules.nm("V1.a") // 2
