@@ -21,7 +21,7 @@ LIMITS = ROOT / "signoff" / "nuswing.limits.toml"
 PVT_LIMITS = ROOT / "signoff" / "nuswing_pvt.limits.toml"
 CI_CORNERS = ("tt_27", "ss_m40")
 CONFIGS = {False: "signoff/nuswing.toml", True: "signoff/nuswing_pvt.toml"}
-BENCHES = ("biasgen_dc", "biasgen_start", "rx_dc", "rx250", "rx_off")
+BENCHES = ("biasgen_dc", "biasgen_start", "rx_dc", "rx250", "rx_off", "rx_vref")
 MOST_WORKERS = 4
 
 # operating points

@@ -1496,7 +1496,7 @@ What the study does not cover
 No run on this page measures the following.
 
 - The rx_enable bench is not written yet, so sign-off judges neither rx_enable_settle nor rx_enable_neighbour. The enable runs of the study stand in for them on the schematics only, with 10 fF on Y and EN edges from 50 ps to 2 ns. The bench is also to run the slowest EN edge of the Liberty grid. No run enables seven receivers at once, so the stretch row rx_enable_all is not measured either.
-- The rx_vref bench, which sweeps VREF for the stretch rows rx_vref_window_s085 and rx_vref_window_s065, is not written yet.
+- The VREF window. The rx_vref bench steps VREF in 10 mV steps with BIASGEN on the same VREF. In ``signoff run signoff/nuswing.toml`` its window is 0 mV at both swings at tt_27 and ss_m40, because with 65 fF on Y the present receiver is already wrong at the nominal VREF. The study does not report this bench beyond the figures it prints.
 - The 1 GHz bench is not written yet, so the stretch rows rx1g_logic and rx1g_duty are not measured at either swing.
 - The off-state comparison of an NMOS and a PMOS switch, the stretch row offstate_pmos_over_nmos, is not run.
 - No Liberty files exist yet, so no timing arc of RXBUF_EN is characterised at either swing.

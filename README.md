@@ -23,6 +23,8 @@ Every cell is drawn by Python code from a table of the kit's layout rules, check
 
 Every cell also has VDD and VSS. The receivers work at two input swings, 0 to 0.85 V with VREF at 0.55 V and 0 to 0.65 V with VREF at 0.52 V.
 
+The receiver needs VREF well above mid-swing, because its NMOS pair needs gate drive. The rx_vref bench measures the VREF range of each swing. With the present RXBUF_EN that range is empty at both swings, because with 65 fF on Y the receiver is wrong at the nominal VREF itself (`signoff run signoff/nuswing.toml`, tt_27 and ss_m40).
+
 All cells share the row site NuswingSite, 0.48 um by 3.78 um. The rails are on Metal1, signal pins are on Metal1 over the routing tracks, and the bias pins VBIAS and VREF run on Metal3 at y = 1.47 um and y = 2.31 um. Logic cells have no taps, so you place TAPCELL at both ends of every row and every 36 um between.
 
 The cells also abut the kit's sg13g2_stdcell cells in the same rows, because NWell, pSD and the rail ties stop where the kit's cells stop theirs. NWell starts at y = 1.75 um, pSD over the PMOS devices runs from 1.76 to 3.60 um and 0.07 um past each side, and TAPCELL's ties run from side to side with a contact on every vertical track. The abutment check of sign-off places every nuswing cell beside sg13g2_inv_1, sg13g2_inv_16, sg13g2_buf_1, sg13g2_buf_16, sg13g2_tiehi, sg13g2_tielo, sg13g2_dfrbp_1, sg13g2_sdfbbp_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_decap_4, sg13g2_decap_8 and sg13g2_antennanp in every flip. The check passes with all of them, so no kit cell was left out for markers of its own.
@@ -72,6 +74,7 @@ Each figure of the specification is measured once, in a plain ngspice deck under
 | `rx_dc` | trip point minus VREF and V(NTAIL) with IN low, at both swings, and over mismatch at tt_27 |
 | `rx250` | levels, logic errors, delay and duty-cycle error at 250 MHz with 10 fF and 65 fF on Y, the duty-cycle error with the receiver's VREF moved by 45 mV either way, and power at 10 fF |
 | `rx_off` | RXBUF_EN supply current with EN low, IN clocked, held high and held low |
+| `rx_vref` | the width of the VREF range, stepped by 10 mV with BIASGEN on the same VREF, over which RXBUF_EN stays correct at 250 MHz with 10 fF and with 65 fF on Y |
 
 While you design, `signoff sim signoff/nuswing.toml BENCH` prints every figure of one bench at the CI corners. Add `--schematic` to simulate `cells/*.cdl` instead of the extracted netlists, and use `signoff/nuswing_pvt.toml` for all seven corners. `make study` runs every bench this way and writes the figures to `build/study/figures.txt`. It judges nothing, since only `signoff run` does.
 
