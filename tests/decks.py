@@ -93,3 +93,27 @@ def row_reading(figure):
 
 def within(value, row):
     return row.get("min", float("-inf")) <= value <= row.get("max", float("inf"))
+
+
+# Deck text
+
+def failed_measures(log):
+    """The names of the measures that failed, read as signoff reads them."""
+    pattern = re.compile(r"\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I)
+    return {(match[1] or match[2]).lower() for match in map(pattern.match, log.splitlines()) if match}
+
+
+def deck_lines(deck):
+    """The element lines of a deck, split into words."""
+    return [line.split() for line in Path(deck).read_text().splitlines() if line and line[0] not in "*.+"]
+
+
+def circuit(deck):
+    """Sources by their positive node, BIASGEN and RXBUF_EN instances, and loads by their node."""
+    lines = deck_lines(deck)
+    return {
+        "driven": {words[1]: words[3:] for words in lines if words[0][0] in "vV"},
+        "biasgens": [words for words in lines if words[-1] == "BIASGEN"],
+        "receivers": [words for words in lines if words[-1] == "RXBUF_EN"],
+        "loads": {words[1]: words[3] for words in lines if words[0][0] in "cC"},
+    }

@@ -55,24 +55,18 @@ def swap_loads(text):
     return swapped
 
 
-def failed_measures(log):
-    """The names of the measures that failed, read as signoff reads them."""
-    pattern = re.compile(r"\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I)
-    return {(match[1] or match[2]).lower() for match in map(pattern.match, log.splitlines()) if match}
+failed_measures = decks.failed_measures
 
 
 # the deck's circuit
 
-def deck_lines():
-    return [line.split() for line in DECK.read_text().splitlines() if line and line[0] not in "*.+"]
+def deck_lines(deck=DECK):
+    return decks.deck_lines(deck)
 
 
 def test_six_receivers_on_one_biasgen_per_swing():
-    lines = deck_lines()
-    driven = {words[1]: words[3:] for words in lines if words[0][0] in "vV"}
-    biasgens = [words for words in lines if words[-1] == "BIASGEN"]
-    receivers = [words for words in lines if words[-1] == "RXBUF_EN"]
-    loads = {words[1]: words[3] for words in lines if words[0][0] in "cC"}
+    parts = decks.circuit(DECK)
+    driven, biasgens, receivers, loads = parts["driven"], parts["biasgens"], parts["receivers"], parts["loads"]
     assert len(biasgens) == 2 and len(receivers) == 12
     # Every receiver has a supply source of its own, and none shares BIASGEN's
     supplies = [words[6] for words in receivers]

@@ -53,14 +53,10 @@ def spec_row(swing):
     return rows[0]
 
 
-def within(value, row):
-    return row.get("min", float("-inf")) <= value <= row.get("max", float("inf"))
+within = decks.within
 
 
-def failed_measures(log):
-    """The names of the measures that failed, read as signoff reads them."""
-    pattern = re.compile(r"\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I)
-    return {(match[1] or match[2]).lower() for match in map(pattern.match, log.splitlines()) if match}
+failed_measures = decks.failed_measures
 
 
 def assert_window(figures, swing, low_mv, high_mv):
@@ -78,7 +74,7 @@ def assert_no_window(figures, swing):
 # the deck's circuit
 
 def deck_lines(deck=DECK):
-    return [line.split() for line in deck.read_text().splitlines() if line and line[0] not in "*.+"]
+    return decks.deck_lines(deck)
 
 
 def deck_params(deck):
@@ -90,11 +86,8 @@ def deck_params(deck):
 
 
 def test_one_vref_for_biasgen_and_both_receivers():
-    lines = deck_lines()
-    driven = {words[1]: words[3:] for words in lines if words[0][0] in "vV"}
-    biasgens = [words for words in lines if words[-1] == "BIASGEN"]
-    receivers = [words for words in lines if words[-1] == "RXBUF_EN"]
-    loads = {words[1]: words[3] for words in lines if words[0][0] in "cC"}
+    parts = decks.circuit(DECK)
+    driven, biasgens, receivers, loads = parts["driven"], parts["biasgens"], parts["receivers"], parts["loads"]
     assert len(biasgens) == 2 and len(receivers) == 4
     for swing in SWINGS:
         vref, vbias, supply = next(words[1:4] for words in biasgens if words[1] == f"vref_{swing}")
