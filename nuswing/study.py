@@ -21,7 +21,7 @@ LIMITS = ROOT / "signoff" / "nuswing.limits.toml"
 PVT_LIMITS = ROOT / "signoff" / "nuswing_pvt.limits.toml"
 CI_CORNERS = ("tt_27", "ss_m40")
 CONFIGS = {False: "signoff/nuswing.toml", True: "signoff/nuswing_pvt.toml"}
-BENCHES = ("biasgen_dc", "biasgen_start", "rx_dc", "rx250", "rx_off", "rx_vref")
+BENCH_TABLE = ROOT / "signoff" / "benches.toml"
 MOST_WORKERS = 4
 
 # operating points
@@ -617,6 +617,17 @@ LOG_FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(" + NUMBER + r")(?:\s|$)")
 SIM_SPREAD = re.compile(r"^(\w+)=(?:none|" + NUMBER + r"\.\." + NUMBER + r"\(sigma (" + NUMBER + r")\))$")
 
 
+def bench_names(path=BENCH_TABLE):
+    """The benches that the configurations include, in the order of signoff/benches.toml."""
+    try:
+        names = [bench["name"] for bench in tomllib.loads(Path(path).read_text())["bench"]]
+    except (FileNotFoundError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise MeasurementError(f"{path} names no benches: {error}") from None
+    if not names:
+        raise MeasurementError(f"{path} names no benches")
+    return names
+
+
 def sim_command(bench, every_corner, schematic):
     command = ["signoff", "sim", CONFIGS[every_corner], bench]
     return command + ["--schematic"] if schematic else command
@@ -768,14 +779,15 @@ def main(argv=None):
     jobs = [] if args.extracted else plan(corners, args.pvt)
     try:
         netlists = cell_netlists()
+        benches = bench_names()
     except MeasurementError as error:
         print(f"study: {error}", flush=True)
         return 1
-    print(f"study: {len(BENCHES)} benches through signoff sim and {len(jobs)} enable runs on {args.workers} workers", flush=True)
+    print(f"study: {len(benches)} benches through signoff sim and {len(jobs)} enable runs on {args.workers} workers", flush=True)
     started = time.monotonic()
     figures, failed = {}, []
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
-        pending = {pool.submit(run_bench, bench, args.pvt, not args.extracted): bench for bench in BENCHES}
+        pending = {pool.submit(run_bench, bench, args.pvt, not args.extracted): bench for bench in benches}
         pending |= {pool.submit(run_job, job, netlists, build): job.name for job in jobs}
         total = len(pending)
         for done, future in enumerate(as_completed(pending), start=1):

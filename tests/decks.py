@@ -117,3 +117,12 @@ def circuit(deck):
         "receivers": [words for words in lines if words[-1] == "RXBUF_EN"],
         "loads": {words[1]: words[3] for words in lines if words[0][0] in "cC"},
     }
+
+
+def crossing_measures(bench, deck):
+    """The bench's may_fail list in signoff/benches.toml and the crossing measures (meas tran ... when) of its deck."""
+    table = tomllib.loads((ROOT / "signoff" / "benches.toml").read_text())["bench"]
+    entry = next(item for item in table if item["name"] == bench)
+    assert entry["deck"] == str(Path(deck).relative_to(ROOT))
+    crossings = set(re.findall(r"(?m)^\s*meas tran (\w+) when\b", Path(deck).read_text()))
+    return set(entry.get("may_fail", [])), crossings

@@ -2,7 +2,6 @@
 
 import math
 import re
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -11,7 +10,6 @@ import decks
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "rx250.sp"
-BENCHES = ROOT / "signoff" / "benches.toml"
 SWINGS = {"s085": (0.85, 0.55), "s065": (0.65, 0.52)}
 LOADS = ("10f", "65f")
 SHIFTS = ("plus45", "minus45")
@@ -94,11 +92,9 @@ def test_step_of_at_most_5ps():
 
 
 def test_crossing_measures_listed_in_may_fail():
-    entry = next(bench for bench in tomllib.loads(BENCHES.read_text())["bench"] if bench["name"] == "rx250")
-    assert entry["deck"] == "benches/rx250.sp"
-    crossings = set(re.findall(r"(?m)^\s*meas tran (\w+) when\b", DECK.read_text()))
+    may_fail, crossings = decks.crossing_measures("rx250", DECK)
     assert crossings == {"yrise", "yfall"}
-    assert set(entry["may_fail"]) == crossings
+    assert may_fail == crossings
 
 
 # hand calculations on the ideal receiver
@@ -288,8 +284,7 @@ def test_fault_fails_levels_and_logic(tmp_path, cells, high):
         assert not within(figures["RXBUF_EN_s085_yhigh_pct"], spec_row("s085", "yhigh_pct"))
     # Only the crossing measures failed, and signoff lets them, so the run is not voided
     failed = failed_measures((tmp_path / "run.log").read_text())
-    entry = next(bench for bench in tomllib.loads(BENCHES.read_text())["bench"] if bench["name"] == "rx250")
-    assert failed == {"yrise", "yfall"} and failed <= set(entry["may_fail"])
+    assert failed == {"yrise", "yfall"} and failed <= decks.crossing_measures("rx250", DECK)[0]
 
 
 def test_glitch_leaves_duty_missing(tmp_path):

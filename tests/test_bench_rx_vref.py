@@ -1,7 +1,6 @@
 # rx_vref bench on stand-in cells
 
 import re
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -11,8 +10,6 @@ import decks
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "rx_vref.sp"
 RX250 = ROOT / "benches" / "rx250.sp"
-LIMITS = ROOT / "signoff" / "nuswing.limits.toml"
-BENCHES = ROOT / "signoff" / "benches.toml"
 SWINGS = {"s085": {"high": 0.85, "nominal": 0.55, "top": 0.80}, "s065": {"high": 0.65, "nominal": 0.52, "top": 0.62}}
 LOADS = ("10f", "65f")
 BOTTOM = 0.30
@@ -48,9 +45,7 @@ def steps(folder):
 
 
 def spec_row(swing):
-    rows = [row for row in tomllib.loads(LIMITS.read_text())["spec"] if row.get("figure") == f"rx_vref.RXBUF_EN_{swing}_window_mv"]
-    assert len(rows) == 1, f"the specification reads the {swing} window in {len(rows)} rows"
-    return rows[0]
+    return decks.row_reading(f"rx_vref.RXBUF_EN_{swing}_window_mv")
 
 
 within = decks.within
@@ -115,9 +110,8 @@ def test_duty_limit_is_the_duty_rows():
     text = DECK.read_text()
     match = re.search(r"(?m)^\* (.*)\n\.param rx_dcd_limit=(\S+)$", text)
     assert match, "rx_dcd_limit needs its own .param line under a comment naming its rows"
-    rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
     for swing in SWINGS:
-        row = rows[f"rx_duty_RXBUF_EN_{swing}"]
+        row = decks.row_named(f"rx_duty_RXBUF_EN_{swing}")
         assert f"rx_duty_RXBUF_EN_{swing}" in match[1]
         assert float(match[2]) == row["max"] == -row["min"]
 
@@ -134,11 +128,9 @@ def test_vref_steps_cover_each_swing():
 
 
 def test_crossing_measures_listed_in_may_fail():
-    entry = next(bench for bench in tomllib.loads(BENCHES.read_text())["bench"] if bench["name"] == "rx_vref")
-    assert entry["deck"] == "benches/rx_vref.sp"
-    crossings = set(re.findall(r"(?m)^\s*meas tran (\w+) when\b", DECK.read_text()))
+    may_fail, crossings = decks.crossing_measures("rx_vref", DECK)
     assert crossings == {"yrise", "yfall"}
-    assert set(entry["may_fail"]) == crossings
+    assert may_fail == crossings
 
 
 # hand calculations on the ideal receiver
@@ -279,9 +271,8 @@ def test_receiver_that_never_switches(tmp_path):
         assert_no_window(figures, swing)
         assert not within(figures[f"RXBUF_EN_{swing}_window_mv"], spec_row(swing))
     # Only the crossing measures failed, and signoff lets them, so the run is not voided
-    entry = next(bench for bench in tomllib.loads(BENCHES.read_text())["bench"] if bench["name"] == "rx_vref")
     failed = failed_measures((tmp_path / "run.log").read_text())
-    assert failed == {"yrise", "yfall"} and failed <= set(entry["may_fail"])
+    assert failed == {"yrise", "yfall"} and failed <= decks.crossing_measures("rx_vref", DECK)[0]
 
 
 def test_missing_port_voids_the_run(tmp_path):

@@ -264,6 +264,16 @@ def test_sim_output_cut_short_by_signoff_is_read():
     assert figures == {"tt_27.rx250.rxbuf_en_s085_tpd_ps": 757.08, "tt_27.rx250.rxbuf_en_s085_dcd_pct": -7.1059}
 
 
+def test_benches_come_from_the_bench_table(tmp_path):
+    assert study.bench_names()[:2] == ["biasgen_dc", "biasgen_start"]
+    assert "rx250" in study.bench_names()
+    (tmp_path / "empty.toml").write_text("")
+    (tmp_path / "garbled.toml").write_text("[[bench]\nname = 1\n")
+    for name in ("empty.toml", "garbled.toml", "absent.toml"):
+        with pytest.raises(MeasurementError):
+            study.bench_names(tmp_path / name)
+
+
 def test_sim_command_names_the_configuration_and_the_schematic():
     assert study.sim_command("rx250", False, True) == ["signoff", "sim", "signoff/nuswing.toml", "rx250", "--schematic"]
     assert study.sim_command("rx250", True, False) == ["signoff", "sim", "signoff/nuswing_pvt.toml", "rx250"]
