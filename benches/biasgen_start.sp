@@ -8,12 +8,10 @@ vreceiver receiver 0 {vdd}
 vref reference 0 {vref}
 venable enable 0 {vdd}
 
-* bias core held at zero current until 10 ns
-* Short VBIAS to VSS, because today's core has no other node that holds it off.
-xbias reference bias biasgen 0 BIASGEN
-shold bias 0 hold 0 ideal
-vhold hold 0 PWL(0 1 10n 1 10.001n 0)
-.model ideal sw vt=0.5 vh=0 ron=1 roff=1e12
+* BIASGEN disabled until 10 ns
+* Hold EN low from the operating point on, so that the core starts from zero current with VBIAS at VSS.
+vbiasenable biasenable 0 PWL(0 0 10n 0 10.001n {vdd})
+xbias reference biasenable bias biasgen 0 BIASGEN
 
 * receiver with IN at 0 V
 xreceiver 0 reference bias enable y receiver 0 RXBUF_EN

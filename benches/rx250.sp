@@ -13,7 +13,7 @@ vref_s085 vref_s085 0 {rx_vref085}
 vref_s085_plus45 vref_s085_plus45 0 {rx_vref085 + rx_shift}
 vref_s085_minus45 vref_s085_minus45 0 {rx_vref085 - rx_shift}
 vdd_bias_s085 vdd_bias_s085 0 {vdd}
-xbias_s085 vref_s085 vbias_s085 vdd_bias_s085 0 BIASGEN
+xbias_s085 vref_s085 en vbias_s085 vdd_bias_s085 0 BIASGEN
 
 vdd_s085_10f vdd_s085_10f 0 {vdd}
 x_s085_10f in_s085 vref_s085 vbias_s085 en y_s085_10f vdd_s085_10f 0 RXBUF_EN
@@ -39,7 +39,7 @@ vref_s065 vref_s065 0 {rx_vref065}
 vref_s065_plus45 vref_s065_plus45 0 {rx_vref065 + rx_shift}
 vref_s065_minus45 vref_s065_minus45 0 {rx_vref065 - rx_shift}
 vdd_bias_s065 vdd_bias_s065 0 {vdd}
-xbias_s065 vref_s065 vbias_s065 vdd_bias_s065 0 BIASGEN
+xbias_s065 vref_s065 en vbias_s065 vdd_bias_s065 0 BIASGEN
 
 vdd_s065_10f vdd_s065_10f 0 {vdd}
 x_s065_10f in_s065 vref_s065 vbias_s065 en y_s065_10f vdd_s065_10f 0 RXBUF_EN

@@ -7,13 +7,13 @@ ven en 0 {vdd}
 * 0.85 V swing
 vref_s085 vref_s085 0 0.55
 vin_s085 in_s085 0 0
-xbias_s085 vref_s085 vbias_s085 vdd 0 BIASGEN
+xbias_s085 vref_s085 en vbias_s085 vdd 0 BIASGEN
 xrx_s085 in_s085 vref_s085 vbias_s085 en y_s085 vdd 0 RXBUF_EN
 
 * 0.65 V swing
 vref_s065 vref_s065 0 0.52
 vin_s065 in_s065 0 0
-xbias_s065 vref_s065 vbias_s065 vdd 0 BIASGEN
+xbias_s065 vref_s065 en vbias_s065 vdd 0 BIASGEN
 xrx_s065 in_s065 vref_s065 vbias_s065 en y_s065 vdd 0 RXBUF_EN
 
 .control

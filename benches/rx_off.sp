@@ -11,7 +11,7 @@
 * bias on 0.55 V
 vref reference 0 {vref}
 vbiasgen biasgen 0 {vdd}
-xbias reference bias biasgen 0 BIASGEN
+xbias reference biasgen bias biasgen 0 BIASGEN
 
 * inputs
 vclock clock 0 PULSE(0 {high} {first_edge} {edge} {edge} {width} {period})

@@ -23,7 +23,7 @@ ven en 0 {vdd}
 
 * 0.85 V swing
 vref_s085 vref_s085 0 {rx_vref085}
-xbias_s085 vref_s085 vbias_s085 vdd 0 BIASGEN
+xbias_s085 vref_s085 en vbias_s085 vdd 0 BIASGEN
 x_s085_10f in_s085 vref_s085 vbias_s085 en y_s085_10f vdd 0 RXBUF_EN
 c_s085_10f y_s085_10f 0 10f
 x_s085_65f in_s085 vref_s085 vbias_s085 en y_s085_65f vdd 0 RXBUF_EN
@@ -31,7 +31,7 @@ c_s085_65f y_s085_65f 0 65f
 
 * 0.65 V swing
 vref_s065 vref_s065 0 {rx_vref065}
-xbias_s065 vref_s065 vbias_s065 vdd 0 BIASGEN
+xbias_s065 vref_s065 en vbias_s065 vdd 0 BIASGEN
 x_s065_10f in_s065 vref_s065 vbias_s065 en y_s065_10f vdd 0 RXBUF_EN
 c_s065_10f y_s065_10f 0 10f
 x_s065_65f in_s065 vref_s065 vbias_s065 en y_s065_65f vdd 0 RXBUF_EN

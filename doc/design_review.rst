@@ -19,7 +19,7 @@ Findings
      - At the 0.65 V swing with VREF at 0.45 V and ss, -40 C, NTAIL sat at 25 mV and the tail was deep in triode. The slow edge took 0.83 to 0.87 ns against 0.8 ns, and the duty-cycle error was 16 to 24 points against 5.
      - serious
      - VREF for the 0.65 V swing is 0.52 V, so the rx065 input thresholds are 80 %. The input pair uses a channel of 0.3 to 0.5 um, and the rx_dc bench reports V(NTAIL) with IN low.
-     - The rx250 rows rx_delay_RXBUF_EN_s065 and rx_duty_RXBUF_EN_s065 and the rx_dc row rx_headroom_RXBUF_EN_s065 at ss_m40 in ``signoff run signoff/nuswing.toml``. With 10 fF on Y the receiver meets the delay and duty rows there. With 65 fF it does not (852 ps), which is finding P1, open in ``nuswing:spec:rx_delay_RXBUF_EN_s065``. NTAIL is 24 mV at ss_m40, a stretch miss listed in ``release1:stretch:rx_headroom_RXBUF_EN_s065``.
+     - The rx250 rows rx_delay_RXBUF_EN_s065 and rx_duty_RXBUF_EN_s065 and the rx_dc row rx_headroom_RXBUF_EN_s065 at ss_m40 in ``signoff run signoff/nuswing.toml``. The redrawn receiver meets the delay and duty rows there with 65 fF on Y, at 749 ps and +3.03 points. NTAIL is 51.4 mV at ss_m40, a stretch miss listed in ``release1:stretch:rx_headroom_RXBUF_EN_s065``.
    * - R2
      - A receiver that missed R1 by 16 points at ss, -40 C passed CI, which ran tt at 27 C and ss at 125 C.
      - serious
@@ -29,7 +29,7 @@ Findings
      - One BIASGEN of 30 uA gave a tail of 14.1 uA with IN at 0 V and 18.2 uA with IN at 0.65 V, so the 15 uA row depended on an unstated input. A plain mirror ran at a ratio of 0.31 to 0.90.
      - serious
      - BIASGEN is a replica bias with its own VREF input, so each receiver carries the reference current with IN low. The tail row is split by swing, with EN high and IN at 0 V.
-     - The biasgen_dc rows biasgen_tail_s085 and biasgen_tail_s065, met at all seven corners of ``signoff run signoff/nuswing_pvt.toml`` (16.96 uA at ss_150 to 35.49 uA at tt_m40).
+     - The biasgen_dc rows biasgen_tail_s085 and biasgen_tail_s065, met at all seven corners of ``signoff run signoff/nuswing_pvt.toml`` (17.76 uA at ss_m40 to 23.66 uA at tt_m40).
    * - R4
      - With 1 pF on VBIAS and seven of eight receivers enabled together at ss, -40 C, VBIAS fell from 0.460 to 0.397 V. The running receiver's duty-cycle error reached 18.1 points for 8 cycles, and NGATE took 116 ns to settle.
      - serious
@@ -44,7 +44,7 @@ Findings
      - A self-biased reference without start-up met the old row, tail current 5 us after VDD ramps up, at tt_27, ss_m40 and ss_150. Only a core held at zero current stayed off.
      - serious
      - The start-up bench holds the core at zero current with VDD at its full value, releases it and reads the tail 1 us later. If BIASGEN has a start-up circuit, a planted fault removes it.
-     - The biasgen_start row biasgen_startup, met at all seven corners. The bench holds VBIAS at VSS through a switch of its own until it releases the core, because today's BIASGEN has no enable. Its reference is a PMOS with its gate on VSS and is not self-biased, so it has no start-up circuit and the fault biasgen_no_startup is not planted.
+     - The biasgen_start row biasgen_startup, met at all seven corners of ``signoff run signoff/nuswing_pvt.toml`` (18.43 to 23.44 uA). The bench holds BIASGEN's EN low until 10 ns and then raises it. The fault biasgen_no_startup removes the start-up device MN10 from the generator and the CDL, and the faults check of ``signoff run signoff/nuswing.toml`` catches it by biasgen_startup, which then reads 0.0007 uA at tt_27 and 0.10 uA at ss_m40.
    * - R7
      - The specification holds rows of release-2 cells, so the best verdict with release 1 finished is SIGNOFF OPEN. A pending row such as ``nuswing:spec:*RXBUF*`` would also hide the failures of RXBUF_EN.
      - serious
@@ -79,7 +79,7 @@ Findings
      - A fault built with ``make`` would redo characterisation and the block for each copy.
      - minor
      - Each fault's build redraws only the GDS and CDL that it touches.
-     - The faults check, open in ``release1:fault:rx_in_vref_swap`` and ``release1:fault:rx_tail_cut``.
+     - The faults check of ``signoff run signoff/nuswing.toml``, whose three faults each redraw and extract one cell.
    * - Liberty corners
      - Committing Liberty for all seven points would force them into CI through the rebuilt check.
      - minor
@@ -89,7 +89,7 @@ Findings
      - With the tail cut, Y never rises, so crossing measures void the run.
      - minor
      - Levels and logic errors come from sampled values, and expected misses go in the bench's may_fail.
-     - rx250 prints levels and logic errors from the extremes and from samples in the middle of each input phase, and a stand-in that never switches fails them in ``tests/test_bench_rx250.py``. The fault rx_tail_cut is planted, and its entry rx_tail_cut_trip is caught by rx_offset_RXBUF_EN_s085. Its rx250 entry is open in ``nuswing:faults:rx_tail_cut``, because the clean receiver already fails rx_high_RXBUF_EN_s085 with 65 fF on Y.
+     - rx250 prints levels and logic errors from the extremes and from samples in the middle of each input phase, and a stand-in that never switches fails them in ``tests/test_bench_rx250.py``. The fault rx_tail_cut is planted and caught by rx_high_RXBUF_EN_s085 in ``signoff run signoff/nuswing.toml``, where Y reaches 0.003 % of VDD, and its entry rx_tail_cut_trip by rx_offset_RXBUF_EN_s085.
    * - 1 GHz
      - At 1 GHz, ss, -40 C and the 0.65 V swing, Y stays high and its crossing measures fail.
      - minor
@@ -109,7 +109,7 @@ Findings
      - The bias target ran from -40 to 125 C while the specification also holds 150 C.
      - minor
      - The tail target covers every point of the specification.
-     - The biasgen_tail rows in ``make pvt``, which runs every bench at all seven corners, ss_150 included. The tail is 16.96 uA at ss_150.
+     - The biasgen_tail rows in ``make pvt``, which runs every bench at all seven corners, ss_150 included. The tail is 18.80 uA at ss_150.
 
 Issue 4 cases
 -------------
@@ -154,7 +154,7 @@ The first layouts of TAPCELL, BIASGEN and RXBUF_EN were placed and routed among 
      - The abutment check of ``signoff run signoff/nuswing.toml`` with thirteen kit cells in ``library.abuts`` of ``signoff/library.toml``, every pair in every flip. The same check on the layouts before the fix failed eight rules (Act.b 220, Cnt.b 113, pSD.b 109, NW.b 61, pSD.k 9, pSD.j 5, pSD.d 3 and pSD.c1 1). ``edge_problems`` in ``tests/test_template.py`` holds every cell to the kit's edges.
    * - R11
      - With NWell at 1.75 um, N+ Activ may reach only 1.44 um (NW.d), but the NMOS fingers of RXBUF_EN ended at 1.46 um, and BIASGEN's 0.95 um fingers no longer fitted above the tie's pSD.
-     - The NMOS band runs from 0.48 to 1.44 um and the PMOS band up to 3.30 um. RXBUF_EN's fingers hang from 1.44 um, and BIASGEN takes its band from TAPCELL's drawn ties. A device wider than its band takes more fingers, but the widest fingers of today's sizes (0.95 um in MN4, MN34 and BIASGEN's replica of MN4) fit the 0.96 um band, so no device changed.
+     - The NMOS band runs from 0.48 to 1.44 um and the PMOS band up to 3.30 um. RXBUF_EN's fingers hang from 1.44 um, and BIASGEN takes its band from TAPCELL's drawn ties. A device wider than its band takes more fingers. The redrawn cells use the whole 0.96 um NMOS band in the pair, the tail and MN34 of RXBUF_EN and in four devices of BIASGEN, and the study takes its widest finger from the template's bands.
      - The drc and abutment checks of ``signoff run signoff/nuswing.toml``, and ``edge_problems`` in ``tests/test_template.py``, which refuses N+ Activ outside the band.
 
 Receiver benches
@@ -173,24 +173,75 @@ The bench decks under ``benches/`` now judge the receiver and the bias on the ex
    * - P1
      - Y into 65 fF, four kit sg13g2_inv_4 inputs and 20 fF of wire, reached 88 % of VDD at ss, -40 C, and the duty-cycle error was -7.4 points at tt, 27 C.
      - The rx250 rows take the worse of 10 fF and 65 fF. A sharpening inverter and an output driver come with the receiver redesign.
-     - rx250 with both loads. The case held: with 65 fF the receiver reaches 90.90 % of VDD at ss_m40, its duty-cycle error is -7.11 points at tt_27 and its delay 918 ps at ss_m40 (0.85 V swing). These rows are open in the ``nuswing:spec`` rows of rx250 until the redesign.
+     - rx250 with both loads. The case held on the first receiver. The redrawn receiver, with a sharpening inverter, a second inverter and an output driver, meets the 65 fF case at the CI corners of ``signoff run signoff/nuswing.toml``: Y reaches 101.26 % of VDD at ss_m40, and the duty-cycle error is -0.99 points at tt_27 and +2.06 points at ss_m40 on the 0.85 V swing. At ss_125 and ss_150 on the 0.65 V swing it still misses rx_delay and rx_logic in ``signoff run signoff/nuswing_pvt.toml``, open in ``nuswing_pvt:spec:rx_delay_RXBUF_EN_s065`` and ``nuswing_pvt:spec:rx_logic_RXBUF_EN_s065``.
    * - P3
      - BIASGEN drew 33 uA at all times, 39 uW at tt, 27 C with every receiver disabled.
      - BIASGEN gets EN, and biasgen_off bounds the disabled domain at 1000 nA with IN clocked.
-     - biasgen_dc's off_idd_na, row biasgen_off. The case held: 32818 nA at tt_27, because BIASGEN has no enable yet. Open in ``nuswing:spec:biasgen_off``.
+     - biasgen_dc's off_idd_na, row biasgen_off. The case held on the first BIASGEN, at 32818 nA. The redrawn BIASGEN meets the row at every corner of ``signoff run signoff/nuswing_pvt.toml``, at most 36.1 nA at tt_125 and 0.90 nA at tt_27.
    * - P4
      - The receiver drew 44 uW at tt, 27 C against 8 to 14 uW in the paper's process.
      - The stretch rows rx_power and biasgen_supply, printed at every run.
-     - rx250's power_uw and biasgen_dc's isupply_ua. The case held: 44.6 uW and 32.8 uA at tt_27, listed in ``release1:stretch:rx_power_RXBUF_EN_s085`` and ``release1:stretch:biasgen_supply``.
+     - rx250's power_uw and biasgen_dc's isupply_ua. The case held on the first design. The redrawn receiver draws 38.4 uW at tt_27 and at most 39.5 uW at tt_125 in ``signoff run signoff/nuswing_pvt.toml``, still a stretch miss listed in ``release1:stretch:rx_power_RXBUF_EN_s085`` and ``release1:stretch:rx_power_RXBUF_EN_s065``. BIASGEN's replica runs at one sixth of the tail, and its supply current of at most 9.03 uA meets the stretch row biasgen_supply.
    * - R10
      - A receiver left enabled with VBIAS at VSS ran on leakage, Y above half of VDD for 59 % of the cycle at tt, 125 C, while biasgen_off with IN at 0 V would still pass.
      - biasgen_off clocks IN, and the stretch row biasgen_off_starved measures the forbidden order.
-     - biasgen_dc clocks IN at the 0.85 V swing for both figures. Today's BIASGEN cannot be switched off, so the forbidden state itself is not reached yet; the rows are open in ``nuswing:spec:biasgen_off`` and ``release1:stretch:biasgen_off_starved``.
+     - biasgen_dc clocks IN at the 0.85 V swing for both figures and counts them over 50 cycles from 2 us on. BIASGEN's EN now switches it off. biasgen_off is met at every corner, and the forbidden state of biasgen_off_starved reads at most 123 nA at the four colder corners and 11157 nA at tt_125, where Y is above half of VDD for 62 % of the time, in ``signoff run signoff/nuswing_pvt.toml``. The README states the enable order, and the miss stands in ``release1:stretch:biasgen_off_starved``.
    * - R13
      - At the 0.65 V swing and ss, -40 C, VREF moved by -45 mV gave +6.75 points.
      - Rows rx_duty_offset at every corner, with the receiver's VREF moved by 45 mV either way.
-     - rx250's dcd_offset_pct, rows rx_duty_offset_RXBUF_EN_s085 and rx_duty_offset_RXBUF_EN_s065. With 10 fF the -45 mV run gives +6.73 points at ss_m40 on the 0.65 V swing, so the case held, and with 65 fF the larger error is -10.74 points at tt_27. Open in the ``nuswing:spec:rx_duty_offset`` rows until the redesign.
+     - rx250's dcd_offset_pct, rows rx_duty_offset_RXBUF_EN_s085 and rx_duty_offset_RXBUF_EN_s065. The redrawn receiver meets the 0.85 V row at every corner, at most +4.36 points at ss_m40. At the 0.65 V swing the case still holds after extraction: the -45 mV run gives +7.92 points at ss_m40 in ``signoff run signoff/nuswing.toml``, and the +45 mV run -7.85 points at ss_150 in ``signoff run signoff/nuswing_pvt.toml``. Open in ``nuswing:spec:rx_duty_offset_RXBUF_EN_s065`` and ``nuswing_pvt:spec:rx_duty_offset_RXBUF_EN_s065``.
    * - Faults
-     - The specification names two faults, IN and VREF swapped and the tail cut.
-     - Both are patches in ``tests/faults/`` that redraw and extract RXBUF_EN alone.
-     - ``signoff run signoff/nuswing.toml``, faults check. rx_in_vref_swap_trip and rx_tail_cut_trip are caught by rx_offset_RXBUF_EN_s085. The rx250 entries cannot show yet, because the clean receiver fails their rows with 65 fF; they are open in ``nuswing:faults:rx_in_vref_swap`` and ``nuswing:faults:rx_tail_cut``.
+     - The specification names two faults, IN and VREF swapped and the tail cut, and the plan a third, the start-up circuit removed, for a self-biased BIASGEN.
+     - All three are patches in ``tests/faults/`` that redraw and extract the one cell they touch.
+     - ``signoff run signoff/nuswing.toml``, faults check. rx_in_vref_swap is caught by rx_logic_RXBUF_EN_s085 with 10 errors, rx_tail_cut by rx_high_RXBUF_EN_s085, and their entries rx_in_vref_swap_trip and rx_tail_cut_trip by rx_offset_RXBUF_EN_s085. The third fault, biasgen_no_startup, is caught by biasgen_startup.
+
+Receiver redesign
+-----------------
+
+The receiver and BIASGEN were redrawn for real loads, lower power and an enable on BIASGEN. These rows hold the cases of that change and the findings of the plan's review of it. Each figure names its run, ``signoff run signoff/nuswing.toml`` at the CI corners or ``signoff run signoff/nuswing_pvt.toml`` at all seven, both on the extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - Load
+     - Y into four kit sg13g2_inv_4 inputs and 20 fF of wire at tt, 27 C on the 0.85 V swing: duty-cycle error -7.4 points and a Y rise of 1.15 ns.
+     - A sharpening inverter, a second inverter and an output driver of 2.10 um PMOS and 1.20 um NMOS after NOUT.
+     - rx_duty_RXBUF_EN_s085 with 65 fF: -0.99 points at tt_27 in ``signoff run signoff/nuswing.toml``, and within 5 points at all seven corners in ``signoff run signoff/nuswing_pvt.toml``.
+   * - Level
+     - The same load at ss, -40 C: Y peaked at 88 % of VDD.
+     - The same output stage.
+     - rx_high_RXBUF_EN_s085 with 65 fF: 101.26 % of VDD at ss_m40 in ``signoff run signoff/nuswing.toml``, at least 100.74 % at all seven corners in ``signoff run signoff/nuswing_pvt.toml``.
+   * - Power
+     - The receiver drew 44.4 uW at 250 MHz with 10 fF at tt, 27 C.
+     - A self-biased reference that spreads 1.33 times over the seven corners, and a tail of 17.8 to 23.7 uA, near the bottom of the 15 to 45 uA window.
+     - rx_power rows: 38.4 uW at tt_27 in ``signoff run signoff/nuswing.toml``, at most 39.5 uW at tt_125 in ``signoff run signoff/nuswing_pvt.toml``. The 30 uW stretch row stays missed, listed in ``release1:stretch:rx_power_RXBUF_EN_s085`` and ``_s065``.
+   * - BIASGEN supply
+     - BIASGEN drew 33 uA at all times and could not be switched off.
+     - A replica at one sixth of the receiver's devices, and an enable input.
+     - biasgen_supply: at most 9.03 uA at tt_m40 in ``signoff run signoff/nuswing_pvt.toml``, which meets the 15 uA stretch row.
+   * - Disabled domain
+     - BIASGEN alone drew 39 uW with every receiver disabled.
+     - BIASGEN's EN low stops the reference and holds VBIAS at VSS.
+     - biasgen_off: at most 36.1 nA at tt_125 in ``signoff run signoff/nuswing_pvt.toml``, against 1000 nA.
+   * - Enable order
+     - The order of BIASGEN's and the receiver's enables was unstated.
+     - The README states that BIASGEN's EN rises before and falls after the enables of its receivers, and the receiver design page gives the figures of each order.
+     - biasgen_start raises BIASGEN's EN under an enabled receiver and reads 18.43 to 23.44 uA 1 us later in ``signoff run signoff/nuswing_pvt.toml``. biasgen_off_starved measures the forbidden state, a stretch miss at the three hot corners.
+   * - R12
+     - The plan moved the mirror's diode to the input side so that two inverters give Y. With the diode there, IN at 0 V stops the tail, so the locked rows biasgen_tail_s085, biasgen_tail_s065 and biasgen_startup read at most 0.25 uA in a schematic study of a scratch copy.
+     - The diode stays on the VREF side and three inverters follow NOUT, with MP6 parking NOUT high so that Y is low while EN is low. The review's 138 ps for three inverters was measured on the first comparator.
+     - The tail rows, met at all seven corners, and rx_delay: 637 ps and 749 ps at ss_m40 on the two swings in ``signoff run signoff/nuswing.toml``. On the 0.65 V swing the delay reaches 830 ps at ss_150 in ``signoff run signoff/nuswing_pvt.toml``, open in ``nuswing_pvt:spec:rx_delay_RXBUF_EN_s065``.
+   * - R14
+     - The 30 uW stretch row needs a reference that spreads at most about 1.2 times and an output chain of at most about 8 uW at 10 fF.
+     - The self-biased reference spreads 1.33 times.
+     - rx_power at every corner of ``signoff run signoff/nuswing_pvt.toml``. The tail of 23 uA at the tt corners alone draws 28 uW, so the row stays missed, listed in ``release1:stretch:rx_power_RXBUF_EN_s085``.
+   * - P5
+     - Below a VREF of about 0.44 V the replica starved and the VREF range was unstated.
+     - The README states the VREF range of each swing from the rx_vref bench.
+     - rx_vref_window_s085: 200 mV at ss_m40 in ``signoff run signoff/nuswing.toml``, met. rx_vref_window_s065: 50 mV at ss_m40, missed and listed in ``release1:stretch:rx_vref_window_s065``.
+

@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import template
+
 ROOT = Path(__file__).resolve().parents[1]
 KIT = "ihp-sg13g2"
 CELLS = ROOT / "cells"
@@ -250,9 +252,10 @@ def read_table(path, names):
 
 # schematic netlists
 
+# Take the widest finger from the template's device bands, which every drawn cell keeps
 FINGER_LIMITS = {
-    "sg13_lv_nmos": (0.30, 0.95),
-    "sg13_lv_pmos": (0.30, 1.10),
+    "sg13_lv_nmos": (0.30, (template.NMOS_TOP - template.NMOS_LOWEST) / 1000),
+    "sg13_lv_pmos": (0.30, (template.PMOS_HIGHEST - template.PMOS_BOTTOM) / 1000),
 }
 SHORTEST = 0.13
 PAIR = {"RXBUF_EN": ("MN0", "MN5"), "BIASGEN": ("MN0",)}
@@ -441,7 +444,7 @@ def deck_head(title, corner, swing):
         f"vddrx vddrx 0 {corner.vdd}",
         f"vddbg vddbg 0 {corner.vdd}",
         f"vref vref 0 {swing.vref}",
-        "xbias vref vbias vddbg 0 BIASGEN",
+        "xbias vref vddbg vbias vddbg 0 BIASGEN",
     ])
 
 

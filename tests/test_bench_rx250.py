@@ -68,10 +68,11 @@ def test_six_receivers_on_one_biasgen_per_swing():
     assert len(biasgens) == 2 and len(receivers) == 12
     # Every receiver has a supply source of its own, and none shares BIASGEN's
     supplies = [words[6] for words in receivers]
-    assert len(set(supplies)) == 12 and not {words[3] for words in biasgens} & set(supplies)
+    assert len(set(supplies)) == 12 and not {words[4] for words in biasgens} & set(supplies)
     for swing in SWINGS:
-        vref, vbias, supply = next(words[1:4] for words in biasgens if words[1] == f"vref_{swing}")
+        vref, enable, vbias, supply = next(words[1:5] for words in biasgens if words[1] == f"vref_{swing}")
         assert driven[vref] == [f"{{rx_vref{swing[1:]}}}"] and driven[supply] == ["{vdd}"]
+        assert driven[enable] == ["{vdd}"]
         mine = {words[5]: words for words in receivers if words[3] == vbias}
         assert len(mine) == 6
         for shift, level in (("", ""), ("plus45_", " + rx_shift"), ("minus45_", " - rx_shift")):

@@ -85,8 +85,9 @@ def test_one_vref_for_biasgen_and_both_receivers():
     driven, biasgens, receivers, loads = parts["driven"], parts["biasgens"], parts["receivers"], parts["loads"]
     assert len(biasgens) == 2 and len(receivers) == 4
     for swing in SWINGS:
-        vref, vbias, supply = next(words[1:4] for words in biasgens if words[1] == f"vref_{swing}")
+        vref, enable, vbias, supply = next(words[1:5] for words in biasgens if words[1] == f"vref_{swing}")
         assert driven[vref] == [f"{{rx_vref{swing[1:]}}}"] and driven[supply] == ["{vdd}"]
+        assert driven[enable] == ["{vdd}"]
         mine = {words[5]: words for words in receivers if words[3] == vbias}
         assert set(mine) == {f"y_{swing}_{load}" for load in LOADS}
         for load in LOADS:

@@ -321,10 +321,10 @@ def one_device(model, w, l, ng, cell="PAIRCELL", name="MN0"):
 
 
 @pytest.mark.parametrize("model, w, l, ng, passes", [
-    ("sg13_lv_nmos", "1.90", "0.13", 2, True),
-    ("sg13_lv_nmos", "1.92", "0.13", 2, False),
-    ("sg13_lv_pmos", "2.20", "0.13", 2, True),
-    ("sg13_lv_pmos", "2.22", "0.13", 2, False),
+    ("sg13_lv_nmos", "1.92", "0.13", 2, True),
+    ("sg13_lv_nmos", "1.94", "0.13", 2, False),
+    ("sg13_lv_pmos", "1.40", "0.13", 2, True),
+    ("sg13_lv_pmos", "1.42", "0.13", 2, False),
     ("sg13_lv_nmos", "0.60", "0.13", 2, True),
     ("sg13_lv_nmos", "0.58", "0.13", 2, False),
     ("sg13_lv_pmos", "0.29", "0.13", 1, False),
@@ -347,13 +347,17 @@ def committed(cell):
     return study.read_cdl((study.CELLS / f"{cell}.cdl").read_text())
 
 
-def test_committed_schematics_keep_their_devices_and_size_limits():
+def test_committed_schematics_keep_their_devices():
     receiver = committed("RXBUF_EN")
     bias = committed("BIASGEN")
-    assert study.check_sizes(receiver) == []
-    assert study.check_sizes(bias) == []
-    assert len(receiver.devices) == 20
-    assert [device.name for device in bias.devices] == ["MP0", "MN0", "MN4", "MN9"]
+    assert len(receiver.devices) == 24
+    assert len(bias.devices) == 20
+    assert {"MP0", "MN0", "MN4", "MN9", "MN11"} <= {device.name for device in bias.devices}
+
+
+def test_committed_schematics_keep_the_size_limits():
+    assert study.check_sizes(committed("RXBUF_EN")) == []
+    assert study.check_sizes(committed("BIASGEN")) == []
 
 
 def test_enable_is_a_cross_coupled_nor_pair():
@@ -370,7 +374,7 @@ def test_spice_netlist_uses_instances_without_multipliers():
     receiver = committed("RXBUF_EN")
     text = study.spice_subckt(receiver)
     devices = text.splitlines()[1:-1]
-    assert len(devices) == 20
+    assert len(devices) == 24
     assert all(line.startswith("X") for line in devices)
     assert " m=" not in text
 
@@ -383,6 +387,19 @@ def test_original_enable_gates_the_switches_from_en_and_enb():
     assert text.splitlines()[0].startswith(".subckt RXBUF_EN_ORIGINAL ")
     with pytest.raises(MeasurementError):
         study.original_enable(one_device("sg13_lv_nmos", "0.60", "0.13", 1))
+
+
+def test_enable_deck_runs_biasgen_with_en_tied_high():
+    corner = study.Corner("ss_m40", "ss", 1.08, -40.0)
+    deck = study.enable_deck(corner, study.SWINGS["s085"], "new", 500e-12, "none")
+    lines = [line.split() for line in deck.splitlines()]
+    sources = {words[1]: words[3] for words in lines if words and words[0].startswith("v")}
+    instances = [words for words in lines if words and words[-1] == "BIASGEN"]
+    assert len(instances) == 1
+    nodes = dict(zip(committed("BIASGEN").ports, instances[0][1:-1], strict=True))
+    print(f"BIASGEN ports in the enable deck: {nodes}")
+    assert nodes == {"VREF": "vref", "EN": "vddbg", "VBIAS": "vbias", "VDD": "vddbg", "VSS": "0"}
+    assert float(sources["vddbg"]) == corner.vdd
 
 
 # specification

@@ -5,11 +5,51 @@ from . import tapcell
 
 # Device sizes in nm, equal to cells/BIASGEN.cdl: kind, total W, L, fingers
 DEVICES = {
-    "MP0": ("pmos", 2200, 2000, 2),
-    "MN0": ("nmos", 4800, 500, 6),
-    "MN4": ("nmos", 5700, 500, 6),
-    "MN9": ("nmos", 7200, 1900, 8),
+    "MP7": ("pmos", 300, 130, 1),
+    "MN7": ("nmos", 300, 130, 1),
+    "MP1": ("pmos", 700, 2000, 1),
+    "MP2": ("pmos", 700, 2000, 1),
+    "MP3": ("pmos", 700, 2000, 1),
+    "MN1": ("nmos", 960, 500, 1),
+    "MN2": ("nmos", 6720, 500, 7),
+    "MN3": ("nmos", 600, 2200, 1),
+    "MN5": ("nmos", 300, 2000, 1),
+    "MP5": ("pmos", 300, 4000, 1),
+    "MP6": ("pmos", 300, 4000, 1),
+    "MN6": ("nmos", 960, 500, 1),
+    "MN8": ("nmos", 300, 130, 1),
+    "MN10": ("nmos", 300, 1000, 1),
+    "MP8": ("pmos", 300, 130, 1),
+    "MP0": ("pmos", 1650, 2000, 3),
+    "MN0": ("nmos", 960, 500, 1),
+    "MN4": ("nmos", 800, 200, 1),
+    "MN11": ("nmos", 300, 130, 1),
+    "MN9": ("nmos", 3600, 1900, 4),
 }
+
+# Diffusion chains from left to right, and the net of each strip
+# Devices of one chain have one finger width and share the strip between them. STACK, between MP5 and MP6, takes no contact.
+NMOS_ROW = (
+    (("MN7", "MN8"), "ENB VSS STARTUP"),
+    (("MN11",), "VSS VBIAS"),
+    (("MN6",), "VSS STARTUP"),
+    (("MN10", "MN5"), "MIRROR VSS TRIODE"),
+    (("MN3",), "VSS RESISTOR"),
+    (("MN2",), "RESISTOR MIRROR RESISTOR MIRROR RESISTOR MIRROR RESISTOR MIRROR"),
+    (("MN1",), "DIODE VSS"),
+    (("MN0",), "VBIAS NTAIL"),
+    (("MN4",), "NTAIL VSS"),
+    (("MN9",), "VSS VSS VSS VSS VSS"),
+)
+PMOS_ROW = (
+    (("MP7", "MP8"), "ENB VDD MIRROR"),
+    (("MP5", "MP6"), "VDD STACK STARTUP"),
+    (("MP3",), "TRIODE VDD"),
+    (("MP1", "MP2"), "DIODE VDD MIRROR"),
+    (("MP0",), "VDD VBIAS VDD VBIAS"),
+)
+
+LEF_CLASS = "CORE"
 
 PMOS_SIDE_INSET = 180
 
@@ -78,176 +118,285 @@ def gate_line(d, x0, x1, y):
     return d.rect("Metal1", x0 - end, y - half, x1 + end, y + half)
 
 
-def runs(points, cuts):
-    """Split sorted points into runs that no cut falls inside."""
-    groups = [[]]
-    for x in sorted(points):
-        if groups[-1] and any(groups[-1][-1] < cut < x for cut in cuts):
-            groups.append([])
-        groups[-1].append(x)
-    return groups
+class Rows:
+    """The two device rows of BIASGEN, their gate rows and the nets of their strips."""
+
+    def __init__(self, rules):
+        self.rules = rules
+        self.d = geometry.Drawing("BIASGEN", rules)
+        _, self.nmos_top, self.pmos_bottom, _, self.psd = bands(rules)
+        cap, enclosure, cont = rules.nm("Gat.c"), rules.nm("Cnt.d"), rules.nm("Cnt.a")
+        reach = cap + enclosure + cont // 2
+        self.gate_y = {"nmos": self.nmos_top + reach, "pmos": self.pmos_bottom - reach}
+        self.bar_y = {"nmos": (self.nmos_top + cap, self.nmos_top + cap + 2 * enclosure + cont),
+                      "pmos": (self.pmos_bottom - cap - 2 * enclosure - cont, self.pmos_bottom - cap)}
+        self.offset = rules.nm("Cnt.c") + cont // 2
+        self.half = rules.nm("V1.a") // 2 + rules.nm("V1.c")
+        self.devices = {}
+        self.strips = {"nmos": [], "pmos": []}
+
+    def chain(self, kind, names, nets, first):
+        """Draw one diffusion chain with its first strip at x = first; returns the x of its last strip."""
+        nets = nets.split()
+        x, strips = first, []
+        width = size(names[0])[0]
+        for name in names:
+            w, l, fingers = size(name)
+            if DEVICES[name][0] != kind or w != width:
+                raise ValueError(f"BIASGEN: {name} does not share a {kind} chain of {width} nm fingers")
+            bottom = self.nmos_top - w if kind == "nmos" else self.pmos_bottom
+            device = geometry.mos(self.d, kind, x - self.offset, w, l, fingers, bar=False, bottom=bottom)
+            self.devices[name] = device
+            strips += [(device, n) for n in range(0 if not strips else 1, fingers + 1)]
+            x = device.strips[-1]
+        if len(nets) != len(strips):
+            raise ValueError(f"BIASGEN: chain {' '.join(names)} has {len(strips)} strips, not {len(nets)}")
+        self.strips[kind] += [(net, device.strips[n], device, n) for net, (device, n) in zip(nets, strips)]
+        return x
+
+    def place(self, kind, row, first):
+        for names, nets in row:
+            last = self.chain(kind, names, nets, first)
+            first = last + 2 * self.offset + self.rules.nm("Act.b")
+        return last
+
+    def all(self, kind, net):
+        """The x of every strip of a net in a row, from left to right."""
+        return [x for name, x, _, _ in self.strips[kind] if name == net]
+
+    def at(self, kind, net, n=0):
+        return self.all(kind, net)[n]
+
+    def strip(self, kind, x, low=None, high=None):
+        """Contact the strip at x and cover it with Metal1, stretched to low and high and at least as tall as M1.d needs."""
+        device, n = next((device, n) for _, sx, device, n in self.strips[kind] if sx == x)
+        x0, y0, x1, y1 = geometry.strip(self.d, device, n)
+        y0 = y0 if low is None else min(y0, low)
+        y1 = y1 if high is None else max(y1, high)
+        least = geometry.snap_up(self.rules["M1.d"] * 1e6 / (x1 - x0), 2 * self.rules.nm("grid"))
+        if y1 - y0 < least:
+            if kind == "nmos":
+                y0 = y1 - least
+            else:
+                y1 = y0 + least
+        return self.d.rect("Metal1", x0, y0, x1, y1)
+
+    def bar(self, kind, x0, x1):
+        """GatPoly in the gate row from x0 to x1, joining the fingers that end on it."""
+        y0, y1 = self.bar_y[kind]
+        self.d.rect("GatPoly", x0, y0, x1, y1)
+
+    def cont(self, x, y):
+        size = self.rules.nm("Cnt.a") // 2
+        self.d.rect("Cont", x - size, y - size, x + size, y + size)
+
+    def contact(self, name, x):
+        """A gate Cont of a device at x in its gate row."""
+        device = self.devices[name]
+        tab(self.d, device, x, self.gate_y[device.kind])
+
+    def gates(self, name):
+        device = self.devices[name]
+        return [device.gate_centre(n) for n in range(device.fingers)]
+
+    def span(self, name):
+        device = self.devices[name]
+        return device.gates[0], device.gates[-1] + device.l
+
+    def link(self, x, y0, y1):
+        """A vertical Metal1 link of strip width."""
+        return self.d.rect("Metal1", x - self.half, y0, x + self.half, y1)
+
+    def drop(self, x, y, bias_y):
+        """Take a net from a Via1 at (x, y) along a Metal2 wire to a Via2 on its Metal3 bias pin.
+
+        A short drop runs on past the Via2, away from the Via1, until the wire meets Mn.d.
+        """
+        rules = self.rules
+        geometry.via1(self.d, x, y, metal1_vertical=y not in self.gate_y.values(), metal2_horizontal=True)
+        reach = geometry.snap_up(rules["Mn.d"] * 1e6 / rules.nm("Mn.a"), 2 * rules.nm("grid")) - rules.nm("Mn.a")
+        step = 1 if bias_y > y else -1
+        geometry.wire(self.d, "Metal2", x, y, x, y + step * max(abs(bias_y - y), reach))
+        geometry.via2(self.d, x, bias_y)
 
 
 def draw(rules):
-    _, nmos_top, pmos_bottom, pmos_top, psd = bands(rules)
-    via_half = rules.nm("V1.a") // 2
-    act_space = rules.nm("Act.b")
-    side = tapcell.activ_inset(rules)
+    r = Rows(rules)
+    d = r.d
+    n_gate, p_gate = r.gate_y["nmos"], r.gate_y["pmos"]
+    half = r.half
+    head = rules.nm("Cnt.a") // 2 + rules.nm("Cnt.d")
+    tracks = {"low": template.METAL2_TRACKS["n_low"], "high": template.METAL2_TRACKS["n_high"], "strip": template.METAL2_TRACKS["p_strip"]}
+    n_line = (n_gate - half, n_gate + half)
+    p_line = (p_gate - half, p_gate + half)
 
-    # Place gate Conts just past the Activ and keep strips clear of their Metal1
-    nmos_gate_y = nmos_top + rules.nm("Cnt.e") + rules.nm("Cnt.a") // 2
-    pmos_gate_y = pmos_bottom - rules.nm("Cnt.e") - rules.nm("Cnt.a") // 2
-    strip_top = nmos_gate_y - via_half - rules.nm("V1.c") - rules.nm("M1.b")
-
-    # Check that the inner Metal2 tracks land on the NMOS strips
-    low_y, high_y = template.METAL2_TRACKS["n_low"], template.METAL2_TRACKS["n_high"]
-    if low_y - via_half - rules.nm("V1.c1") < template.NMOS_STRIP_LOWEST or high_y + via_half + rules.nm("V1.c1") > strip_top:
+    # Check that the Metal2 tracks clear the rails and the gate rows
+    space = rules.nm("M1.b")
+    reach = rules.nm("V1.a") // 2 + rules.nm("V1.c1")
+    if tracks["low"] - reach < template.RAIL_WIDTH // 2 + space or tracks["high"] + reach > n_line[0] - space:
         raise ValueError("BIASGEN: the NMOS Metal2 tracks do not fit on the strips")
+    if tracks["strip"] - reach < p_line[1] + space or tracks["strip"] + reach > template.VDD_Y - template.RAIL_WIDTH // 2 - space:
+        raise ValueError("BIASGEN: the PMOS Metal2 track does not fit on the strips")
 
-    # Size the cell from the NMOS row
-    widths = {name: geometry.mos_width(rules, size(name)[1], size(name)[2]) for name in DEVICES}
-    row = widths["MN0"] + act_space + widths["MN4"] + act_space + widths["MN9"]
-    width = geometry.snap_up(row + 2 * side, template.SITE_WIDTH)
-    d = geometry.Drawing("BIASGEN", rules, width=width)
+    # Place both rows, EN on the second vertical track and the enable chains beside it
+    x_en = template.TRACK_X0 + template.TRACK_X_PITCH
+    first = x_en + size("MN7")[1] + geometry.inner_diffusion(rules)
+    nmos_end = r.place("nmos", NMOS_ROW, first)
+    pmos_end = r.place("pmos", PMOS_ROW, first)
+    side = tapcell.activ_inset(rules)
+    d.width = geometry.snap_up(max(nmos_end + r.offset + side, pmos_end + r.offset + PMOS_SIDE_INSET), template.SITE_WIDTH)
+    if d.width > template.WIDEST_ROW_CELL:
+        raise ValueError(f"BIASGEN: {d.width} nm is wider than a row cell may be")
+
+    # Tie sources to the rails
+    for x in r.all("nmos", "VSS"):
+        r.strip("nmos", x, low=template.VSS_Y)
+    for x in r.all("pmos", "VDD"):
+        r.strip("pmos", x, high=template.VDD_Y)
+
+    # EN to the enable inverter and MP8
+    r.bar("nmos", x_en - head, r.span("MN7")[1])
+    r.bar("pmos", x_en - head, r.span("MP8")[1])
+    r.cont(x_en, n_gate)
+    r.cont(x_en, p_gate)
+    d.pin("EN", "Metal1", (x_en - half, n_gate - reach, x_en + half, p_gate + reach), direction="INPUT")
+
+    # ENB from the inverter to MN8, MN11 and MP5
+    enb = r.at("nmos", "ENB")
+    r.strip("nmos", enb)
+    r.strip("pmos", enb)
+    r.link(enb, r.devices["MN7"].activ[1], r.devices["MP7"].activ[3])
+    mn8, mn11 = r.gates("MN8")[0], r.gates("MN11")[0]
+    r.contact("MN8", mn8)
+    r.contact("MN11", mn11)
+    r.contact("MP5", mn11)
+    gate_line(d, enb, mn11, n_gate)
+    r.link(mn11, n_line[0], p_line[1])
+    gate_line(d, mn11, mn11, p_gate)
+
+    # STARTUP from MN8 and MN6 over MP5 to MP6 and the MN10 gate
+    mn8_drain, startup = r.all("nmos", "STARTUP")
+    r.strip("nmos", mn8_drain, low=tracks["low"] - reach)
+    r.strip("nmos", startup, low=tracks["low"] - reach, high=tracks["strip"] + reach)
+    for x in (mn8_drain, startup):
+        geometry.via1(d, x, tracks["low"])
+    geometry.track(d, tracks["low"], mn8_drain, startup)
+    geometry.via1(d, startup, tracks["strip"])
+    mp6_drain = r.at("pmos", "STARTUP")
+    r.strip("pmos", mp6_drain, high=tracks["strip"] + reach)
+    geometry.via1(d, mp6_drain, tracks["strip"])
+    geometry.track(d, tracks["strip"], startup, mp6_drain)
+    mn10 = r.gates("MN10")[0]
+    r.contact("MN10", mn10)
+    gate_line(d, startup, mn10, n_gate)
+
+    # TRIODE on MN6, MN5 and MN3, up to MP6 and MP3
+    # MN6 takes its contact off the centre, on the side away from the STARTUP link, to keep M1.b with its pad.
+    mn6 = r.span("MN6")[0] + head
+    r.contact("MN6", mn6)
+    line = gate_line(d, mn6, mn6, n_gate)
+    if line[2] + space > startup - reach:
+        raise ValueError("BIASGEN: the MN6 gate pad runs into the STARTUP link")
+    mn5 = r.gates("MN5")[0]
+    mn3 = r.gates("MN3")[0]
+    if not r.span("MP6")[0] + head <= mn3 <= r.span("MP6")[1] - head:
+        raise ValueError("BIASGEN: the MN3 gate is not under the MP6 gate")
+    r.contact("MN5", mn5)
+    r.contact("MN3", mn3)
+    r.contact("MP6", mn3)
+    r.strip("nmos", r.at("nmos", "TRIODE"), high=n_line[1])
+    gate_line(d, mn5, mn3, n_gate)
+    geometry.via1(d, mn6, n_gate, metal1_vertical=False)
+    geometry.via1(d, mn5, n_gate, metal1_vertical=False)
+    geometry.track(d, n_gate, mn6, mn5)
+    r.link(mn3, n_line[0], p_line[1])
+    mp3_drain = r.at("pmos", "TRIODE")
+    r.strip("pmos", mp3_drain, low=p_line[0])
+    gate_line(d, mn3, mp3_drain, p_gate)
+
+    # RESISTOR from the MN2 sources to MN3
+    resistor = r.all("nmos", "RESISTOR")
+    for x in resistor:
+        r.strip("nmos", x, low=tracks["low"] - reach)
+        geometry.via1(d, x, tracks["low"])
+    geometry.track(d, tracks["low"], resistor[0], resistor[-1])
+
+    # DIODE on the MN2 and MN1 gates, the MN1 drain and the MP1 drain
+    mn2 = r.gates("MN2")
+    diode = r.at("pmos", "DIODE")
+    r.bar("nmos", r.span("MN2")[0], r.span("MN1")[1])
+    for x in mn2:
+        r.contact("MN2", x)
+    mn1 = r.gates("MN1")[0]
+    r.contact("MN1", mn1)
+    if not mn2[0] < diode < mn1:
+        raise ValueError("BIASGEN: the MP1 drain misses the DIODE gate line")
+    r.strip("nmos", r.at("nmos", "DIODE"), high=n_line[1])
+    gate_line(d, mn2[0], mn1, n_gate)
+    r.strip("pmos", diode, low=n_line[0])
+
+    # MIRROR: the PMOS gate bar, the MP2, MN2, MN10 and MP8 drains
+    # MP0 takes MIRROR through the GatPoly bar alone, under the DIODE and VBIAS links; the bar's Conts are at the riser and the MP2 drain.
+    mirror = r.all("nmos", "MIRROR")
+    for x in mirror:
+        r.strip("nmos", x, low=tracks["high"] - reach)
+        geometry.via1(d, x, tracks["high"])
+    geometry.track(d, tracks["high"], mirror[0], mirror[-1])
+    r.bar("pmos", r.span("MP3")[0], r.span("MP0")[1])
+    mp2_drain = r.at("pmos", "MIRROR", 1)
+    riser = next((x for x in mirror if x - reach >= diode + half + space), None)
+    if riser is None or riser > mp2_drain:
+        raise ValueError("BIASGEN: no MN2 MIRROR strip lies between the MP1 and MP2 drains")
+    for x in (riser, mp2_drain):
+        r.cont(x, p_gate)
+    r.strip("pmos", mp2_drain, low=p_line[0])
+    gate_line(d, riser, mp2_drain, p_gate)
+    geometry.wire(d, "Metal2", riser, tracks["high"], riser, p_gate)
+    geometry.via1(d, riser, p_gate, metal1_vertical=False)
+    mp8_drain = r.at("pmos", "MIRROR")
+    r.strip("pmos", mp8_drain, low=p_gate - reach)
+    geometry.via1(d, mp8_drain, p_gate)
+    geometry.track(d, p_gate, mp8_drain, riser)
+
+    # VBIAS: MN4 and MN9 gates, the MP0 drains, MN0 and MN11 drains on the Metal3 pin
+    # The MN0 and MN11 drains join the rest of VBIAS only through the pin's Metal3.
+    mn9 = r.gates("MN9")
+    mn4 = r.gates("MN4")[0]
+    r.bar("nmos", r.span("MN4")[0], r.span("MN9")[1])
+    r.contact("MN4", mn4)
+    for x in mn9:
+        r.contact("MN9", x)
+    gate_line(d, mn4, mn9[-1], n_gate)
+    for x in r.all("pmos", "VBIAS"):
+        if not mn4 < x < mn9[-1]:
+            raise ValueError(f"BIASGEN: the MP0 drain at {x} nm misses the VBIAS gate line")
+        r.strip("pmos", x, low=n_line[0])
+    geometry.bias_track(d, "VBIAS", template.VBIAS_Y)
+    r.drop(mn9[1], n_gate, template.VBIAS_Y)
+    for x in r.all("nmos", "VBIAS"):
+        r.strip("nmos", x, low=tracks["high"] - reach)
+        r.drop(x, tracks["high"], template.VBIAS_Y)
+
+    # NTAIL between MN0 and MN4
+    ntail = r.all("nmos", "NTAIL")
+    for x in ntail:
+        r.strip("nmos", x)
+    d.rect("Metal1", ntail[0], tracks["high"] - half, ntail[1], tracks["high"] + half)
+
+    # VREF to the MN0 gate
+    geometry.bias_track(d, "VREF", template.VREF_Y)
+    mn0 = r.gates("MN0")[0]
+    r.contact("MN0", mn0)
+    gate_line(d, mn0, mn0, n_gate)
+    geometry.via1(d, mn0, n_gate, metal1_vertical=False, metal2_horizontal=False)
+    geometry.wire(d, "Metal2", mn0, n_gate, mn0, template.VREF_Y)
+    geometry.via2(d, mn0, template.VREF_Y)
+
+    # Close the cell on the template
     d.boundary()
     geometry.nwell(d)
-
     geometry.psd_band(d)
-    if psd[0] < template.PSD_BOTTOM or psd[1] > template.PSD_TOP:
-        raise ValueError(f"BIASGEN: MP0 needs pSD from {psd[0]} to {psd[1]} nm, outside the template's band")
-
-    # Place the NMOS row
-    # Draw the fingers without a GatPoly bar, which would meet the MP0 gates, and contact each finger on its own tab.
-    def nmos(name, x0):
-        w, l, fingers = size(name)
-        return geometry.mos(d, "nmos", x0, w, l, fingers, bar=False, bottom=nmos_top - w)
-
-    mn0 = nmos("MN0", geometry.snap((width - row) / 2))
-    mn4 = nmos("MN4", mn0.right + act_space)
-    mn9 = nmos("MN9", mn4.right + act_space)
-    if mn0.activ[0] < side or width - mn9.right < side:
-        raise ValueError("BIASGEN: NMOS row is too close to the cell sides")
-
-    # Place MP0 over MN9 with its first gate centred on the second MN9 strip
-    w, l, fingers = size("MP0")
-    mp0 = geometry.mos(d, "pmos", mn9.strips[1] - geometry.end_diffusion(rules) - l // 2, w, l, fingers, bar=False, bottom=pmos_top - w)
-    if mp0.activ[0] < PMOS_SIDE_INSET or width - mp0.right < PMOS_SIDE_INSET:
-        raise ValueError("BIASGEN: MP0 is too close to the cell sides")
-    vbias_x = mp0.strips[1]
-
-    # Wire MN0 sources and drains
-    ntail, drains = [], []
-    for n, x in enumerate(mn0.strips):
-        geometry.strip(d, mn0, n, low=template.NMOS_STRIP_LOWEST, high=strip_top)
-        geometry.via1(d, x, low_y if n % 2 == 0 else high_y)
-        (ntail if n % 2 == 0 else drains).append(x)
-
-    # Wire MN4 and MN9 strips
-    for n, x in enumerate(mn4.strips):
-        if n % 2:
-            geometry.strip(d, mn4, n, low=template.NMOS_STRIP_LOWEST, high=strip_top)
-            geometry.via1(d, x, low_y)
-            ntail.append(x)
-        else:
-            geometry.strip(d, mn4, n, low=template.VSS_Y, high=strip_top)
-    for n in range(len(mn9.strips)):
-        geometry.strip(d, mn9, n, low=template.VSS_Y, high=strip_top)
-
-    # Run NTAIL and the MN0 drains on Metal2
-    geometry.track(d, low_y, ntail[0], ntail[-1])
-    geometry.track(d, high_y, drains[0], drains[-1])
-
-    # Contact every gate finger
-    # The MN9 finger under the MP0 drain takes its tab there, where the MP0 drain drop can pick it up.
-    ground_tabs = [mp0.gate_centre(n) for n in range(mp0.fingers)]
-    for x in ground_tabs:
-        tab(d, mp0, x, pmos_gate_y)
-    vbias_tabs = []
-    for device in (mn0, mn4, mn9):
-        for n in range(device.fingers):
-            if device is mn9 and device.gates[n] < vbias_x < device.gates[n] + device.l:
-                x = vbias_x
-            else:
-                x = tab_place(rules, device, n, ground_tabs)
-            tab(d, device, x, nmos_gate_y)
-            if device is not mn0:
-                vbias_tabs.append(x)
-    check_tabs(rules, vbias_tabs, ground_tabs)
-
-    # Bias pins
-    geometry.bias_track(d, "VBIAS", template.VBIAS_Y)
-    geometry.bias_track(d, "VREF", template.VREF_Y)
-
-    # Take the MN0 gates to VREF
-    gate_line(d, mn0.gate_centre(0), mn0.gate_centre(mn0.fingers - 1), nmos_gate_y)
-    x = mn0.gate_centre(0)
-    geometry.via1(d, x, nmos_gate_y, metal1_vertical=False, metal2_horizontal=True)
-    geometry.wire(d, "Metal2", x, nmos_gate_y, x, template.VREF_Y)
-    geometry.via2(d, x, template.VREF_Y)
-
-    # Lift the MN0 drains to VBIAS
-    geometry.wire(d, "Metal2", drains[-1], high_y, drains[-1], template.VBIAS_Y)
-    geometry.via2(d, drains[-1], template.VBIAS_Y)
-
-    # Ground each MP0 gate through the MN9 source strip below it
-    # The MP0 and MN9 gate Conts face each other closer than M1.b, so their Metal1 must not overlap in x.
-    ground_pads = []
-    for x in ground_tabs:
-        strip = min(mn9.strips, key=lambda s: abs(s - x))
-        ground_pads.append(gate_line(d, min(x, strip), max(x, strip), pmos_gate_y))
-        geometry.via1(d, strip, pmos_gate_y, metal1_vertical=False, metal2_horizontal=False)
-        geometry.via1(d, strip, high_y, metal2_horizontal=False)
-        geometry.wire(d, "Metal2", strip, high_y, strip, pmos_gate_y)
-
-    # Join the MN4 and MN9 gates in runs between the MP0 gate pads
-    space = rules.nm("M1.b")
-    cuts = [edge for x0, _, x1, _ in ground_pads for edge in (x0 - space, x1 + space)]
-    for group in runs(vbias_tabs, cuts):
-        line = gate_line(d, group[0], group[-1], nmos_gate_y)
-        if any(x0 - space < line[2] and line[0] < x1 + space for x0, _, x1, _ in ground_pads):
-            raise ValueError("BIASGEN: an MN9 gate line runs under an MP0 gate pad")
-        x = vbias_x if group[0] <= vbias_x <= group[-1] else group[0]
-        geometry.via1(d, x, nmos_gate_y, metal1_vertical=False, metal2_horizontal=False)
-        if x != vbias_x:
-            geometry.track(d, template.VBIAS_Y, x, x)
-            geometry.via2(d, x, template.VBIAS_Y, metal2_horizontal=True)
-
-    # Drop the MP0 drain onto VBIAS
-    geometry.strip(d, mp0, 1, high=template.PMOS_STRIP_HIGHEST)
-    drain_via_y = template.METAL2_TRACKS["p_low"]
-    geometry.via1(d, vbias_x, drain_via_y, metal2_horizontal=False)
-    geometry.wire(d, "Metal2", vbias_x, template.VBIAS_Y, vbias_x, drain_via_y)
-    geometry.via2(d, vbias_x, template.VBIAS_Y)
-
-    # Tie the MP0 sources to VDD
-    for n in (0, len(mp0.strips) - 1):
-        geometry.strip(d, mp0, n, high=template.VDD_Y)
-
+    if r.psd[0] < template.PSD_BOTTOM or r.psd[1] > template.PSD_TOP:
+        raise ValueError(f"BIASGEN: the PMOS row needs pSD from {r.psd[0]} to {r.psd[1]} nm, outside the template's band")
     geometry.rails(d)
     return d
-
-
-def tab_reach(rules):
-    return rules.nm("Cnt.a") + 2 * rules.nm("Cnt.d") + rules.nm("Gat.b")
-
-
-def tab_place(rules, device, n, pmos_tabs):
-    """The centre of finger n if it clears the PMOS tabs, else whichever end of the finger does."""
-    half = rules.nm("Cnt.a") // 2 + rules.nm("Cnt.d")
-    left, right = device.gates[n] + half, device.gates[n] + device.l - half
-    places = [device.gate_centre(n)] + ([left, right] if left < right else [])
-    for x in places:
-        if all(abs(x - xp) >= tab_reach(rules) for xp in pmos_tabs):
-            return x
-    return places[0]
-
-
-def check_tabs(rules, nmos_tabs, pmos_tabs):
-    """Refuse an NMOS and a PMOS gate tab that face each other closer than Gat.b."""
-    for xn in nmos_tabs:
-        for xp in pmos_tabs:
-            if abs(xn - xp) < tab_reach(rules):
-                raise ValueError(f"BIASGEN: NMOS gate tab at {xn} nm faces the PMOS gate tab at {xp} nm")
-
-
-LEF_CLASS = "CORE"

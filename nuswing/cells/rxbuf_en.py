@@ -4,26 +4,30 @@ from .. import geometry, template
 
 # Device sizes in nm, equal to cells/RXBUF_EN.cdl: kind, total W, L, fingers
 DEVICES = {
-    "MN0": ("nmos", 4800, 500, 6),
-    "MN5": ("nmos", 4800, 500, 6),
-    "MP1": ("pmos", 600, 300, 1),
-    "MP2": ("pmos", 700, 300, 1),
-    "MN4": ("nmos", 5700, 500, 6),
-    "MN34": ("nmos", 950, 500, 1),
-    "MN35": ("nmos", 500, 130, 1),
-    "MP6": ("pmos", 700, 130, 1),
-    "MP7": ("pmos", 600, 130, 1),
+    "MN0": ("nmos", 5760, 500, 6),
+    "MN5": ("nmos", 5760, 500, 6),
+    "MP1": ("pmos", 1200, 130, 2),
+    "MP2": ("pmos", 1400, 130, 2),
+    "MN4": ("nmos", 4800, 200, 5),
+    "MN34": ("nmos", 960, 130, 1),
+    "MN35": ("nmos", 300, 130, 1),
+    "MP6": ("pmos", 300, 130, 1),
+    "MP7": ("pmos", 300, 130, 1),
     "MN7": ("nmos", 300, 130, 1),
-    "MP9": ("pmos", 600, 130, 1),
-    "MP10": ("pmos", 600, 130, 1),
+    "MP9": ("pmos", 300, 130, 1),
+    "MP10": ("pmos", 300, 130, 1),
     "MN9": ("nmos", 300, 130, 1),
     "MN10": ("nmos", 300, 130, 1),
-    "MP11": ("pmos", 600, 130, 1),
-    "MP12": ("pmos", 600, 130, 1),
+    "MP11": ("pmos", 300, 130, 1),
+    "MP12": ("pmos", 300, 130, 1),
     "MN11": ("nmos", 300, 130, 1),
     "MN12": ("nmos", 300, 130, 1),
-    "MP8": ("pmos", 600, 130, 1),
-    "MN8": ("nmos", 600, 130, 1),
+    "MP8": ("pmos", 800, 130, 2),
+    "MN8": ("nmos", 300, 400, 1),
+    "MP14": ("pmos", 900, 130, 2),
+    "MN14": ("nmos", 450, 130, 1),
+    "MP13": ("pmos", 2100, 130, 3),
+    "MN13": ("nmos", 1200, 130, 2),
 }
 
 LEF_CLASS = "CORE"
@@ -32,6 +36,7 @@ DIRECTIONS = {"IN": "INPUT", "EN": "INPUT", "Y": "OUTPUT", "VREF": "INPUT", "VBI
 HALF = 105
 VIA_REACH = 145
 M2_HALF = 100
+LANDING = 620
 
 
 class Receiver:
@@ -99,6 +104,32 @@ class Receiver:
     def via2(self, x, y):
         self.cut("Via2", x, y)
 
+    def column(self, x, n_width, p_width, pin=None):
+        """Contact an nmos and a pmos strip at x and join them across the channel, as a pin where named."""
+        bottom, _ = self.contacts("nmos", x, n_width)
+        _, top = self.contacts("pmos", x, p_width)
+        rect = (x - HALF, bottom - 50, x + HALF, top + 50)
+        if pin:
+            self.d.pin(pin, "Metal1", rect, direction=DIRECTIONS[pin])
+            return rect
+        return self.d.rect("Metal1", *rect)
+
+    def head(self, x, nmos, pmos):
+        """Contact the gate rows of an nmos and a pmos device at x and link the two contacts."""
+        self.gate("nmos", *self.fingers(nmos), x)
+        self.gate("pmos", *self.fingers(pmos), x)
+        self.link(x, self.pad_y["nmos"] - VIA_REACH, self.pad_y["pmos"] + VIA_REACH)
+
+    def bias_stack(self, x, y):
+        """Take a gate contact of the nmos row up to a bias track on Metal1, then through Via1 and Via2."""
+        self.link(x, self.pad_y["nmos"] - VIA_REACH, y + VIA_REACH)
+        self.via(x, y, left=LANDING)
+        self.via2(x, y)
+
+    def input_pin(self, net, x):
+        """A Metal1 pin from a gate contact of the nmos row up over the pmos band."""
+        self.d.pin(net, "Metal1", (x - HALF, self.pad_y["nmos"] - VIA_REACH, x + HALF, template.PMOS_HIGHEST), direction="INPUT")
+
 
 def check_bands():
     """Refuse a finger that would leave its device band."""
@@ -113,6 +144,7 @@ def draw(rules):
     r = Receiver(rules)
     d = r.d
     n_pad0 = r.pad_y["nmos"] - VIA_REACH
+    p_pad0 = r.pad_y["pmos"] - VIA_REACH
     p_pad1 = r.pad_y["pmos"] + VIA_REACH
     y = r.y
     width = lambda name: DEVICES[name][1] // DEVICES[name][3]
@@ -173,8 +205,7 @@ def draw(rules):
     u2 = drain + r.pitch("MN34")
     mn35, mn34 = r.device("MN35", u0), r.device("MN34", drain)
     r.gate("nmos", *r.fingers(mn35), u0)
-    mn34_head = drain + 420
-    r.gate("nmos", *r.fingers(mn34), mn34_head)
+    r.gate("nmos", *r.fingers(mn34), drain)
     r.strip("nmos", u0, width("MN35"), low=template.VSS_Y)
     r.link(u0, n_pad0, p_pad1)
     r.via(u0, y["p_gate"])
@@ -184,8 +215,10 @@ def draw(rules):
     r.strip("nmos", drain, width("MN34"))
     r.via(drain, y["n_high"])
     geometry.track(d, y["n_high"], u1, drain)
-    r.link(mn34_head, n_pad0, n_pad0 + 430)
-    r.via(mn34_head, y["n_gate"])
+
+    # Contact MN34's gate over its drain, since its source rises to the VBIAS landing
+    r.link(drain, n_pad0, n_pad0 + 430)
+    r.via(drain, y["n_gate"])
 
     # Stack VBIAS from the MN34 source onto its Metal3 pin; the Metal2 landing reaches right for Mn.d
     r.strip("nmos", u2, width("MN34"), high=template.VBIAS_Y + VIA_REACH)
@@ -221,73 +254,99 @@ def draw(rules):
             r.via(x, y["n_high"])
     last_nd, first_nout = p[5], p[7]
 
-    # Connect VREF from the MN0 gate row up to its Metal3 pin
-    vref_x = p[2]
-    r.gate("nmos", *r.fingers(mn0), vref_x)
-    r.link(vref_x, n_pad0, n_pad0 + 430)
-    r.cut("Via1", vref_x, r.pad_y["nmos"])
-    d.rect("Metal2", vref_x - M2_HALF, n_pad0, vref_x + M2_HALF, template.VREF_Y + VIA_REACH)
-    r.via2(vref_x, template.VREF_Y)
-
-    # Draw the mirror over the pair's inner drains, with MP6 beside MP2
+    # Draw the mirror over the pair's inner drains, the diode MP1 contacted on its drain
     mirror = r.pitch("MP1")
-    mp1 = r.device("MP1", last_nd)
+    mp1 = r.device("MP1", last_nd - mirror)
     mp2 = r.device("MP2", first_nout - mirror)
-    d.rect("Activ", last_nd + mirror, template.PMOS_BOTTOM, first_nout - mirror, template.PMOS_BOTTOM + width("MP1"))
-    mp6 = r.device("MP6", first_nout)
-    q1 = mp6.strips[-1]
-    q2 = q1 + logic
-    r.gate("pmos", last_nd - r.offset, mp2.gates[0] + mp2.l, last_nd)
-    r.gate("pmos", *r.fingers(mp6), q2)
-    nd_bottom, _ = r.contacts("nmos", last_nd, width("MN0"))
-    _, nd_top = r.contacts("pmos", last_nd, width("MP1"))
-    r.link(last_nd, nd_bottom - 50, nd_top + 50)
-    nout_bottom, _ = r.contacts("nmos", first_nout, width("MN5"))
-    _, nout_top = r.contacts("pmos", first_nout, width("MP2"))
-    r.link(first_nout, nout_bottom - 50, max(nout_top + 50, y["p_strip"] + VIA_REACH))
-    r.via(first_nout, y["p_strip"])
-    for x, name in ((last_nd + mirror, "MP1"), (first_nout - mirror, "MP2"), (q1, "MP6")):
-        r.strip("pmos", x, width(name), high=template.VDD_Y)
-    r.link(q2, 1890 - VIA_REACH, p_pad1)
-    r.via(q2, 1890, right=580)
-    r.via2(q2, 1890)
+    r.gate("pmos", mp1.gates[0], mp2.gates[-1] + mp2.l, last_nd)
+    r.column(last_nd, width("MN0"), width("MP1"))
+    r.column(first_nout, width("MN5"), width("MP2"))
+    for x in (last_nd - mirror, last_nd + mirror):
+        r.strip("pmos", x, width("MP1"), high=template.VDD_Y)
+    for x in (first_nout - mirror, first_nout + mirror):
+        r.strip("pmos", x, width("MP2"), high=template.VDD_Y)
+
+    # Draw MP6 left of MP1, its gate contact under its source
+    q0 = mp1.strips[0] - separate - logic
+    q1 = q0 + logic
+    mp6 = r.device("MP6", q0)
+    r.gate("pmos", *r.fingers(mp6), q0)
+    r.strip("pmos", q0, width("MP6"), high=template.VDD_Y)
+    r.strip("pmos", q1, width("MP6"), low=y["n_gate"] - VIA_REACH)
+    r.via(q1, y["n_gate"])
+    r.link(q0, 1890 - VIA_REACH, p_pad1)
+    r.via(q0, 1890, left=580)
+    r.via2(q0, 1890)
+
+    # Contact each gate row of the pair on a vertical track with free pmos band above it
+    pitch_x = template.TRACK_X_PITCH
+    on_track = lambda x: template.TRACK_X0 + pitch_x * -(-(x - template.TRACK_X0) // pitch_x)
+    left = on_track(p[2])
+    right = on_track(mp2.strips[-1] + 2 * HALF + rules.nm("M1.b"))
+    r.gate("nmos", *r.fingers(mn0), left)
+    r.gate("nmos", *r.fingers(mn5), right)
+
+    # Bring VREF up to its Metal3 pin and IN out on a Metal1 pin
+    r.bias_stack(left, template.VREF_Y)
+    r.input_pin("IN", right)
 
     # Join the pair's drains and tails
     geometry.track(d, y["n_high"], p[1], last_nd)
     geometry.track(d, y["n_high"], first_nout, p[11])
     geometry.track(d, y["n_low"], mn4.strips[0], p[-1])
 
-    # Bring IN out on a Metal1 pin over the free pmos band
-    pitch_x = template.TRACK_X_PITCH
-    x_in = template.TRACK_X0 + pitch_x * -(-(p[-1] + 450 - template.TRACK_X0) // pitch_x)
-    r.gate("nmos", *r.fingers(mn5), x_in)
-    d.pin("IN", "Metal1", (x_in - HALF, n_pad0, x_in + HALF, 3300), direction="INPUT")
+    # Draw the sharpening inverter, its gate contact clear of MN5's gate row
+    reach = rules.nm("Cnt.a") // 2 + rules.nm("Cnt.d")
+    gate_space = rules.nm("Gat.b")
+    h1 = mn5.gates[-1] + mn5.l + gate_space + reach
+    o1 = p[-1] + separate + r.pitch("MN8")
+    mn8, mp8 = r.device("MN8", o1 - r.pitch("MN8")), r.device("MP8", o1 - r.pitch("MP8"))
+    r.head(h1, mn8, mp8)
+    r.strip("nmos", mn8.strips[0], width("MN8"), low=template.VSS_Y)
+    for x in (mp8.strips[0], mp8.strips[2]):
+        r.strip("pmos", x, width("MP8"), high=template.VDD_Y)
+    r.column(o1, width("MN8"), width("MP8"))
 
-    # Draw the output inverter with Y on a track
-    w1 = template.TRACK_X0 + pitch_x * -(-(x_in + 3 * logic - template.TRACK_X0) // pitch_x)
-    w0 = w1 - logic
-    head = w0 - logic
-    mn8, mp8 = r.device("MN8", w0), r.device("MP8", w0)
-    r.gate("nmos", *r.fingers(mn8), head)
-    r.gate("pmos", *r.fingers(mp8), head)
-    r.link(head, n_pad0, y["p_strip"] + VIA_REACH)
-    r.via(head, y["p_strip"])
-    r.strip("nmos", w0, width("MN8"), low=template.VSS_Y)
-    r.strip("pmos", w0, width("MP8"), high=template.VDD_Y)
-    y_bottom, _ = r.contacts("nmos", w1, width("MN8"))
-    _, y_top = r.contacts("pmos", w1, width("MP8"))
-    d.pin("Y", "Metal1", (w1 - HALF, y_bottom - 50, w1 + HALF, y_top + 50), direction="OUTPUT")
+    # Carry NOUT from MP6 past the mirror to the sharpening inverter
+    r.via(first_nout, y["n_gate"])
+    r.via(h1, y["n_gate"])
+    geometry.track(d, y["n_gate"], q1, h1)
+
+    # Draw the second inverter and the driver, each gate contact joined to the drains before it
+    h2 = mp8.gates[-1] + mp8.l + gate_space + reach
+    o2 = mp8.strips[-1] + separate + r.pitch("MP14")
+    mn14, mp14 = r.device("MN14", o2 - r.pitch("MN14")), r.device("MP14", o2 - r.pitch("MP14"))
+    r.head(h2, mn14, mp14)
+    d.rect("Metal1", o1 - HALF, n_pad0, h2 + HALF, n_pad0 + 2 * VIA_REACH)
+    r.strip("nmos", mn14.strips[0], width("MN14"), low=template.VSS_Y)
+    for x in (mp14.strips[0], mp14.strips[2]):
+        r.strip("pmos", x, width("MP14"), high=template.VDD_Y)
+    r.column(o2, width("MN14"), width("MP14"))
+
+    h3 = mp14.gates[-1] + mp14.l + gate_space + reach
+    m = mp14.strips[-1] + separate + r.pitch("MP13")
+    mn13, mp13 = r.device("MN13", m - r.pitch("MN13")), r.device("MP13", m - r.pitch("MP13"))
+    r.head(h3, mn13, mp13)
+    d.rect("Metal1", o2 - HALF, n_pad0, h3 + HALF, n_pad0 + 2 * VIA_REACH)
+    for x in (mn13.strips[0], mn13.strips[2]):
+        r.strip("nmos", x, width("MN13"), low=template.VSS_Y)
+    for x in (mp13.strips[0], mp13.strips[2]):
+        r.strip("pmos", x, width("MP13"), high=template.VDD_Y)
+
+    # Join Y's two pmos drains under the driver's sources and put the pin on the first
+    r.column(m, width("MN13"), width("MP13"), pin="Y")
+    r.strip("pmos", mp13.strips[3], width("MP13"), low=p_pad0)
+    d.rect("Metal1", m - HALF, p_pad0, mp13.strips[3] + HALF, p_pad1)
 
     # Run the long nets on Metal2 and EN on Metal3
     geometry.track(d, y["p_strip"], s[0], t[3])
     geometry.track(d, y["p_gate"], s[2], u0)
-    geometry.track(d, y["n_gate"], s[4], mn34_head)
+    geometry.track(d, y["n_gate"], s[4], drain)
     geometry.track(d, y["p_gate"], u1, v1)
-    geometry.track(d, y["p_strip"], first_nout, head)
-    d.rect("Metal3", x_en - VIA_REACH, 1890 - M2_HALF, q2 + VIA_REACH, 1890 + M2_HALF)
+    d.rect("Metal3", x_en - VIA_REACH, 1890 - M2_HALF, q0 + VIA_REACH, 1890 + M2_HALF)
 
     # Close the cell on the template
-    d.width = geometry.snap_up(w1 + 3 * r.offset + rules.nm("pSD.c") + 1, template.SITE_WIDTH)
+    d.width = geometry.snap_up(mp13.right + rules.nm("Act.b"), template.SITE_WIDTH)
     d.pin("EN", "Metal1", (x_en - HALF, 500, x_en + HALF, 3300), direction="INPUT")
     geometry.bias_track(d, "VBIAS", template.VBIAS_Y)
     geometry.bias_track(d, "VREF", template.VREF_Y)

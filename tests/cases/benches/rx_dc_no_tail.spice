@@ -1,7 +1,8 @@
 * rx_dc stand-in without the tail net
 
-.subckt BIASGEN VREF VBIAS VDD VSS
-Ebias VBIAS VSS VREF VSS 0.8
+* BIASGEN sets VBIAS to 0.8 VREF while EN is high and holds it at VSS while EN is low.
+.subckt BIASGEN VREF EN VBIAS VDD VSS
+Bbias VBIAS VSS V = 0.8 * V(VREF, VSS) * u(V(EN, VSS) - V(VDD, VSS) / 2)
 .ends BIASGEN
 
 * The comparator works, but its tail node is named tail, so v(xrx.ntail) does not resolve.

@@ -1,8 +1,10 @@
 * rx_off stand-in that never switches off
 
-.subckt BIASGEN VREF VBIAS VDD VSS
-Ebias VBIAS VSS VREF VSS 0.8
-Rsupply VDD VSS 100k
+* With EN high BIASGEN sets VBIAS to 0.8 VREF and draws VDD / 100 kOhm; with EN low it holds VBIAS at
+* VSS and draws nothing.
+.subckt BIASGEN VREF EN VBIAS VDD VSS
+Bbias VBIAS VSS V = 0.8 * V(VREF, VSS) * u(V(EN, VSS) - V(VDD, VSS) / 2)
+Bsupply VDD VSS I = V(VDD, VSS) / 100k * u(V(EN, VSS) - V(VDD, VSS) / 2)
 .ends BIASGEN
 
 * EN ignored: the receiver draws 30 uA whenever VBIAS is up

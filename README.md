@@ -1,6 +1,6 @@
 # nuswing
 
-nuswing is a standard-cell library for IHP SG13G2. It is built around RXBUF_EN, a receiver that restores reduced-swing clocks and strobes to full 1.2 V logic. The receiver compares its input IN with a reference VREF in an NMOS pair with a PMOS mirror load and drives Y through an inverter. Its tail current comes from VBIAS, and EN switches the tail, so Y is low while EN is low. One BIASGEN on the same VREF feeds VBIAS to up to eight receivers.
+nuswing is a standard-cell library for IHP SG13G2. It is built around RXBUF_EN, a receiver that restores reduced-swing clocks and strobes to full 1.2 V logic. The receiver compares its input IN with a reference VREF in an NMOS pair with a PMOS mirror load. A small sharpening inverter, a second inverter and an output driver for 65 fF follow the comparator. Its tail current comes from VBIAS, and EN switches the tail, so Y is low while EN is low. One BIASGEN on the same VREF feeds VBIAS to up to eight receivers, and its own EN switches the whole low-swing domain off.
 
 Every cell is drawn by Python code from a table of the kit's layout rules, checked with the kit's DRC and LVS, characterised with ngspice on the extracted netlist and placed and routed in a small OpenROAD block. You use the library like any other. Place RXBUF_EN at the edge of a low-swing domain, feed its VREF from the domain's reference and its VBIAS from a BIASGEN on that VREF, and let the router connect the logic cells.
 
@@ -9,7 +9,7 @@ Every cell is drawn by Python code from a table of the kit's layout rules, check
 | Cell | Release | Function | Signal pins |
 | --- | --- | --- | --- |
 | RXBUF_EN | 1 | Y = IN & EN | IN, VREF, VBIAS, EN, Y |
-| BIASGEN | 1 | bias for up to 8 receivers on one VREF | VREF, VBIAS |
+| BIASGEN | 1 | bias for up to 8 receivers on one VREF, off while EN is low | VREF, EN, VBIAS |
 | INV_X1 | 1 | Y = !A | A, Y |
 | BUF_X2 | 1 | Y = A | A, Y |
 | TAPCELL | 1 | ties NWell to VDD and the substrate to VSS | none |
@@ -23,11 +23,17 @@ Every cell is drawn by Python code from a table of the kit's layout rules, check
 
 Every cell also has VDD and VSS. The receivers work at two input swings, 0 to 0.85 V with VREF at 0.55 V and 0 to 0.65 V with VREF at 0.52 V.
 
-The receiver needs VREF well above mid-swing, because its NMOS pair needs gate drive. The rx_vref bench measures the VREF range of each swing. With the present RXBUF_EN that range is empty at both swings, because with 65 fF on Y the receiver is wrong at the nominal VREF itself (`signoff run signoff/nuswing.toml`, tt_27 and ss_m40).
+The receiver needs VREF well above mid-swing, because its NMOS pair needs gate drive. The rx_vref bench measures the VREF range of each swing. With 10 fF or 65 fF on Y, RXBUF_EN stays free of logic errors with its duty-cycle error within 5 points for VREF from 0.50 V to 0.70 V on the 0.85 V swing and from 0.50 V to 0.55 V on the 0.65 V swing, at both CI corners on the extracted netlists (`signoff run signoff/nuswing.toml`). At all seven corners (`make pvt`) the range of the 0.85 V swing narrows to 0.50 V to 0.58 V, and the 0.65 V swing has none, because at ss_125 and ss_150 the receiver already fails at its nominal VREF.
 
 All cells share the row site NuswingSite, 0.48 um by 3.78 um. The rails are on Metal1, signal pins are on Metal1 over the routing tracks, and the bias pins VBIAS and VREF run on Metal3 at y = 1.47 um and y = 2.31 um. Logic cells have no taps, so you place TAPCELL at both ends of every row and every 36 um between.
 
 The cells also abut the kit's sg13g2_stdcell cells in the same rows, because NWell, pSD and the rail ties stop where the kit's cells stop theirs. NWell starts at y = 1.75 um, pSD over the PMOS devices runs from 1.76 to 3.60 um and 0.07 um past each side, and TAPCELL's ties run from side to side with a contact on every vertical track. The abutment check of sign-off places every nuswing cell beside sg13g2_inv_1, sg13g2_inv_16, sg13g2_buf_1, sg13g2_buf_16, sg13g2_tiehi, sg13g2_tielo, sg13g2_dfrbp_1, sg13g2_sdfbbp_1, sg13g2_fill_1, sg13g2_fill_2, sg13g2_decap_4, sg13g2_decap_8 and sg13g2_antennanp in every flip. The check passes with all of them, so no kit cell was left out for markers of its own.
+
+## Enable order
+
+BIASGEN and each RXBUF_EN have an enable input. With BIASGEN's EN low, its reference current stops and VBIAS is held at VSS. With a receiver's EN low, its tail is off and Y is low. With both low and IN clocked, the domain draws only leakage.
+
+Raise BIASGEN's EN before the enable of any receiver on its VBIAS, and lower it only after every one of those receivers is disabled. A receiver whose EN is high while BIASGEN is off runs on leakage and its Y is not defined. The stretch row biasgen_off_starved measures that forbidden state. doc/design/receiver.rst gives its figures, and the tail current 1 us after BIASGEN's EN rises.
 
 ## Set-up
 
@@ -69,8 +75,8 @@ Each figure of the specification is measured once, in a plain ngspice deck under
 
 | Bench | What it measures |
 | --- | --- |
-| `biasgen_dc` | tail current of one RXBUF_EN fed by BIASGEN at each swing's VREF, BIASGEN's own supply current, and the supply current with the enables low and IN clocked |
-| `biasgen_start` | the tail current 1 us after the bias core is released from zero current |
+| `biasgen_dc` | tail current of one RXBUF_EN fed by BIASGEN at each swing's VREF, BIASGEN's own supply current, the supply current with both enables low and IN clocked, and the same with the receiver enabled under a disabled BIASGEN |
+| `biasgen_start` | the tail current 1 us after BIASGEN's EN rises, which releases the bias core from zero current |
 | `rx_dc` | trip point minus VREF and V(NTAIL) with IN low, at both swings, and over mismatch at tt_27 |
 | `rx250` | levels, logic errors, delay and duty-cycle error at 250 MHz with 10 fF and 65 fF on Y, the duty-cycle error with the receiver's VREF moved by 45 mV either way, and power at 10 fF |
 | `rx_off` | RXBUF_EN supply current with EN low, IN clocked, held high and held low |
@@ -78,7 +84,7 @@ Each figure of the specification is measured once, in a plain ngspice deck under
 
 While you design, `signoff sim signoff/nuswing.toml BENCH` prints every figure of one bench at the CI corners. Add `--schematic` to simulate `cells/*.cdl` instead of the extracted netlists, and use `signoff/nuswing_pvt.toml` for all seven corners. `make study` runs every bench this way and writes the figures to `build/study/figures.txt`. It judges nothing, since only `signoff run` does.
 
-Two planted faults, `tests/faults/rx_in_vref_swap.patch` and `tests/faults/rx_tail_cut.patch`, swap IN and VREF and cut the tail node of RXBUF_EN. The faults check of `signoff/nuswing.toml` applies each to a copy, redraws and extracts RXBUF_EN alone, and expects a row to fail.
+Three planted faults sit in `tests/faults/`. `rx_in_vref_swap.patch` swaps IN and VREF and `rx_tail_cut.patch` cuts the tail node of RXBUF_EN, and `biasgen_no_startup.patch` removes the start-up device of BIASGEN. The faults check of `signoff/nuswing.toml` applies each to a copy, redraws and extracts the one cell it touches, and expects a row to fail.
 
 ## Sign-off
 
