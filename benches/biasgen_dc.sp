@@ -1,8 +1,9 @@
 * BIASGEN DC bench
 
-* Tighten reltol and abstol for a supply current near 1 nA. abstol stops at 1e-15, because at 1e-16 the
-* operating point fails to converge at ss, -40 C, and chgtol stays at its default, because 1e-19 stalls the time step.
-.option reltol=1e-5 abstol=1e-15
+* Tighten reltol and abstol for a supply current near 1 nA. abstol stays at 1e-14, 10 fA, because at 1e-15 the
+* transient of the starved receiver stops on too small a time step at tt, 27 C, and at 1e-16 the operating point
+* fails to converge at ss, -40 C. chgtol stays at its default, because 1e-19 stalls the time step.
+.option reltol=1e-5 abstol=1e-14
 
 .param period=4n edge=50p first_edge=0.5n
 .param high=0.85 vref085=0.55 vref065=0.52

@@ -37,18 +37,21 @@ vreset reset 0 PWL(0 1 8n 1 8.001n 0)
 .model ideal sw vt=0.5 vh=0 ron=1 roff=1e12
 
 .control
-* held inputs
-op
-let idd_na_high = -i(vddhigh) * 1e9
-let idd_na_low = -i(vddlow) * 1e9
-print idd_na_high idd_na_low
-
 * clocked input over cycles 3 to 12
 tran 5p 49n
 meas tran count_start find v(count) at=8.5n
 meas tran count_stop find v(count) at=48.5n
 let idd_na_clocked = (count_stop - count_start) * 1n / 40n * 1e9
 print idd_na_clocked
+
+* held inputs at the end of the same run
+* Read the held supplies from the transient rather than from op: at ss, -40 C a separate op can fail every
+* stepping method and fall back to a transient op, whose currents are off by tens of nanoamperes.
+meas tran held_high find i(vddhigh) at=48.5n
+meas tran held_low find i(vddlow) at=48.5n
+let idd_na_high = -held_high * 1e9
+let idd_na_low = -held_low * 1e9
+print idd_na_high idd_na_low
 .endc
 
 .end

@@ -30,7 +30,7 @@ MP8 MIRROR EN VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 MP0 VBIAS MIRROR VDD VDD sg13_lv_pmos w=1.65u l=2.00u ng=3
 
 * replica of MN0 over MN4, one sixth of the receiver
-MN0 VBIAS VREF NTAIL VSS sg13_lv_nmos w=0.96u l=0.50u ng=1
+MN0 VBIAS VREF NTAIL VSS sg13_lv_nmos w=0.96u l=0.47u ng=1
 MN4 NTAIL VBIAS VSS VSS sg13_lv_nmos w=0.80u l=0.20u ng=1
 
 * VBIAS held low while disabled

@@ -8,9 +8,9 @@ The receiver drives the 65 fF of a real load. On the extracted netlists it meets
 Circuit
 -------
 
-RXBUF_EN compares IN with VREF in an NMOS pair, MN5 on IN and MN0 on VREF. A PMOS mirror loads the pair. MP1 is diode-connected on the VREF side, and MP2 drives NOUT. When IN is above VREF, MN5 takes the tail current and NOUT falls. When IN is below VREF, MN0 takes it and the mirror pulls NOUT up. Three inverters follow. The sharpening inverter MP8 and MN8 is small, so that NOUT sees little load, the second inverter MP14 and MN14 drives the gates of the output driver, and the driver MP13 and MN13 drives Y. Three inversions after NOUT give Y = IN.
+RXBUF_EN compares IN with VREF in an NMOS pair, MN5 on IN and MN0 on VREF. A PMOS mirror loads the pair. MP1 is diode-connected on the VREF side, and MP2 drives NOUT. When IN is above VREF, MN5 takes the tail current and NOUT falls. When IN is below VREF, MN0 takes it and the mirror pulls NOUT up. The helper MN15 has its gate on IN and pulls NOUT down beside MN5 while IN is high. Its current does not come from the tail, so NOUT falls quickly even where the pair steers only part of the tail. Three inverters follow. The sharpening inverter MP8 and MN8 is small, so that NOUT sees little load, the second inverter MP14 and MN14 drives the gates of the output driver, and the driver MP13 and MN13 drives Y. Three inversions after NOUT give Y = IN.
 
-The tail device MN4 takes its gate voltage NGATE from VBIAS through the switch MN34. When EN is low, MN35 holds NGATE at VSS and MP6 parks NOUT at VDD, so Y is low. The two switches are driven by a cross-coupled pair of NOR gates, NGON = NOR(ENB, NGOFF) on MN34 and NGOFF = NOR(EN, NGON) on MN35. Neither gate output can rise until the other has fallen, so MN35 releases NGATE before MN34 connects it to VBIAS, and the reverse on disable. While the receiver is disabled, MP6 holds NOUT at VDD and MN35 holds NGATE at VSS. ND sits on the diode MP1 and NTAIL reaches ND through MN0, so neither is left without a path, and no current runs from VDD to VSS through the pair because MN4 is off.
+The tail device MN4 takes its gate voltage NGATE from VBIAS through the switch MN34. When EN is low, MN35 holds NGATE at VSS and MP6 parks NOUT at VDD, so Y is low. MN15's source is on ENB, which the enable inverter holds at VSS while EN is high and at VDD while EN is low, so a disabled receiver's helper carries no current against MP6 whatever IN does. The two switches are driven by a cross-coupled pair of NOR gates, NGON = NOR(ENB, NGOFF) on MN34 and NGOFF = NOR(EN, NGON) on MN35. Neither gate output can rise until the other has fallen, so MN35 releases NGATE before MN34 connects it to VBIAS, and the reverse on disable. While the receiver is disabled, MP6 holds NOUT at VDD and MN35 holds NGATE at VSS. ND sits on the diode MP1 and NTAIL reaches ND through MN0, so neither is left without a path, and no current runs from VDD to VSS through the pair because MN4 is off.
 
 NMOS bodies are on VSS and PMOS bodies on VDD. W is the total width over all fingers.
 
@@ -33,7 +33,7 @@ NMOS bodies are on VSS and PMOS bodies on VDD. W is the total width over all fin
      - ND
      - NTAIL
      - 5.76
-     - 0.50
+     - 0.47
      - 6
      - reference side of the pair
    * - MN5
@@ -42,15 +42,24 @@ NMOS bodies are on VSS and PMOS bodies on VDD. W is the total width over all fin
      - NOUT
      - NTAIL
      - 5.76
-     - 0.50
+     - 0.47
      - 6
      - input side of the pair
+   * - MN15
+     - sg13_lv_nmos
+     - IN
+     - NOUT
+     - ENB
+     - 0.75
+     - 0.25
+     - 1
+     - helper that pulls NOUT down while IN is high
    * - MP1
      - sg13_lv_pmos
      - ND
      - ND
      - VDD
-     - 1.20
+     - 0.77
      - 0.13
      - 2
      - mirror, diode side
@@ -113,10 +122,10 @@ NMOS bodies are on VSS and PMOS bodies on VDD. W is the total width over all fin
      - EN
      - ENB
      - VSS
-     - 0.30
+     - 0.60
      - 0.13
      - 1
-     - enable inverter
+     - enable inverter, and the path of MN15's current to VSS
    * - MP9
      - sg13_lv_pmos
      - EN
@@ -140,7 +149,7 @@ NMOS bodies are on VSS and PMOS bodies on VDD. W is the total width over all fin
      - EN
      - NGOFF
      - VSS
-     - 0.30
+     - 0.60
      - 0.13
      - 1
      - NGOFF gate
@@ -149,7 +158,7 @@ NMOS bodies are on VSS and PMOS bodies on VDD. W is the total width over all fin
      - NGON
      - NGOFF
      - VSS
-     - 0.30
+     - 0.60
      - 0.13
      - 1
      - NGOFF gate
@@ -203,7 +212,7 @@ NMOS bodies are on VSS and PMOS bodies on VDD. W is the total width over all fin
      - NOUT
      - NSH
      - VSS
-     - 0.30
+     - 0.45
      - 0.40
      - 1
      - sharpening inverter
@@ -412,7 +421,7 @@ A self-biased core has a second stable state with no current, so BIASGEN has a s
      - VBIAS
      - NTAIL
      - 0.96
-     - 0.50
+     - 0.47
      - 1
      - replica of the receiver's MN0
    * - MN4
@@ -483,11 +492,13 @@ If you raise the receiver's EN first, it sits in the forbidden state until BIASG
 Sizing
 ------
 
-The sizes were chosen on the schematics at ss_m40 and then checked at all seven corners, with 10 fF and 65 fF on Y and with the receiver's VREF moved by 45 mV either way. Each size keeps to the limits that ``python -m nuswing.study`` checks before it simulates. W per finger lies between 0.30 um and the height of the template's device band, 0.96 um for sg13_lv_nmos and 0.70 um for sg13_lv_pmos. W per finger and L sit on a 0.01 um grid, no L is shorter than 0.13 um, and the pair runs at L from 0.30 um to 0.50 um.
+The sizes were chosen on netlists extracted from the drawn layout at ss_m40, ss_150, tt_125 and tt_27, and then checked at all seven corners, with 10 fF and 65 fF on Y and with the receiver's VREF moved by 45 mV either way. The schematic alone reads the 0.65 V offset cases several points too well, because it carries no drain junctions or wiring on NOUT, ND and NTAIL. Each size keeps to the limits that ``python -m nuswing.study`` checks before it simulates. W per finger lies between 0.30 um and the height of the template's device band, 0.96 um for sg13_lv_nmos and 0.70 um for sg13_lv_pmos. W per finger and L sit on a 0.01 um grid, no L is shorter than 0.13 um, and the pair runs at L from 0.30 um to 0.50 um.
 
-The pair is 5.76 um by 0.50 um in six fingers on each side, the longest channel that the study allows. Devices at 0.13 um are the weakest because of the halo implant. A DC run at ss_m40 with 0.475 V on the gate, 0.3 V on the drain and W/L = 8 gave 8.2 uA at L = 0.30 um and 22 uA at L = 0.50 um, so the longer channel needs less gate voltage and leaves more room for NTAIL. In schematic runs of scratch copies, which are not committed, pairs of 7.68 um by 1.00 um narrowed the spread of the 0.65 V offset figures over the seven corners from about 11 to 9 points, but a pair of that size does not fit the NMOS row of 27.84 um beside the tail and the logic. The tail MN4 is 4.80 um by 0.20 um in five fingers. The replica in BIASGEN is one sixth of MN0 and MN4, so BIASGEN draws a sixth of a receiver's tail in its replica.
+The pair is 5.76 um by 0.47 um in six fingers on each side. Devices at 0.13 um are the weakest because of the halo implant. A DC run at ss_m40 with 0.475 V on the gate, 0.3 V on the drain and W/L = 8 gave 8.2 uA at L = 0.30 um and 22 uA at L = 0.50 um, so a long channel needs less gate voltage and leaves more room for NTAIL. The pair stops 0.03 um short of the longest channel that the study allows, which together with MN4 sharing its last drain strip with the pair leaves room in the NMOS row for the helper MN15. The tail MN4 is 4.80 um by 0.20 um in five fingers. The replica in BIASGEN is one sixth of MN0 and MN4, with the same lengths, so BIASGEN draws a sixth of a receiver's tail in its replica.
 
-The duty-cycle error moves in opposite directions over temperature. At ss_m40 MN4 runs in triode while IN is low, so the mirror charges NOUT with less current than MN5 pulls it down, and the fall of Y is the slow edge. A probe run of the schematic at ss_m40 on the 0.65 V swing read a receiver supply of 17.8 uA with IN low and 24.3 uA with IN high. At 125 C and 150 C the pair steers only part of the tail with the 130 mV of the 0.65 V swing above VREF, so the rise of Y is the slow edge. The sharpening inverter sets the balance: MN8 is 0.40 um long and MP8 is 0.80 um wide, so NSH trips high on NOUT. The output driver, 2.10 um of PMOS in three fingers and 1.20 um of NMOS in two, moves the duty-cycle error by at most 0.15 points between 10 fF and 65 fF at any corner of ``signoff run signoff/nuswing_pvt.toml``.
+The duty-cycle error moves in opposite directions over temperature, and the two offset cases of the 0.65 V swing set the design. At ss_m40 with VREF moved by -45 mV, MN0 carries the tail just under its threshold, MN4 runs in triode while IN is low, and the mirror charges NOUT late, so the fall of Y is the slow edge. At 125 C and 150 C with VREF moved by +45 mV, 85 mV of input steers only part of the tail, so MN5 pulls NOUT down slowly and the rise of Y is the slow edge. Without a helper no size that fits the cell met both cases after extraction. MN15 adds a pull-down on NOUT that follows IN and does not come from the tail, which speeds the hot case, and that in turn lets the mirror run at a ratio of 1.94 (MP2 of 1.40 um over MP1 of 0.72 um), which speeds the cold case. The sharpening inverter keeps NSH's trip high on NOUT, with MN8 0.45 um by 0.40 um and MP8 0.80 um wide. The output driver, 2.10 um of PMOS in three fingers and 1.20 um of NMOS in two, moves the duty-cycle error by at most 0.15 points between 10 fF and 65 fF.
+
+MN15 costs power and matching. While IN is high it pulls NOUT below NTAIL, MN5 loses its drain voltage and the tail moves over to MN0, so the mirror's output current flows through MN15 for the whole high phase. On the 0.85 V swing, where IN drives MN15 hardest, this raises the receiver's power by about 17 uW at tt_27. At the trip point MN15 already conducts, so its threshold mismatch adds to the receiver's offset. In runs of the 30 mismatch samples at tt_27 on edited copies of the extracted netlist, which are not committed, the standard deviation of the 0.85 V offset was 5.3 mV without MN15 and 13.3 mV with it, and a MN15 of 0.96 um by 0.32 um raised it to 15.1 mV. MP1 sets the mean offset, which is why it is 0.72 um and not wider. MN7, the enable inverter's NMOS, is 0.60 um wide because MN15's current returns through it to VSS.
 
 Both cells keep the kit's cell edges. RXBUF_EN is 27.84 um wide, 105.24 um2, the same as before the redesign, and BIASGEN is 32.64 um wide, 123.38 um2, under the 34 um limit of a row cell. BIASGEN grew from 116.12 um2 for its reference, start-up branch and enable.
 

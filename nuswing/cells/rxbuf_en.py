@@ -4,26 +4,27 @@ from .. import geometry, template
 
 # Device sizes in nm, equal to cells/RXBUF_EN.cdl: kind, total W, L, fingers
 DEVICES = {
-    "MN0": ("nmos", 5760, 500, 6),
-    "MN5": ("nmos", 5760, 500, 6),
-    "MP1": ("pmos", 1200, 130, 2),
+    "MN0": ("nmos", 5760, 470, 6),
+    "MN5": ("nmos", 5760, 470, 6),
+    "MN15": ("nmos", 750, 250, 1),
+    "MP1": ("pmos", 720, 130, 2),
     "MP2": ("pmos", 1400, 130, 2),
     "MN4": ("nmos", 4800, 200, 5),
     "MN34": ("nmos", 960, 130, 1),
     "MN35": ("nmos", 300, 130, 1),
     "MP6": ("pmos", 300, 130, 1),
     "MP7": ("pmos", 300, 130, 1),
-    "MN7": ("nmos", 300, 130, 1),
+    "MN7": ("nmos", 600, 130, 1),
     "MP9": ("pmos", 300, 130, 1),
     "MP10": ("pmos", 300, 130, 1),
-    "MN9": ("nmos", 300, 130, 1),
-    "MN10": ("nmos", 300, 130, 1),
+    "MN9": ("nmos", 600, 130, 1),
+    "MN10": ("nmos", 600, 130, 1),
     "MP11": ("pmos", 300, 130, 1),
     "MP12": ("pmos", 300, 130, 1),
     "MN11": ("nmos", 300, 130, 1),
     "MN12": ("nmos", 300, 130, 1),
     "MP8": ("pmos", 800, 130, 2),
-    "MN8": ("nmos", 300, 400, 1),
+    "MN8": ("nmos", 450, 400, 1),
     "MP14": ("pmos", 900, 130, 2),
     "MN14": ("nmos", 450, 130, 1),
     "MP13": ("pmos", 2100, 130, 3),
@@ -226,22 +227,22 @@ def draw(rules):
     d.rect("Metal2", u2 - M2_HALF, template.VBIAS_Y - VIA_REACH, u2 + 575, template.VBIAS_Y + VIA_REACH)
     r.via2(u2, template.VBIAS_Y)
 
-    # Draw the tail MN4, NTAIL on its even strips
+    # Draw the tail MN4, VSS on its even strips and NTAIL on its odd ones
     v0 = u2 + separate
     mn4 = r.device("MN4", v0)
     v1 = mn4.strips[1]
     r.gate("nmos", *r.fingers(mn4), v1)
-    for n, x in enumerate(mn4.strips):
+    for n, x in enumerate(mn4.strips[:-1]):
         if n % 2:
-            r.strip("nmos", x, width("MN4"), low=template.VSS_Y)
-        else:
             r.strip("nmos", x, width("MN4"), low=y["n_low"] - VIA_REACH)
             r.via(x, y["n_low"])
+        else:
+            r.strip("nmos", x, width("MN4"), low=template.VSS_Y)
     r.link(v1, n_pad0, p_pad1)
     r.via(v1, y["p_gate"])
 
-    # Draw the pair, MN0 on the VREF side and MN5 on the IN side, apart from MN4 for the same reason
-    p0 = mn4.strips[-1] + separate
+    # Draw the pair, MN0 on the VREF side and MN5 on the IN side, on MN4's last NTAIL strip
+    p0 = mn4.strips[-1]
     mn0 = r.device("MN0", p0)
     mn5 = r.device("MN5", mn0.strips[-1])
     p = mn0.strips + mn5.strips[1:]
@@ -253,6 +254,15 @@ def draw(rules):
             r.strip("nmos", x, width("MN0"))
             r.via(x, y["n_high"])
     last_nd, first_nout = p[5], p[7]
+
+    # Draw the helper MN15 past the pair, its source on ENB
+    helper = p[-1] + separate
+    mn15 = r.device("MN15", helper)
+    r.strip("nmos", helper, width("MN15"), low=y["n_high"] - VIA_REACH)
+    r.via(helper, y["n_high"])
+    helper_source = mn15.strips[-1]
+    r.strip("nmos", helper_source, width("MN15"), high=y["p_strip"] + VIA_REACH)
+    r.via(helper_source, y["p_strip"])
 
     # Draw the mirror over the pair's inner drains, the diode MP1 contacted on its drain
     mirror = r.pitch("MP1")
@@ -284,7 +294,7 @@ def draw(rules):
     left = on_track(p[2])
     right = on_track(mp2.strips[-1] + 2 * HALF + rules.nm("M1.b"))
     r.gate("nmos", *r.fingers(mn0), left)
-    r.gate("nmos", *r.fingers(mn5), right)
+    r.gate("nmos", mn5.gates[0], mn15.gates[0] + mn15.l, right)
 
     # Bring VREF up to its Metal3 pin and IN out on a Metal1 pin
     r.bias_stack(left, template.VREF_Y)
@@ -292,14 +302,14 @@ def draw(rules):
 
     # Join the pair's drains and tails
     geometry.track(d, y["n_high"], p[1], last_nd)
-    geometry.track(d, y["n_high"], first_nout, p[11])
-    geometry.track(d, y["n_low"], mn4.strips[0], p[-1])
+    geometry.track(d, y["n_high"], first_nout, helper)
+    geometry.track(d, y["n_low"], mn4.strips[1], p[-1])
 
-    # Draw the sharpening inverter, its gate contact clear of MN5's gate row
+    # Draw the sharpening inverter, its gate contact over its source
     reach = rules.nm("Cnt.a") // 2 + rules.nm("Cnt.d")
     gate_space = rules.nm("Gat.b")
-    h1 = mn5.gates[-1] + mn5.l + gate_space + reach
-    o1 = p[-1] + separate + r.pitch("MN8")
+    o1 = helper_source + separate + r.pitch("MN8")
+    h1 = o1 - r.pitch("MN8")
     mn8, mp8 = r.device("MN8", o1 - r.pitch("MN8")), r.device("MP8", o1 - r.pitch("MP8"))
     r.head(h1, mn8, mp8)
     r.strip("nmos", mn8.strips[0], width("MN8"), low=template.VSS_Y)
@@ -339,7 +349,7 @@ def draw(rules):
     d.rect("Metal1", m - HALF, p_pad0, mp13.strips[3] + HALF, p_pad1)
 
     # Run the long nets on Metal2 and EN on Metal3
-    geometry.track(d, y["p_strip"], s[0], t[3])
+    geometry.track(d, y["p_strip"], s[0], helper_source)
     geometry.track(d, y["p_gate"], s[2], u0)
     geometry.track(d, y["n_gate"], s[4], drain)
     geometry.track(d, y["p_gate"], u1, v1)
