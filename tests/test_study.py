@@ -350,9 +350,15 @@ def committed(cell):
 def test_committed_schematics_keep_their_devices():
     receiver = committed("RXBUF_EN")
     bias = committed("BIASGEN")
-    assert len(receiver.devices) == 24
+    assert len(receiver.devices) == 25
     assert len(bias.devices) == 20
     assert {"MP0", "MN0", "MN4", "MN9", "MN11"} <= {device.name for device in bias.devices}
+
+
+def test_helper_stops_while_disabled():
+    nodes = {device.name: device.nodes for device in committed("RXBUF_EN").devices}
+    assert nodes["MN15"][:3] == ["NOUT", "IN", "ENB"]
+    assert nodes["MN7"][:3] == ["ENB", "EN", "VSS"]
 
 
 def test_committed_schematics_keep_the_size_limits():
@@ -374,7 +380,7 @@ def test_spice_netlist_uses_instances_without_multipliers():
     receiver = committed("RXBUF_EN")
     text = study.spice_subckt(receiver)
     devices = text.splitlines()[1:-1]
-    assert len(devices) == 24
+    assert len(devices) == 25
     assert all(line.startswith("X") for line in devices)
     assert " m=" not in text
 

@@ -343,10 +343,11 @@ def draw(rules):
     for x in (mp13.strips[0], mp13.strips[2]):
         r.strip("pmos", x, width("MP13"), high=template.VDD_Y)
 
-    # Join Y's two pmos drains under the driver's sources and put the pin on the first
-    r.column(m, width("MN13"), width("MP13"), pin="Y")
+    # Join Y's two pmos drains under the driver's sources and put the pin on the join
+    # The join carries the pin because it crosses vertical tracks, and the driver's drain column lies between two.
+    r.column(m, width("MN13"), width("MP13"))
     r.strip("pmos", mp13.strips[3], width("MP13"), low=p_pad0)
-    d.rect("Metal1", m - HALF, p_pad0, mp13.strips[3] + HALF, p_pad1)
+    d.pin("Y", "Metal1", (m - HALF, p_pad0, mp13.strips[3] + HALF, p_pad1), direction=DIRECTIONS["Y"])
 
     # Run the long nets on Metal2 and EN on Metal3
     geometry.track(d, y["p_strip"], s[0], helper_source)

@@ -1,6 +1,6 @@
 # nuswing
 
-nuswing is a standard-cell library for IHP SG13G2. It is built around RXBUF_EN, a receiver that restores reduced-swing clocks and strobes to full 1.2 V logic. The receiver compares its input IN with a reference VREF in an NMOS pair with a PMOS mirror load. A small sharpening inverter, a second inverter and an output driver for 65 fF follow the comparator. Its tail current comes from VBIAS, and EN switches the tail, so Y is low while EN is low. One BIASGEN on the same VREF feeds VBIAS to up to eight receivers, and its own EN switches the whole low-swing domain off.
+nuswing is a standard-cell library for IHP SG13G2. It is built around RXBUF_EN, a receiver that restores reduced-swing clocks and strobes to full 1.2 V logic. The receiver compares its input IN with a reference VREF in an NMOS pair with a PMOS mirror load, and a small helper transistor on IN pulls the comparator's output down beside the pair. A small sharpening inverter, a second inverter and an output driver for 65 fF follow the comparator. Its tail current comes from VBIAS, and EN switches the tail, so Y is low while EN is low. One BIASGEN on the same VREF feeds VBIAS to up to eight receivers, and its own EN switches the whole low-swing domain off.
 
 Every cell is drawn by Python code from a table of the kit's layout rules, checked with the kit's DRC and LVS, characterised with ngspice on the extracted netlist and placed and routed in a small OpenROAD block. You use the library like any other. Place RXBUF_EN at the edge of a low-swing domain, feed its VREF from the domain's reference and its VBIAS from a BIASGEN on that VREF, and let the router connect the logic cells.
 
