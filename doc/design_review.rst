@@ -188,12 +188,12 @@ The bench decks under ``benches/`` now judge the receiver and the bias on the ex
      - biasgen_dc clocks IN at the 0.85 V swing for both figures and counts them over 50 cycles from 2 us on. BIASGEN's EN now switches it off. biasgen_off is met at every corner, and the forbidden state of biasgen_off_starved reads at most 123 nA at the four colder corners and 11157 nA at tt_125, where Y is above half of VDD for 62 % of the time, in ``signoff run signoff/nuswing_pvt.toml``. The README states the enable order, and the miss stands in ``release1:stretch:biasgen_off_starved``.
    * - R13
      - At the 0.65 V swing and ss, -40 C, VREF moved by -45 mV gave +6.75 points.
-     - Rows rx_duty_offset at every corner, with the receiver's VREF moved by 45 mV either way.
-     - rx250's dcd_offset_pct, rows rx_duty_offset_RXBUF_EN_s085 and rx_duty_offset_RXBUF_EN_s065. The redrawn receiver meets the 0.85 V row at every corner, at most +4.36 points at ss_m40. At the 0.65 V swing the case still holds after extraction: the -45 mV run gives +7.92 points at ss_m40 in ``signoff run signoff/nuswing.toml``, and the +45 mV run -7.85 points at ss_150 in ``signoff run signoff/nuswing_pvt.toml``. Open in ``nuswing:spec:rx_duty_offset_RXBUF_EN_s065`` and ``nuswing_pvt:spec:rx_duty_offset_RXBUF_EN_s065``.
+     - Rows rx_duty_offset at every corner, with the receiver's VREF moved by 45 mV either way. The helper MN15 on IN pulls NOUT down from outside the tail, and the mirror runs at a ratio of 1.94.
+     - rx250's dcd_offset_pct, rows rx_duty_offset_RXBUF_EN_s085 and rx_duty_offset_RXBUF_EN_s065, met at every corner of ``signoff run signoff/nuswing_pvt.toml``. The worst 0.65 V figures are +2.98 points at ss_m40 with VREF moved by -45 mV and -4.33 points at ss_150 with +45 mV. Before MN15 the redrawn receiver gave +7.92 points at ss_m40 and -7.85 points at ss_150.
    * - Faults
      - The specification names two faults, IN and VREF swapped and the tail cut, and the plan a third, the start-up circuit removed, for a self-biased BIASGEN.
      - All three are patches in ``tests/faults/`` that redraw and extract the one cell they touch.
-     - ``signoff run signoff/nuswing.toml``, faults check. rx_in_vref_swap is caught by rx_logic_RXBUF_EN_s085 with 10 errors, rx_tail_cut by rx_high_RXBUF_EN_s085, and their entries rx_in_vref_swap_trip and rx_tail_cut_trip by rx_offset_RXBUF_EN_s085. The third fault, biasgen_no_startup, is caught by biasgen_startup.
+     - ``signoff run signoff/nuswing.toml``, faults check. rx_in_vref_swap is caught by rx_logic_RXBUF_EN_s085, rx_tail_cut by rx_logic_RXBUF_EN_s065, and their entries rx_in_vref_swap_trip and rx_tail_cut_trip by rx_offset_RXBUF_EN_s085. Without its tail, the receiver with MN15 still follows the 0.85 V swing, so the tail cut is caught on the 0.65 V swing, where it gives 10 logic errors at ss_m40. The third fault, biasgen_no_startup, is caught by biasgen_startup.
 
 Receiver redesign
 -----------------
@@ -211,15 +211,15 @@ The receiver and BIASGEN were redrawn for real loads, lower power and an enable 
    * - Load
      - Y into four kit sg13g2_inv_4 inputs and 20 fF of wire at tt, 27 C on the 0.85 V swing: duty-cycle error -7.4 points and a Y rise of 1.15 ns.
      - A sharpening inverter, a second inverter and an output driver of 2.10 um PMOS and 1.20 um NMOS after NOUT.
-     - rx_duty_RXBUF_EN_s085 with 65 fF: -0.99 points at tt_27 in ``signoff run signoff/nuswing.toml``, and within 5 points at all seven corners in ``signoff run signoff/nuswing_pvt.toml``.
+     - rx_duty_RXBUF_EN_s085 with 65 fF: -0.63 points at tt_27 in ``signoff run signoff/nuswing.toml``, and within 0.64 points at all seven corners in ``signoff run signoff/nuswing_pvt.toml``.
    * - Level
      - The same load at ss, -40 C: Y peaked at 88 % of VDD.
      - The same output stage.
-     - rx_high_RXBUF_EN_s085 with 65 fF: 101.26 % of VDD at ss_m40 in ``signoff run signoff/nuswing.toml``, at least 100.74 % at all seven corners in ``signoff run signoff/nuswing_pvt.toml``.
+     - rx_high_RXBUF_EN_s085 with 65 fF: 101.3 % of VDD at ss_m40 in ``signoff run signoff/nuswing.toml``, at least 100.8 % at all seven corners in ``signoff run signoff/nuswing_pvt.toml``.
    * - Power
      - The receiver drew 44.4 uW at 250 MHz with 10 fF at tt, 27 C.
      - A self-biased reference that spreads 1.33 times over the seven corners, and a tail of 17.8 to 23.7 uA, near the bottom of the 15 to 45 uA window.
-     - rx_power rows: 38.4 uW at tt_27 in ``signoff run signoff/nuswing.toml``, at most 39.5 uW at tt_125 in ``signoff run signoff/nuswing_pvt.toml``. The 30 uW stretch row stays missed, listed in ``release1:stretch:rx_power_RXBUF_EN_s085`` and ``_s065``.
+     - rx_power rows: 55.4 uW on the 0.85 V swing and 47.5 uW on the 0.65 V swing at tt_27 in ``signoff run signoff/nuswing.toml``, at most 55.8 uW at tt_m40 in ``signoff run signoff/nuswing_pvt.toml``. Before the helper MN15 the redrawn receiver drew 38.4 uW at tt_27. The 30 uW stretch row stays missed, listed in ``release1:stretch:rx_power_RXBUF_EN_s085`` and ``_s065``.
    * - BIASGEN supply
      - BIASGEN drew 33 uA at all times and could not be switched off.
      - A replica at one sixth of the receiver's devices, and an enable input.
@@ -235,13 +235,33 @@ The receiver and BIASGEN were redrawn for real loads, lower power and an enable 
    * - R12
      - The plan moved the mirror's diode to the input side so that two inverters give Y. With the diode there, IN at 0 V stops the tail, so the locked rows biasgen_tail_s085, biasgen_tail_s065 and biasgen_startup read at most 0.25 uA in a schematic study of a scratch copy.
      - The diode stays on the VREF side and three inverters follow NOUT, with MP6 parking NOUT high so that Y is low while EN is low. The review's 138 ps for three inverters was measured on the first comparator.
-     - The tail rows, met at all seven corners, and rx_delay: 637 ps and 749 ps at ss_m40 on the two swings in ``signoff run signoff/nuswing.toml``. On the 0.65 V swing the delay reaches 830 ps at ss_150 in ``signoff run signoff/nuswing_pvt.toml``, open in ``nuswing_pvt:spec:rx_delay_RXBUF_EN_s065``.
+     - The tail rows, met at all seven corners, and rx_delay: 470 ps and 583 ps at ss_m40 on the two swings in ``signoff run signoff/nuswing.toml``, and at most 524 ps and 650 ps, both at ss_150, in ``signoff run signoff/nuswing_pvt.toml``.
    * - R14
      - The 30 uW stretch row needs a reference that spreads at most about 1.2 times and an output chain of at most about 8 uW at 10 fF.
      - The self-biased reference spreads 1.33 times.
-     - rx_power at every corner of ``signoff run signoff/nuswing_pvt.toml``. The tail of 23 uA at the tt corners alone draws 28 uW, so the row stays missed, listed in ``release1:stretch:rx_power_RXBUF_EN_s085``.
+     - rx_power at every corner of ``signoff run signoff/nuswing_pvt.toml``. The tail of 23 uA at the tt corners alone draws 28 uW, and MN15 adds about 17 uW at tt_27 on the 0.85 V swing, so the row stays missed, listed in ``release1:stretch:rx_power_RXBUF_EN_s085``.
    * - P5
      - Below a VREF of about 0.44 V the replica starved and the VREF range was unstated.
      - The README states the VREF range of each swing from the rx_vref bench.
-     - rx_vref_window_s085: 200 mV at ss_m40 in ``signoff run signoff/nuswing.toml``, met. rx_vref_window_s065: 50 mV at ss_m40, missed and listed in ``release1:stretch:rx_vref_window_s065``.
+     - rx_vref_window_s085 and rx_vref_window_s065: 330 mV and 110 mV at ss_m40 in ``signoff run signoff/nuswing.toml``, the least of the seven corners in ``signoff run signoff/nuswing_pvt.toml``, both met.
+   * - Helper
+     - After extraction no pair or mirror that fits 105.2 um2 met rx_duty_offset_RXBUF_EN_s065 at both ss_m40 with -45 mV and ss_150 with +45 mV, and the 0.65 V delay reached 830 ps at ss_150.
+     - MN15, 0.75 um by 0.25 um with its gate on IN, pulls NOUT down from outside the tail. The pair shortened to 0.47 um and MN4 shares its last drain strip with the pair, so the cell keeps its width.
+     - rx_duty_offset_RXBUF_EN_s065, rx_logic_RXBUF_EN_s065 and rx_delay_RXBUF_EN_s065, met at every corner of ``signoff run signoff/nuswing_pvt.toml``.
+   * - Helper while disabled
+     - A helper with its source on VSS would pull against MP6 whenever IN is high while EN is low, and leave Y undefined.
+     - MN15's source is on ENB, which is at VDD while EN is low.
+     - rx_off_high and rx_off_clocked: at most 29.9 nA and 41.9 nA, both at tt_125, in ``signoff run signoff/nuswing_pvt.toml``. test_helper_stops_while_disabled in tests/test_study.py holds the connection.
+   * - Helper mismatch
+     - MN15 conducts at the trip point, so its threshold mismatch adds to the offset. In edited copies of the extracted netlist, which are not committed, 30 samples at tt_27 gave a standard deviation of 5.3 mV without MN15 and 13.3 mV with it.
+     - MP1 at 0.72 um centres the mean offset, so that mean and spread together stay under the limit.
+     - rx_mismatch_RXBUF_EN_s085: 38.99 mV against 45 mV in ``signoff run signoff/nuswing_pvt.toml``, with the two three-sigma values at -40.77 mV and +38.99 mV. With MP1 at 0.77 um the same run read -45.2 mV.
+   * - Held supplies of rx_off
+     - With the helper, the separate operating point of rx_off failed every stepping method at ss_m40 and fell back to a transient operating point, which read -16.6 nA with IN held at 0 V.
+     - rx_off reads the held supplies at the end of its transient, from the same run as the clocked one.
+     - rx_off_low: 0.068 nA at ss_m40 in ``signoff run signoff/nuswing.toml``. signoff does not void a run whose operating point fell back, so the bench no longer depends on a separate one.
+   * - Time step of biasgen_dc
+     - With the helper, the transient of the receiver left enabled under a disabled BIASGEN stopped on too small a time step at tt_27 with abstol at 1e-15.
+     - biasgen_dc runs at abstol 1e-14. In scratch runs at tt_27, abstol 1e-14, and abstol 1e-15 with method gear or with trtol 1, gave 0.943, 0.944 and 0.942 nA for the disabled domain and 21053, 21053 and 21005 nA for the forbidden order.
+     - biasgen_off and biasgen_off_starved at every corner, in runs of ``signoff sim signoff/nuswing_pvt.toml biasgen_dc`` on the extracted netlists, one corner at a time.
 

@@ -3,7 +3,7 @@ Receiver design
 
 This page describes the schematics of RXBUF_EN and BIASGEN with their sizes, the study that you run while you change them, and the figures of the present design. Every figure on this page comes from the bench decks under ``benches/`` or from the enable runs of the study. Sign-off runs the bench decks on the extracted netlists and judges the specification. The study runs the same decks on the schematics or on the extracted netlists and judges nothing. Each table names the command that made its figures.
 
-The receiver drives the 65 fF of a real load. On the extracted netlists it meets every binding row of the 0.85 V swing at all seven corners, and every row of the 0.65 V swing at the two CI corners except rx_duty_offset_RXBUF_EN_s065. BIASGEN meets its tail, start-up and biasgen_off rows at every corner and draws 9.0 uA at most. `Rows the receiver misses`_ lists what stays open and why.
+The receiver drives the 65 fF of a real load. On the extracted netlists it meets every binding row that its benches measure, at both swings and all seven corners. BIASGEN meets its tail, start-up and biasgen_off rows at every corner and draws 9.0 uA at most. The biasgen_dc figures of six corners come from runs of the bench alone, because in the sign-off runs it ran out of the 30 minutes that signoff then allowed it, as `All seven corners`_ explains. `Rows the receiver misses`_ lists the stretch rows that stay open and why.
 
 Circuit
 -------
@@ -59,7 +59,7 @@ NMOS bodies are on VSS and PMOS bodies on VDD. W is the total width over all fin
      - ND
      - ND
      - VDD
-     - 0.77
+     - 0.72
      - 0.13
      - 2
      - mirror, diode side
@@ -458,7 +458,7 @@ Mirror orientation
 
 The plan puts the mirror's diode on the input side, so that NOUT rises with IN and two inverters give Y. The drawn receiver keeps the diode on the VREF side and uses three inverters. With the diode on the input side, IN at 0 V turns MN5 and the mirror off, NOUT falls onto NTAIL and the tail current stops. The locked rows biasgen_tail_s085, biasgen_tail_s065 and biasgen_startup take the tail with IN at 0 V, and a schematic study of that orientation in a scratch copy of the project, which is not committed, read at most 0.25 uA for them at every corner. The replica bias also relies on MN0 carrying the whole tail with IN low. With the diode on the VREF side both hold.
 
-The plan's review estimated that three inverters after this orientation overrun the 800 ps bound at ss_m40 on the 0.65 V swing. That estimate was for the first comparator. On the extracted netlists the redrawn receiver's delay at ss_m40 is 637 ps on the 0.85 V swing and 749 ps on the 0.65 V swing, both with 65 fF, so the bound holds at the CI corners. At ss_125 and ss_150 on the 0.65 V swing it does not, as `Rows the receiver misses`_ shows.
+The plan's review estimated that three inverters after this orientation overrun the 800 ps bound at ss_m40 on the 0.65 V swing. That estimate was for the first comparator. On the extracted netlists the redrawn receiver's delay at ss_m40 is 470 ps on the 0.85 V swing and 583 ps on the 0.65 V swing, both with 65 fF. Over the seven corners the longest delay is 650 ps, at ss_150 on the 0.65 V swing, so the bound holds at every corner.
 
 Enable and enable order
 -----------------------
@@ -476,27 +476,27 @@ The two enables give four states.
      - What happens
    * - high
      - high
-     - The receiver runs on its tail current, 17.8 to 23.7 uA over the seven corners.
+     - The receiver runs on its tail current, 17.8 to 23.5 uA over the seven corners.
    * - high
      - low
      - The receiver's tail is off and Y is low. BIASGEN alone draws its supply current, 6.8 to 9.0 uA.
    * - low
      - low
-     - The domain draws leakage only. With IN clocked, biasgen_off reads 0.03 nA at ss_m40 and 36.1 nA at tt_125.
+     - The domain draws leakage only. With IN clocked, biasgen_off reads 0.194 nA at tt_m40 and 37.6 nA at tt_125.
    * - low
      - high
-     - The forbidden order. VBIAS is at VSS, so the receiver's tail is off while its enable is on, and nothing holds NTAIL and NOUT. IN pumps NTAIL up through MN5, leakage pulls it down, and the nodes drift for microseconds. Two microseconds into this state the supply current is at most 123 nA at the four colder corners, and 1968 nA at ss_125, 6683 nA at ss_150 and 11157 nA at tt_125. At tt_125 Y is above half of VDD for 62 % of the time.
+     - The forbidden order. VBIAS is at VSS, so the receiver's tail is off while its enable is on. MN15 does not need VBIAS, so in each high phase of IN it still pulls NOUT, and through MN5 also NTAIL, towards VSS. The receiver keeps switching, and the mirror's current returns to VSS through MN15 instead of the tail. Two microseconds into this state the supply current is 21129 nA at tt_27 and 15900 nA at ss_125, and Y is above half of VDD for 35.8 % and 34.6 % of the time, against 37.5 % for IN.
 
-If you raise the receiver's EN first, it sits in the forbidden state until BIASGEN's EN rises. The biasgen_start bench runs exactly this order. The receiver's EN is high throughout, BIASGEN's EN rises at 10 ns, and 1 us later the tail reads 18.4 to 23.4 uA over the seven corners, within 1.1 % of the DC tail. If you lower BIASGEN's EN first, the running receiver falls into the forbidden state at once and its Y is not defined. The receiver's own enable is break-before-make in either direction, so neither order shorts VBIAS to VSS. The figures of the four states come from ``signoff run signoff/nuswing_pvt.toml`` and are listed in `All seven corners`_.
+If you raise the receiver's EN first, it sits in the forbidden state until BIASGEN's EN rises. The biasgen_start bench runs exactly this order. The receiver's EN is high throughout, BIASGEN's EN rises at 10 ns, and 1 us later the tail reads 18.2 to 23.3 uA over the seven corners, within 1.2 % of the DC tail. If you lower BIASGEN's EN first, the running receiver falls into the forbidden state at once and its Y is not defined. The receiver's own enable is break-before-make in either direction, so neither order shorts VBIAS to VSS. The figures of the four states come from ``signoff run signoff/nuswing_pvt.toml`` and are listed in `All seven corners`_, except those of the two disabled states at tt_27, which come from ``signoff run signoff/nuswing.toml``.
 
 Sizing
 ------
 
-The sizes were chosen on netlists extracted from the drawn layout at ss_m40, ss_150, tt_125 and tt_27, and then checked at all seven corners, with 10 fF and 65 fF on Y and with the receiver's VREF moved by 45 mV either way. The schematic alone reads the 0.65 V offset cases several points too well, because it carries no drain junctions or wiring on NOUT, ND and NTAIL. Each size keeps to the limits that ``python -m nuswing.study`` checks before it simulates. W per finger lies between 0.30 um and the height of the template's device band, 0.96 um for sg13_lv_nmos and 0.70 um for sg13_lv_pmos. W per finger and L sit on a 0.01 um grid, no L is shorter than 0.13 um, and the pair runs at L from 0.30 um to 0.50 um.
+The sizes were chosen on netlists extracted from the drawn layout at ss_m40, ss_150, tt_125 and tt_27, and then checked at all seven corners, with 10 fF and 65 fF on Y and with the receiver's VREF moved by 45 mV either way. Against the seven-corner run on the extracted netlists, the schematic study reads the 0.65 V offset cases up to 2.0 points too well, at ss_m40 with VREF moved by -45 mV, because the schematic carries no drain junctions or wiring on NOUT, ND and NTAIL. Each size keeps to the limits that ``python -m nuswing.study`` checks before it simulates. W per finger lies between 0.30 um and the height of the template's device band, 0.96 um for sg13_lv_nmos and 0.70 um for sg13_lv_pmos. W per finger and L sit on a 0.01 um grid, no L is shorter than 0.13 um, and the pair runs at L from 0.30 um to 0.50 um.
 
 The pair is 5.76 um by 0.47 um in six fingers on each side. Devices at 0.13 um are the weakest because of the halo implant. A DC run at ss_m40 with 0.475 V on the gate, 0.3 V on the drain and W/L = 8 gave 8.2 uA at L = 0.30 um and 22 uA at L = 0.50 um, so a long channel needs less gate voltage and leaves more room for NTAIL. The pair stops 0.03 um short of the longest channel that the study allows, which together with MN4 sharing its last drain strip with the pair leaves room in the NMOS row for the helper MN15. The tail MN4 is 4.80 um by 0.20 um in five fingers. The replica in BIASGEN is one sixth of MN0 and MN4, with the same lengths, so BIASGEN draws a sixth of a receiver's tail in its replica.
 
-The duty-cycle error moves in opposite directions over temperature, and the two offset cases of the 0.65 V swing set the design. At ss_m40 with VREF moved by -45 mV, MN0 carries the tail just under its threshold, MN4 runs in triode while IN is low, and the mirror charges NOUT late, so the fall of Y is the slow edge. At 125 C and 150 C with VREF moved by +45 mV, 85 mV of input steers only part of the tail, so MN5 pulls NOUT down slowly and the rise of Y is the slow edge. Without a helper no size that fits the cell met both cases after extraction. MN15 adds a pull-down on NOUT that follows IN and does not come from the tail, which speeds the hot case, and that in turn lets the mirror run at a ratio of 1.94 (MP2 of 1.40 um over MP1 of 0.72 um), which speeds the cold case. The sharpening inverter keeps NSH's trip high on NOUT, with MN8 0.45 um by 0.40 um and MP8 0.80 um wide. The output driver, 2.10 um of PMOS in three fingers and 1.20 um of NMOS in two, moves the duty-cycle error by at most 0.15 points between 10 fF and 65 fF.
+The duty-cycle error moves in opposite directions over temperature, and the two offset cases of the 0.65 V swing set the design. At ss_m40 with VREF moved by -45 mV, MN0 carries the tail just under its threshold, MN4 runs in triode while IN is low, and the mirror charges NOUT late, so the fall of Y is the slow edge. At 125 C and 150 C with VREF moved by +45 mV, 85 mV of input steers only part of the tail, so MN5 pulls NOUT down slowly and the rise of Y is the slow edge. Without a helper no size that fits the cell met both cases after extraction. MN15 adds a pull-down on NOUT that follows IN and does not come from the tail, which speeds the hot case, and that in turn lets the mirror run at a ratio of 1.94 (MP2 of 1.40 um over MP1 of 0.72 um), which speeds the cold case. The sharpening inverter keeps NSH's trip high on NOUT, with MN8 0.45 um by 0.40 um and MP8 0.80 um wide. The output driver, 2.10 um of PMOS in three fingers and 1.20 um of NMOS in two, moves the duty-cycle error by at most 0.14 points between 10 fF and 65 fF, the most being at ss_150 in the seven-corner run.
 
 MN15 costs power and matching. While IN is high it pulls NOUT below NTAIL, MN5 loses its drain voltage and the tail moves over to MN0, so the mirror's output current flows through MN15 for the whole high phase. On the 0.85 V swing, where IN drives MN15 hardest, this raises the receiver's power by about 17 uW at tt_27. At the trip point MN15 already conducts, so its threshold mismatch adds to the receiver's offset. In runs of the 30 mismatch samples at tt_27 on edited copies of the extracted netlist, which are not committed, the standard deviation of the 0.85 V offset was 5.3 mV without MN15 and 13.3 mV with it, and a MN15 of 0.96 um by 0.32 um raised it to 15.1 mV. MP1 sets the mean offset, which is why it is 0.72 um and not wider. MN7, the enable inverter's NMOS, is 0.60 um wide because MN15's current returns through it to VSS.
 
@@ -519,7 +519,7 @@ The study prints ``name = value`` for each figure as its job finishes and writes
 
 The study judges nothing. It prints no verdict, and it counts a run as failed only when signoff sim stops with a status other than 0 or 1, when the study cannot read its output or the run log of a corner, when a figure that signoff sim prints is missing from the run log or differs from it, or when an enable run cannot be measured. Status 1 from signoff sim means a missed row, and the study keeps the figures of that run. The study then exits with status 1 if any run failed. To judge the specification, run ``signoff run signoff/nuswing.toml`` at the CI corners or ``make pvt`` at all seven corners.
 
-On four workers, ``PYTHONPATH=. .venv/bin/python -m nuswing.study --pvt`` took 418 s and ``PYTHONPATH=. .venv/bin/python -m nuswing.study --extracted --pvt`` took 672 s. Neither run counted a failed run, and each wrote figures of all six benches at all seven corners to its ``figures.txt``. biasgen_dc sets both times, because it counts the disabled supplies from 2 us on.
+On two workers, ``PYTHONPATH=. .venv/bin/python -m nuswing.study --pvt --workers 2`` took 1453 s. It counted no failed run and wrote figures of all six benches at all seven corners to its ``figures.txt``. On one worker, ``PYTHONPATH=. .venv/bin/python -m nuswing.study --extracted --pvt --workers 1`` took 1558 s, counted no failed run and wrote figures of all six benches at all seven corners. Its figures equal those of the sign-off runs and of the separate biasgen_dc runs to four digits where they were compared, at tt_27, ss_m40 and ss_150. biasgen_dc sets the time of the schematic run, 1449 s of its 1453 s, because it counts the disabled supplies from 2 us on.
 
 The study runs these benches.
 
@@ -562,34 +562,34 @@ These figures come from ``signoff run signoff/nuswing.toml``, which runs the ben
      - ss_m40, 65 fF
      - Limit
    * - Rise delay, ps (rx_delay)
-     - 386
-     - 468
-     - 431
-     - 555
+     - 254
+     - 336
+     - 346
+     - 470
      - at most 800 ps
    * - Fall delay, ps (rx_delay)
-     - 350
-     - 429
-     - 514
-     - 637
+     - 233
+     - 311
+     - 342
+     - 465
      - at most 800 ps
    * - Duty-cycle error (rx_duty)
-     - -0.91
-     - -0.99
-     - +2.08
-     - +2.06
+     - -0.54
+     - -0.63
+     - -0.11
+     - -0.13
      - within 5 points
    * - Duty-cycle error, VREF +45 mV (rx_duty_offset)
-     - -1.46
-     - -1.54
-     - +0.59
-     - +0.57
+     - -0.83
+     - -0.92
+     - -0.80
+     - -0.82
      - within 5 points
    * - Duty-cycle error, VREF -45 mV (rx_duty_offset)
-     - -0.15
+     - -0.14
      - -0.23
-     - +4.36
-     - +4.34
+     - +1.05
+     - +1.03
      - within 5 points
    * - Logic errors (rx_logic)
      - 0
@@ -598,21 +598,21 @@ These figures come from ``signoff run signoff/nuswing.toml``, which runs the ben
      - 0
      - at most 0
    * - Y high, % of VDD (rx_high)
-     - 102.6
-     - 100.9
-     - 104.6
+     - 103.2
+     - 101.0
+     - 105.2
      - 101.3
      - at least 95
    * - Y low, % of VDD (rx_low)
-     - -2.19
-     - -0.82
-     - -4.26
-     - -1.18
+     - -2.59
+     - -0.88
+     - -4.47
+     - -1.20
      - at least -10, at most 5
    * - Power, uW (rx_power, stretch)
-     - 38.4
+     - 55.4
      -
-     - 30.5
+     - 39.2
      -
      - at most 30
 
@@ -628,34 +628,34 @@ These figures come from ``signoff run signoff/nuswing.toml``, which runs the ben
      - ss_m40, 65 fF
      - Limit
    * - Rise delay, ps (rx_delay)
-     - 502
-     - 584
-     - 504
-     - 628
+     - 362
+     - 444
+     - 459
+     - 583
      - at most 800 ps
    * - Fall delay, ps (rx_delay)
-     - 427
-     - 506
-     - 625
-     - 749
+     - 302
+     - 381
+     - 449
+     - 572
      - at most 800 ps
    * - Duty-cycle error (rx_duty)
-     - -1.87
-     - -1.95
-     - +3.04
-     - +3.03
+     - -1.49
+     - -1.58
+     - -0.26
+     - -0.28
      - within 5 points
    * - Duty-cycle error, VREF +45 mV (rx_duty_offset)
-     - -5.25
-     - -5.34
-     - -1.24
-     - -1.26
+     - -2.84
+     - -2.93
+     - -3.19
+     - -3.21
      - within 5 points
    * - Duty-cycle error, VREF -45 mV (rx_duty_offset)
-     - +0.16
-     - +0.08
-     - +7.92
-     - +7.90
+     - -0.43
+     - -0.52
+     - +2.98
+     - +2.95
      - within 5 points
    * - Logic errors (rx_logic)
      - 0
@@ -664,33 +664,33 @@ These figures come from ``signoff run signoff/nuswing.toml``, which runs the ben
      - 0
      - at most 0
    * - Y high, % of VDD (rx_high)
-     - 102.5
-     - 100.9
-     - 104.6
+     - 103.0
+     - 101.0
+     - 105.0
      - 101.3
      - at least 95
    * - Y low, % of VDD (rx_low)
-     - -2.20
-     - -0.83
-     - -4.46
+     - -2.53
+     - -0.87
+     - -4.50
      - -1.20
      - at least -10, at most 5
    * - Power, uW (rx_power, stretch)
-     - 38.3
+     - 47.5
      -
-     - 29.9
+     - 34.0
      -
      - at most 30
 
 
-The power is measured with 10 fF only. At these two corners the receiver meets every binding row of rx250 at the 0.85 V swing, with the worst duty-cycle error +4.36 points at ss_m40 with VREF moved by -45 mV. At the 0.65 V swing it meets every row except rx_duty_offset_RXBUF_EN_s065, which it misses at both corners, by 0.34 points at tt_27 with +45 mV and by 2.92 points at ss_m40 with -45 mV. It misses the stretch row rx_power at both swings at tt_27.
+The power is measured with 10 fF only. At these two corners the receiver meets every binding row of rx250 at both swings. The worst duty-cycle error is +1.05 points at the 0.85 V swing, at ss_m40 with VREF moved by -45 mV, and -3.21 points at the 0.65 V swing, at ss_m40 with VREF moved by +45 mV. The receiver misses the stretch row rx_power at both swings and both corners.
 
-The DC rows of the CI corners are in `All seven corners`_. Over 30 mismatch samples at tt_27, ``signoff run signoff/nuswing.toml`` puts the three-sigma bounds of the trip point at -3.6 mV and +29.0 mV on the 0.85 V swing, against 45 mV for rx_mismatch_RXBUF_EN_s085.
+The DC rows of the CI corners are in `All seven corners`_. Over 30 mismatch samples at tt_27, ``signoff run signoff/nuswing.toml`` puts the three-sigma bounds of the trip point at -40.8 mV and +39.0 mV on the 0.85 V swing, against 45 mV for rx_mismatch_RXBUF_EN_s085.
 
 All seven corners
 -----------------
 
-The figures below come from ``signoff run signoff/nuswing_pvt.toml`` on the extracted netlists.
+The figures below come from ``signoff run signoff/nuswing_pvt.toml`` on the extracted netlists. In this run biasgen_dc finished only at ss_125. At the other six corners ngspice had not finished its transient after 30 minutes, the time that signoff allowed a run, so signoff gave no verdict on any row of that bench. The receiver left enabled under a disabled BIASGEN switches through all 550 cycles of IN, so one run of the bench takes 10 to 15 processor-minutes, and ``signoff/benches.toml`` now allows it an hour. The biasgen_dc figures of the other six corners come from ``signoff sim signoff/nuswing_pvt.toml biasgen_dc --corner CORNER`` on the same extracted netlists, one run for each corner, which judged the rows as the sign-off run does. Its run at ss_125 read the same figures as the sign-off run. The bench takes the tail currents and BIASGEN's supply current from an operating point ahead of the transient. At ss_m40 that operating point converged only through ngspice's transient fallback.
 
 .. list-table:: Bias, trip point and power, extracted netlists, ``signoff run signoff/nuswing_pvt.toml``
    :header-rows: 1
@@ -708,82 +708,82 @@ The figures below come from ``signoff run signoff/nuswing_pvt.toml`` on the extr
      - Power, 0.85 V (uW)
      - Power, 0.65 V (uW)
    * - tt_27
-     - 23.05
-     - 23.05
-     - 23.05
+     - 22.92
+     - 22.89
+     - 22.93
      - 8.77
-     - 145.2
-     - 119.6
-     - +12.9
-     - +12.9
-     - 38.4
-     - 38.3
+     - 142.3
+     - 116.9
+     - -1.5
+     - +6.7
+     - 55.4
+     - 47.5
    * - ss_m40
-     - 18.40
-     - 17.76
-     - 18.60
-     - 6.85
-     - 75.5
-     - 51.4
-     - +2.9
-     - +2.9
-     - 30.5
-     - 29.9
-   * - tt_m40
-     - 23.66
-     - 23.62
-     - 23.33
-     - 9.03
-     - 116.7
-     - 91.0
-     - +9.9
-     - +9.9
+     - 18.16
+     - 17.80
+     - 18.34
+     - 7.10
+     - 71.9
+     - 48.5
+     - +11.7
+     - +18.1
      - 39.2
-     - 39.1
+     - 34.0
+   * - tt_m40
+     - 23.53
+     - 23.42
+     - 23.25
+     - 9.03
+     - 113.5
+     - 88.0
+     - +5.5
+     - +12.9
+     - 55.8
+     - 47.3
    * - tt_125
-     - 23.45
-     - 23.47
-     - 23.44
+     - 23.33
+     - 23.33
+     - 23.32
      - 8.87
-     - 187.4
-     - 162.1
-     - +18.1
-     - +18.1
-     - 39.5
-     - 39.5
+     - 184.9
+     - 159.8
+     - -10.7
+     - -1.7
+     - 55.8
+     - 49.3
    * - ss_27
-     - 18.31
-     - 18.10
-     - 18.43
+     - 18.13
+     - 17.84
+     - 18.22
      - 6.82
-     - 104.2
-     - 79.5
-     - +5.3
-     - +5.3
-     - 29.1
-     - 28.6
+     - 100.5
+     - 76.3
+     - +6.1
+     - +13.5
+     - 39.1
+     - 33.7
    * - ss_125
-     - 18.56
-     - 18.50
-     - 18.54
+     - 18.39
+     - 18.31
+     - 18.37
      - 6.91
-     - 148.9
-     - 124.2
-     - +10.1
-     - +10.1
-     - 28.8
-     - 28.6
+     - 145.1
+     - 120.8
+     - -2.7
+     - +5.7
+     - 39.4
+     - 34.7
    * - ss_150
-     - 18.84
-     - 18.80
-     - 18.86
+     - 18.67
+     - 18.61
+     - 18.68
      - 7.02
-     - 160.4
-     - 135.7
-     - +11.5
-     - +11.5
-     - 29.1
-     - 29.0
+     - 156.4
+     - 132.3
+     - -4.9
+     - +3.9
+     - 39.7
+     - 35.3
    * - Limit
      - 15 to 45
      - 15 to 45
@@ -797,7 +797,7 @@ The figures below come from ``signoff run signoff/nuswing_pvt.toml`` on the extr
      - at most 30 (stretch)
 
 
-The tail current spreads 1.33 times over the seven corners, from 17.76 uA at ss_m40 to 23.66 uA at tt_m40, against 2.09 times for the first BIASGEN's PMOS with its gate on VSS. BIASGEN's own supply current is at most 9.03 uA, which meets the 15 uA stretch row. The receiver's power stays between 28.6 uW and 39.5 uW. It misses the 30 uW stretch row at the three corners with the tt process, where the tail of 23 uA alone draws 28 uW, and on the 0.85 V swing also at ss_m40, by 0.5 uW. V(NTAIL) at the 0.65 V swing stays under the 100 mV of the stretch row at ss_m40, tt_m40 and ss_27.
+The tail current spreads 1.32 times over the seven corners, from 17.80 uA at ss_m40 to 23.53 uA at tt_m40, against 2.09 times for the first BIASGEN's PMOS with its gate on VSS. BIASGEN's own supply current is at most 9.03 uA, at tt_m40, under the 15 uA of its stretch row. The receiver's power lies between 33.7 uW and 55.8 uW and misses the 30 uW stretch row at every corner on both swings. At the tt corners the tail of 23 uA alone draws 28 uW, and `Sizing`_ explains what MN15 adds. V(NTAIL) at the 0.65 V swing stays under the 100 mV of the stretch row at ss_m40, tt_m40 and ss_27.
 
 .. list-table:: Worse of 10 fF and 65 fF at 250 MHz, 0.85 V swing, extracted netlists, ``signoff run signoff/nuswing_pvt.toml``
    :header-rows: 1
@@ -811,54 +811,54 @@ The tail current spreads 1.33 times over the seven corners, from 17.76 uA at ss_
      - Y high (% of VDD)
      - Y low (% of VDD)
    * - tt_27
-     - 468
-     - -0.99
-     - -1.54
-     - 0
-     - 100.9
-     - -0.82
-   * - ss_m40
-     - 637
-     - +2.08
-     - +4.36
-     - 0
-     - 101.3
-     - -1.18
-   * - tt_m40
-     - 430
-     - -0.54
-     - -1.18
+     - 336
+     - -0.63
+     - -0.92
      - 0
      - 101.0
-     - -0.93
-   * - tt_125
-     - 503
-     - -1.05
-     - -1.67
+     - -0.88
+   * - ss_m40
+     - 470
+     - -0.13
+     - +1.05
      - 0
-     - 100.7
-     - -0.65
-   * - ss_27
-     - 644
-     - +1.14
-     - +2.73
+     - 101.3
+     - -1.20
+   * - tt_m40
+     - 319
+     - -0.58
+     - -0.92
      - 0
      - 101.1
-     - -1.06
+     - -0.98
+   * - tt_125
+     - 361
+     - -0.50
+     - -0.77
+     - 0
+     - 100.8
+     - -0.72
+   * - ss_27
+     - 492
+     - -0.45
+     - -0.93
+     - 0
+     - 101.2
+     - -1.10
    * - ss_125
-     - 683
-     - -0.86
-     - -1.82
+     - 520
+     - -0.67
+     - -1.02
      - 0
-     - 100.9
-     - -0.83
+     - 101.0
+     - -0.91
    * - ss_150
-     - 692
-     - -1.13
-     - -2.07
+     - 524
+     - -0.71
+     - -1.04
      - 0
-     - 100.9
-     - -0.78
+     - 101.0
+     - -0.85
    * - Limit
      - at most 800
      - within 5
@@ -880,54 +880,54 @@ The tail current spreads 1.33 times over the seven corners, from 17.76 uA at ss_
      - Y high (% of VDD)
      - Y low (% of VDD)
    * - tt_27
-     - 584
-     - -1.95
-     - -5.34
+     - 444
+     - -1.58
+     - -2.93
      - 0
-     - 100.9
-     - -0.83
+     - 101.0
+     - -0.87
    * - ss_m40
-     - 749
-     - +3.04
-     - +7.92
+     - 583
+     - -0.28
+     - -3.21
      - 0
      - 101.3
      - -1.20
    * - tt_m40
-     - 526
-     - -0.76
-     - -3.62
-     - 0
-     - 101.0
-     - -0.94
-   * - tt_125
-     - 652
-     - -3.37
-     - -7.72
-     - 0
-     - 100.7
-     - -0.63
-   * - ss_27
-     - 743
-     - +1.04
-     - +4.53
+     - 427
+     - -1.33
+     - -2.77
      - 0
      - 101.1
-     - -1.08
+     - -0.97
+   * - tt_125
+     - 467
+     - -1.77
+     - -3.14
+     - 0
+     - 100.8
+     - -0.70
+   * - ss_27
+     - 615
+     - -1.19
+     - -3.59
+     - 0
+     - 101.2
+     - -1.10
    * - ss_125
-     - 814
-     - -2.39
-     - -7.07
-     - 10
-     - 100.9
-     - -0.86
+     - 647
+     - -2.21
+     - -4.20
+     - 0
+     - 101.0
+     - -0.90
    * - ss_150
-     - 830
-     - -3.01
-     - -7.85
-     - 10
-     - 100.9
-     - -0.79
+     - 650
+     - -2.38
+     - -4.33
+     - 0
+     - 101.0
+     - -0.84
    * - Limit
      - at most 800
      - within 5
@@ -937,9 +937,9 @@ The tail current spreads 1.33 times over the seven corners, from 17.76 uA at ss_
      - at least -10, at most 5
 
 
-At the 0.85 V swing the receiver meets every binding rx250 row at all seven corners. At the 0.65 V swing it misses rx_duty_offset_RXBUF_EN_s065 at five corners, and at ss_125 and ss_150 the rise of Y with 65 fF takes 814 ps and 830 ps. That breaks rx_delay_RXBUF_EN_s065 and, because Y then rises after the middle of the input's high phase, rx_logic_RXBUF_EN_s065.
+The receiver meets every binding rx250 row at both swings and all seven corners. The 0.65 V swing comes closest to the limits at ss_150, with an offset duty-cycle error of -4.33 points with VREF moved by +45 mV and a delay of 650 ps with 65 fF.
 
-.. list-table:: Disabled states, IN clocked at the 0.85 V swing unless held, extracted netlists, ``signoff run signoff/nuswing_pvt.toml``
+.. list-table:: Disabled states, IN clocked at the 0.85 V swing unless held, extracted netlists, ``signoff run signoff/nuswing_pvt.toml`` and, for the first three columns, ``signoff sim signoff/nuswing_pvt.toml biasgen_dc``
    :header-rows: 1
    :widths: 10 15 17 15 15 14 14
 
@@ -951,54 +951,54 @@ At the 0.85 V swing the receiver meets every binding rx250 row at all seven corn
      - IN held at 0.85 V (nA)
      - IN held at 0 V (nA)
    * - tt_27
-     - 0.896
-     - 14.4
-     - 0.0
-     - 3.529
-     - 0.582
-     - 0.528
+     - 0.943
+     - 21129
+     - 35.8
+     - 3.088
+     - 0.620
+     - 0.567
    * - ss_m40
-     - 0.026
-     - 60.2
-     - 0.0
-     - 0.024
-     - 0.013
-     - 0.014
+     - 0.272
+     - 15180
+     - 34.2
+     - 1.839
+     - 0.066
+     - 0.068
    * - tt_m40
-     - 0.187
-     - 122.6
-     - 0.0
-     - 0.238
-     - 0.096
-     - 0.097
+     - 0.194
+     - 20876
+     - 35.6
+     - 0.224
+     - 0.099
+     - 0.101
    * - tt_125
-     - 36.148
-     - 11157.0
-     - 62.1
-     - 41.456
-     - 28.518
-     - 24.687
+     - 37.6
+     - 21087
+     - 36.0
+     - 41.877
+     - 29.942
+     - 26.099
    * - ss_27
-     - 0.204
-     - 0.1
-     - 0.0
-     - 0.447
-     - 0.052
-     - 0.048
+     - 0.196
+     - 15689
+     - 34.4
+     - 0.379
+     - 0.044
+     - 0.040
    * - ss_125
-     - 6.896
-     - 1968.3
-     - 0.0
-     - 14.218
-     - 4.610
-     - 3.940
+     - 7.054
+     - 15899.8
+     - 34.6
+     - 13.396
+     - 4.762
+     - 4.088
    * - ss_150
-     - 19.093
-     - 6683.0
-     - 51.2
-     - 25.537
-     - 12.740
-     - 11.008
+     - 19.5
+     - 15968
+     - 34.7
+     - 24.852
+     - 13.161
+     - 11.418
    * - Limit
      - at most 1000
      - at most 1000 (stretch)
@@ -1008,7 +1008,7 @@ At the 0.85 V swing the receiver meets every binding rx250 row at all seven corn
      - at most 1000
 
 
-The disabled domain meets biasgen_off at every corner, at most 36.1 nA at tt_125. The forbidden order meets its stretch row at the four colder corners and misses it at the three hot ones, where the starved receiver's leakage drives NOUT and its Y toggles.
+RXBUF_EN alone meets rx_off_clocked, rx_off_high and rx_off_low at every corner, at most 41.9 nA at tt_125 with IN clocked. At ss_m40 the operating point that starts the rx_off transient converged only through ngspice's transient fallback, and signoff notes that a node may then be unsettled. The disabled domain meets biasgen_off at every corner, at most 37.6 nA at tt_125. The forbidden order draws 15180 nA to 21129 nA, with Y above half of VDD for 34.2 % to 36.0 % of the time. On the schematics the study reads biasgen_off from 0.02 nA at ss_m40 to 37.2 nA at tt_125, and biasgen_off_starved from 14670 nA at ss_m40 to 20600 nA at tt_27. The forbidden order misses its stretch row wherever it was measured, because MN15 keeps the starved receiver switching.
 
 .. list-table:: VREF range at 250 MHz with 10 fF and 65 fF on Y, extracted netlists, ``signoff run signoff/nuswing_pvt.toml``
    :header-rows: 1
@@ -1020,40 +1020,40 @@ The disabled domain meets biasgen_off at every corner, at most 36.1 nA at tt_125
      - VREF, 0.65 V swing (mV)
      - Width (mV)
    * - tt_27
-     - 410 to 710
-     - 300
-     - 420 to 550
-     - 130
+     - 390 to 800
+     - 410
+     - 380 to 610
+     - 230
    * - ss_m40
-     - 500 to 700
-     - 200
-     - 500 to 550
-     - 50
+     - 470 to 800
+     - 330
+     - 470 to 580
+     - 110
    * - tt_m40
-     - 440 to 730
-     - 290
-     - 450 to 570
-     - 120
-   * - tt_125
-     - 370 to 690
-     - 320
-     - 370 to 530
-     - 160
-   * - ss_27
-     - 470 to 660
+     - 420 to 800
+     - 380
+     - 420 to 610
      - 190
-     - 470 to 530
-     - 60
+   * - tt_125
+     - 340 to 800
+     - 460
+     - 330 to 610
+     - 280
+   * - ss_27
+     - 440 to 800
+     - 360
+     - 440 to 580
+     - 140
    * - ss_125
-     - 430 to 590
-     - 160
-     - none
-     - 0
+     - 380 to 800
+     - 420
+     - 380 to 570
+     - 190
    * - ss_150
-     - 410 to 580
-     - 170
-     - none
-     - 0
+     - 370 to 800
+     - 430
+     - 370 to 570
+     - 200
    * - Limit
      -
      - at least 150 (stretch)
@@ -1061,7 +1061,7 @@ The disabled domain meets biasgen_off at every corner, at most 36.1 nA at tt_125
      - at least 100 (stretch)
 
 
-The VREF range of a swing is the part that every corner shares. At the CI corners that is 0.50 V to 0.70 V on the 0.85 V swing and 0.50 V to 0.55 V on the 0.65 V swing. Over the seven corners it is 0.50 V to 0.58 V on the 0.85 V swing, and the 0.65 V swing has none, because at ss_125 and ss_150 the receiver makes logic errors with 65 fF at the nominal VREF.
+The VREF range of a swing is the part that every corner shares. At the CI corners that is 0.47 V to 0.80 V on the 0.85 V swing and 0.47 V to 0.58 V on the 0.65 V swing. Over the seven corners it is 0.47 V to 0.80 V on the 0.85 V swing and 0.47 V to 0.57 V on the 0.65 V swing. The bench steps VREF no higher than 0.80 V on the 0.85 V swing, so the range of that swing may reach further. Both windows meet their stretch rows at every corner, the narrowest being 330 mV and 110 mV at ss_m40.
 
 Enabling a receiver
 -------------------
@@ -1085,57 +1085,57 @@ In the enable runs the second receiver's EN rises in 50 ps. The study counts the
      - 0
      - 0
      - 3.1
-     - 31.3
-     - -2.86
-     - -2.47
+     - 37.3
+     - -1.16
+     - -1.08
    * - ss_m40
-     - 555
+     - 556
      - 0
-     - 3
+     - 2
      - 4.1
-     - 24.7
-     - -1.04
-     - -0.58
+     - 35.7
+     - -1.56
+     - -1.27
    * - tt_m40
      - 504
      - 0
      - 0
      - 3.6
-     - 32.1
-     - -2.54
-     - -2.03
+     - 37.8
+     - -1.21
+     - -1.11
    * - tt_125
      - 398
      - 0
      - 0
      - 2.6
-     - 28.6
-     - -2.69
-     - -2.42
+     - 34.9
+     - -1.03
+     - -0.97
    * - ss_27
      - 514
      - 0
      - 1
      - 3.7
-     - 29.4
-     - -2.24
-     - -1.13
+     - 36.9
+     - -1.64
+     - -1.29
    * - ss_125
      - 448
      - 0
      - 1
-     - 3.1
-     - 31.3
-     - -3.65
-     - -2.72
+     - 3.2
+     - 36.8
+     - -1.65
+     - -1.42
    * - ss_150
      - 431
      - 0
      - 1
      - 3.0
-     - 31.2
-     - -3.71
-     - -2.89
+     - 36.3
+     - -1.62
+     - -1.42
    * - Limit
      -
      - at least 0, at most 4 cycles
@@ -1163,57 +1163,57 @@ In the enable runs the second receiver's EN rises in 50 ps. The study counts the
      - 0
      - 0
      - 3.1
-     - 29.0
-     - -3.05
-     - -2.56
+     - 30.7
+     - -1.85
+     - -1.74
    * - ss_m40
-     - 565
+     - 566
      - 0
      - 4
-     - 4.1
-     - 25.3
-     - +1.30
-     - +1.29
+     - 4.2
+     - 25.5
+     - -1.30
+     - -1.07
    * - tt_m40
-     - 508
+     - 509
      - 0
      - 0
-     - 3.5
-     - 30.4
-     - -2.34
-     - -1.71
+     - 3.6
+     - 31.5
+     - -1.89
+     - -1.68
    * - tt_125
      - 402
      - 0
      - 0
      - 2.5
-     - 25.4
-     - -3.77
-     - -3.42
+     - 27.8
+     - -1.79
+     - -1.75
    * - ss_27
      - 519
      - 0
      - 1
      - 3.7
-     - 29.1
-     - -1.43
-     - -0.17
+     - 29.2
+     - -2.11
+     - -1.62
    * - ss_125
      - 452
      - 0
      - 1
      - 3.1
-     - 29.4
-     - -3.67
-     - -2.76
+     - 29.7
+     - -2.48
+     - -2.28
    * - ss_150
      - 435
      - 0
      - 1
      - 2.9
-     - 29.0
-     - -3.99
-     - -3.19
+     - 29.4
+     - -2.50
+     - -2.35
    * - Limit
      -
      -
@@ -1224,7 +1224,7 @@ In the enable runs the second receiver's EN rises in 50 ps. The study counts the
      -
 
 
-The new receiver is correct from its first cycle at every corner and both swings. NGATE settles within 3 cycles at ss_m40 on the 0.85 V swing and within 4 cycles on the 0.65 V swing, where VBIAS is highest and MN34 has the least gate drive. The enable moves the running receiver's duty-cycle error by at most 1.27 points, at ss_27 on the 0.65 V swing.
+The new receiver is correct from its first cycle at every corner and both swings. NGATE settles within 2 cycles at ss_m40 on the 0.85 V swing and within 4 cycles on the 0.65 V swing, where VBIAS is highest and MN34 has the least gate drive. The enable moves the running receiver's duty-cycle error by at most 0.50 points, at ss_27 on the 0.65 V swing.
 
 These runs use two receivers, not the eight of the rx_enable bench, which is not written yet. The rx_enable rows apply to the 0.85 V swing only, and the 0.65 V figures are for information. The study judges neither row, but every 0.85 V figure lies inside the limits that the specification sets for them.
 
@@ -1243,30 +1243,30 @@ The first plan gated MN34 from EN and MN35 from ENB, so that both conducted for 
      - EN and ENB, 2 ns edge
      - NOR pair, 2 ns edge
    * - Charge through MN34 and MN35 together (fC)
-     - 0.961
+     - 0.700
      - 2.33e-08
-     - 1.38
-     - 2.66e-08
+     - 0.918
+     - 2.61e-08
    * - Charge drawn from VBIAS (fC)
-     - 5.41
-     - 4.07
-     - 5.46
-     - 3.67
+     - 5.17
+     - 4.10
+     - 5.01
+     - 3.70
    * - VBIAS dip (mV)
-     - 37.9
-     - 24.7
-     - 32.6
+     - 35.1
+     - 24.5
+     - 28.7
      - 21.3
    * - Running receiver, worst duty-cycle error (points)
-     - -1.38
-     - -1.02
-     - -1.16
-     - -0.94
+     - -1.64
+     - -1.51
+     - -1.53
+     - -1.45
    * - Cycles until correct
      - 0
      - 0
-     - 1
-     - 1
+     - 0
+     - 0
 
 
 With EN and ENB on the switches, VBIAS is shorted to VSS through both during the EN edge, and the charge through them grows with the edge time. The NOR pair removes that path and lowers the VBIAS dip at both edges.
@@ -1284,17 +1284,17 @@ Eight receivers share one BIASGEN at ss_m40 on the 0.85 V swing, and one of them
      - Other six disabled
      - Other six running
    * - VBIAS dip (mV)
-     - 23.5
-     - 22.2
+     - 23.4
+     - 22.0
    * - VBIAS ripple (mV)
      - 0.08
-     - 0.53
+     - 0.58
    * - Charge drawn from VBIAS (fC)
-     - 4.07
-     - 4.06
+     - 4.10
+     - 4.09
    * - Running receiver, worst duty-cycle error (points)
-     - -0.99
-     - -0.92
+     - -1.49
+     - -1.45
    * - Cycles until correct
      - 0
      - 0
@@ -1308,7 +1308,7 @@ Running receivers hold their MN4 gates on VBIAS through MN34, so six of them add
 Rows the receiver misses
 ------------------------
 
-The present design misses the rows below on the extracted netlists. Each stands in ``signoff/pending`` with its figure.
+On the extracted netlists the present design meets every binding row that its benches measure. It misses only the stretch rows below, which gate nothing. Each of them is also listed in ``signoff/pending``.
 
 .. list-table:: Missed rows, extracted netlists
    :header-rows: 1
@@ -1317,28 +1317,20 @@ The present design misses the rows below on the extracted netlists. Each stands 
    * - Row
      - Run
      - Worst figure
-   * - rx_duty_offset_RXBUF_EN_s065
-     - ``signoff run signoff/nuswing.toml`` and ``make pvt``
-     - +7.92 points at ss_m40 with VREF moved by -45 mV, -7.85 points at ss_150 with +45 mV, and outside 5 points at tt_27, tt_125 and ss_125
-   * - rx_delay_RXBUF_EN_s065
-     - ``make pvt``
-     - 830 ps at ss_150 and 814 ps at ss_125, 65 fF
-   * - rx_logic_RXBUF_EN_s065
-     - ``make pvt``
-     - 10 errors at ss_125 and ss_150, 65 fF
    * - rx_power_RXBUF_EN_s085 and s065 (stretch)
      - both
-     - 39.5 uW at tt_125
+     - 55.8 uW at tt_m40 on the 0.85 V swing and 49.3 uW at tt_125 on the 0.65 V swing, above 30 uW at every corner
    * - rx_headroom_RXBUF_EN_s065 (stretch)
      - both
-     - 51.4 mV at ss_m40
-   * - rx_vref_window_s065 (stretch)
-     - both
-     - 50 mV at ss_m40, none at ss_125 and ss_150
+     - 48.5 mV at ss_m40, and under 100 mV also at ss_27 and tt_m40
    * - biasgen_off_starved (stretch)
-     - ``make pvt``
-     - 11157 nA at tt_125
+     - both
+     - 21129 nA at tt_27, and above 15000 nA at every corner
 
-Every miss of a binding row is at the 0.65 V swing, where IN rises only 130 mV above VREF. Two effects set it. At ss_m40, with VREF moved to 0.475 V, MN0 must carry the tail just under its threshold, NTAIL falls below 50 mV, MN4 runs deep in triode and the mirror charges NOUT late. At 125 C and 150 C, with VREF moved to 0.565 V, 85 mV of input steers only part of the tail, so MN5 pulls NOUT down slowly. Extraction adds the drain junctions and wiring on NOUT, ND and NTAIL and moves the two cases out by 0.9 and 3.4 points at the CI corners against the schematic, which meets the row there with margins of 0.59 and 0.46 points.
+The power is what the tail and MN15 cost. At the tt corners the tail of 23 uA alone draws 28 uW, and MN15 carries the mirror's output current for the whole high phase of IN. MN15 is what holds the 0.65 V offset cases at 125 C and above, as `Sizing`_ explains.
 
-The sharpening inverter trades one case against the other, so its trip point cannot fix both. A larger tail speeds the hot case but not the cold one. Runs of scratch copies on the schematic and on edited extracted netlists, none of them committed, tried tails 14 %, 25 % and 50 % larger, mirror ratios other than 1.17, a feed-forward capacitor from IN to ND, a cascode on MN5 and pairs of other lengths and widths. None met the row at every corner within the area of 105.2 um2, and the larger tails cost up to 17 uW more. Meeting the row would take a comparator that keeps NOUT from falling onto NTAIL, or a pair too large for the present cell.
+V(NTAIL) falls short at the cold corners because, with VREF at 0.52 V on the 0.65 V swing, MN0 carries the tail close to its threshold and leaves little room for NTAIL.
+
+The forbidden order misses because MN15 does not need VBIAS. Its source is on ENB, which the receiver's own enable holds at VSS, so under a disabled BIASGEN it still pulls NOUT and NTAIL down in each high phase of IN, and the starved receiver switches on the mirror's current. You avoid this state by keeping the order that `Enable and enable order`_ gives.
+
+The biasgen_dc figures of six corners come from runs of that bench alone, as `All seven corners`_ explains. The rx_enable rows have no bench yet, as `Enabling a receiver`_ says.

@@ -23,7 +23,7 @@ Every cell is drawn by Python code from a table of the kit's layout rules, check
 
 Every cell also has VDD and VSS. The receivers work at two input swings, 0 to 0.85 V with VREF at 0.55 V and 0 to 0.65 V with VREF at 0.52 V.
 
-The receiver needs VREF well above mid-swing, because its NMOS pair needs gate drive. The rx_vref bench measures the VREF range of each swing. With 10 fF or 65 fF on Y, RXBUF_EN stays free of logic errors with its duty-cycle error within 5 points for VREF from 0.50 V to 0.70 V on the 0.85 V swing and from 0.50 V to 0.55 V on the 0.65 V swing, at both CI corners on the extracted netlists (`signoff run signoff/nuswing.toml`). At all seven corners (`make pvt`) the range of the 0.85 V swing narrows to 0.50 V to 0.58 V, and the 0.65 V swing has none, because at ss_125 and ss_150 the receiver already fails at its nominal VREF.
+The receiver needs VREF well above mid-swing, because its NMOS pair needs gate drive. The rx_vref bench measures the VREF range of each swing. With 10 fF or 65 fF on Y, RXBUF_EN stays free of logic errors with its duty-cycle error within 5 points for VREF from 0.47 V to 0.80 V on the 0.85 V swing, where 0.80 V is the top of the sweep, and from 0.47 V to 0.58 V on the 0.65 V swing, at both CI corners on the extracted netlists (`signoff run signoff/nuswing.toml`). At all seven corners (`make pvt`) the range of the 0.65 V swing narrows to 0.47 V to 0.57 V, and that of the 0.85 V swing stays 0.47 V to 0.80 V.
 
 All cells share the row site NuswingSite, 0.48 um by 3.78 um. The rails are on Metal1, signal pins are on Metal1 over the routing tracks, and the bias pins VBIAS and VREF run on Metal3 at y = 1.47 um and y = 2.31 um. Logic cells have no taps, so you place TAPCELL at both ends of every row and every 36 um between.
 
