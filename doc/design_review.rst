@@ -255,7 +255,7 @@ The receiver and BIASGEN were redrawn for real loads, lower power and an enable 
    * - Helper mismatch
      - MN15 conducts at the trip point, so its threshold mismatch adds to the offset. In edited copies of the extracted netlist, which are not committed, 30 samples at tt_27 gave a standard deviation of 5.3 mV without MN15 and 13.3 mV with it.
      - MP1 at 0.72 um centres the mean offset, so that mean and spread together stay under the limit.
-     - rx_mismatch_RXBUF_EN_s085: 38.99 mV against 45 mV in ``signoff run signoff/nuswing_pvt.toml``, with the two three-sigma values at -40.77 mV and +38.99 mV. With MP1 at 0.77 um the same run read -45.2 mV.
+     - rx_mismatch_RXBUF_EN_s085: 38.99 mV against 45 mV in ``signoff run signoff/nuswing_pvt.toml``, with the two three-sigma values at -40.77 mV and +38.99 mV. With MP1 at 0.77 um, an earlier run of the same configuration read -45.2 mV.
    * - Held supplies of rx_off
      - With the helper, the separate operating point of rx_off failed every stepping method at ss_m40 and fell back to a transient operating point, which read -16.6 nA with IN held at 0 V.
      - rx_off reads the held supplies at the end of its transient, from the same run as the clocked one.

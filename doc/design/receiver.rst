@@ -485,9 +485,9 @@ The two enables give four states.
      - The domain draws leakage only. With IN clocked, biasgen_off reads 0.194 nA at tt_m40 and 37.6 nA at tt_125.
    * - low
      - high
-     - The forbidden order. VBIAS is at VSS, so the receiver's tail is off while its enable is on. MN15 does not need VBIAS, so in each high phase of IN it still pulls NOUT, and through MN5 also NTAIL, towards VSS. The receiver keeps switching, and the mirror's current returns to VSS through MN15 instead of the tail. Two microseconds into this state the supply current is 21129 nA at tt_27 and 15900 nA at ss_125, and Y is above half of VDD for 35.8 % and 34.6 % of the time, against 37.5 % for IN.
+     - The forbidden order. VBIAS is at VSS, so the receiver's tail is off while its enable is on. MN15 does not need VBIAS, so in each high phase of IN it still pulls NOUT, and through MN5 also NTAIL, towards VSS. The receiver keeps switching, and the mirror's current returns to VSS through MN15 instead of the tail. Two microseconds into this state the supply current is 15180 nA at ss_m40 to 21129 nA at tt_27, and Y is above half of VDD for 34.2 % to 36.0 % of the time, against 37.5 % for IN.
 
-If you raise the receiver's EN first, it sits in the forbidden state until BIASGEN's EN rises. The biasgen_start bench runs exactly this order. The receiver's EN is high throughout, BIASGEN's EN rises at 10 ns, and 1 us later the tail reads 18.2 to 23.3 uA over the seven corners, within 1.2 % of the DC tail. If you lower BIASGEN's EN first, the running receiver falls into the forbidden state at once and its Y is not defined. The receiver's own enable is break-before-make in either direction, so neither order shorts VBIAS to VSS. The figures of the four states come from ``signoff run signoff/nuswing_pvt.toml`` and are listed in `All seven corners`_, except those of the two disabled states at tt_27, which come from ``signoff run signoff/nuswing.toml``.
+If you raise the receiver's EN first, it sits in the forbidden state until BIASGEN's EN rises. The biasgen_start bench runs exactly this order. The receiver's EN is high throughout, BIASGEN's EN rises at 10 ns, and 1 us later the tail reads 18.2 to 23.3 uA over the seven corners, within 1.2 % of the DC tail. If you lower BIASGEN's EN first, the running receiver falls into the forbidden state at once and its Y is not defined. The receiver's own enable is break-before-make in either direction, so neither order shorts VBIAS to VSS. The figures of the four states come from ``signoff run signoff/nuswing_pvt.toml`` and are listed in `All seven corners`_, except the biasgen_dc figures of six corners, which come from runs of that bench alone, as that section explains.
 
 Sizing
 ------
@@ -1008,7 +1008,7 @@ The receiver meets every binding rx250 row at both swings and all seven corners.
      - at most 1000
 
 
-RXBUF_EN alone meets rx_off_clocked, rx_off_high and rx_off_low at every corner, at most 41.9 nA at tt_125 with IN clocked. At ss_m40 the operating point that starts the rx_off transient converged only through ngspice's transient fallback, and signoff notes that a node may then be unsettled. The disabled domain meets biasgen_off at every corner, at most 37.6 nA at tt_125. The forbidden order draws 15180 nA to 21129 nA, with Y above half of VDD for 34.2 % to 36.0 % of the time. On the schematics the study reads biasgen_off from 0.02 nA at ss_m40 to 37.2 nA at tt_125, and biasgen_off_starved from 14670 nA at ss_m40 to 20600 nA at tt_27. The forbidden order misses its stretch row wherever it was measured, because MN15 keeps the starved receiver switching.
+RXBUF_EN alone meets rx_off_clocked, rx_off_high and rx_off_low at every corner, at most 41.9 nA at tt_125 with IN clocked. At ss_m40 the operating point that starts the rx_off transient converged only through ngspice's transient fallback, and signoff notes that a node may then be unsettled. The disabled domain meets biasgen_off at every corner, at most 37.6 nA at tt_125. The forbidden order draws 15180 nA to 21129 nA, with Y above half of VDD for 34.2 % to 36.0 % of the time. On the schematics the study reads biasgen_off from 0.02 nA at ss_m40 to 37.2 nA at tt_125, and biasgen_off_starved from 14670 nA at ss_m40 to 20600 nA at tt_27. The forbidden order misses its stretch row at every corner, because MN15 keeps the starved receiver switching.
 
 .. list-table:: VREF range at 250 MHz with 10 fF and 65 fF on Y, extracted netlists, ``signoff run signoff/nuswing_pvt.toml``
    :header-rows: 1
