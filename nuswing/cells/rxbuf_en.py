@@ -105,15 +105,29 @@ class Receiver:
     def via2(self, x, y):
         self.cut("Via2", x, y)
 
-    def column(self, x, n_width, p_width, pin=None):
-        """Contact an nmos and a pmos strip at x and join them across the channel, as a pin where named."""
+    def column(self, x, n_width, p_width):
+        """Contact an nmos and a pmos strip at x and join them across the channel."""
         bottom, _ = self.contacts("nmos", x, n_width)
         _, top = self.contacts("pmos", x, p_width)
-        rect = (x - HALF, bottom - 50, x + HALF, top + 50)
-        if pin:
-            self.d.pin(pin, "Metal1", rect, direction=DIRECTIONS[pin])
-            return rect
-        return self.d.rect("Metal1", *rect)
+        return self.d.rect("Metal1", x - HALF, bottom - 50, x + HALF, top + 50)
+
+    def stage(self, nmos, pmos, before, before_drain):
+        """Draw an inverter right of the pmos device before, its gate contact joined to the drain before_drain.
+
+        The nmos and pmos devices share their first drain strip, which is returned with both devices.
+        """
+        reach = self.rules.nm("Cnt.a") // 2 + self.rules.nm("Cnt.d")
+        head = before.gates[-1] + before.l + self.rules.nm("Gat.b") + reach
+        drain = before.strips[-1] + self.rules.nm("Act.b") + 2 * self.offset + self.pitch(pmos)
+        n, p = self.device(nmos, drain - self.pitch(nmos)), self.device(pmos, drain - self.pitch(pmos))
+        self.head(head, n, p)
+        n_pad0 = self.pad_y["nmos"] - VIA_REACH
+        self.d.rect("Metal1", before_drain - HALF, n_pad0, head + HALF, n_pad0 + 2 * VIA_REACH)
+        for x in n.strips[0::2]:
+            self.strip("nmos", x, DEVICES[nmos][1] // DEVICES[nmos][3], low=template.VSS_Y)
+        for x in p.strips[0::2]:
+            self.strip("pmos", x, DEVICES[pmos][1] // DEVICES[pmos][3], high=template.VDD_Y)
+        return drain, n, p
 
     def head(self, x, nmos, pmos):
         """Contact the gate rows of an nmos and a pmos device at x and link the two contacts."""
@@ -306,8 +320,6 @@ def draw(rules):
     geometry.track(d, y["n_low"], mn4.strips[1], p[-1])
 
     # Draw the sharpening inverter, its gate contact over its source
-    reach = rules.nm("Cnt.a") // 2 + rules.nm("Cnt.d")
-    gate_space = rules.nm("Gat.b")
     o1 = helper_source + separate + r.pitch("MN8")
     h1 = o1 - r.pitch("MN8")
     mn8, mp8 = r.device("MN8", o1 - r.pitch("MN8")), r.device("MP8", o1 - r.pitch("MP8"))
@@ -323,25 +335,9 @@ def draw(rules):
     geometry.track(d, y["n_gate"], q1, h1)
 
     # Draw the second inverter and the driver, each gate contact joined to the drains before it
-    h2 = mp8.gates[-1] + mp8.l + gate_space + reach
-    o2 = mp8.strips[-1] + separate + r.pitch("MP14")
-    mn14, mp14 = r.device("MN14", o2 - r.pitch("MN14")), r.device("MP14", o2 - r.pitch("MP14"))
-    r.head(h2, mn14, mp14)
-    d.rect("Metal1", o1 - HALF, n_pad0, h2 + HALF, n_pad0 + 2 * VIA_REACH)
-    r.strip("nmos", mn14.strips[0], width("MN14"), low=template.VSS_Y)
-    for x in (mp14.strips[0], mp14.strips[2]):
-        r.strip("pmos", x, width("MP14"), high=template.VDD_Y)
+    o2, mn14, mp14 = r.stage("MN14", "MP14", mp8, o1)
     r.column(o2, width("MN14"), width("MP14"))
-
-    h3 = mp14.gates[-1] + mp14.l + gate_space + reach
-    m = mp14.strips[-1] + separate + r.pitch("MP13")
-    mn13, mp13 = r.device("MN13", m - r.pitch("MN13")), r.device("MP13", m - r.pitch("MP13"))
-    r.head(h3, mn13, mp13)
-    d.rect("Metal1", o2 - HALF, n_pad0, h3 + HALF, n_pad0 + 2 * VIA_REACH)
-    for x in (mn13.strips[0], mn13.strips[2]):
-        r.strip("nmos", x, width("MN13"), low=template.VSS_Y)
-    for x in (mp13.strips[0], mp13.strips[2]):
-        r.strip("pmos", x, width("MP13"), high=template.VDD_Y)
+    m, mn13, mp13 = r.stage("MN13", "MP13", mp14, o2)
 
     # Join Y's two pmos drains under the driver's sources and put the pin on the join
     # The join carries the pin because it crosses vertical tracks, and the driver's drain column lies between two.
