@@ -14,9 +14,9 @@ from pathlib import Path
 import numpy as np
 
 from . import template
+from .spice import NUMBER, MeasurementError, crossings, integral, model_lines, read_table, run_ngspice, _trace
 
 ROOT = Path(__file__).resolve().parents[1]
-KIT = "ihp-sg13g2"
 CELLS = ROOT / "cells"
 BUILD = ROOT / "build" / "study"
 LIMITS = ROOT / "signoff" / "nuswing.limits.toml"
@@ -64,37 +64,7 @@ class Corner:
     temp: float
 
 
-class MeasurementError(ValueError):
-    pass
-
-
 # waveform measurements
-
-def _trace(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise MeasurementError("a trace needs equal-length time and value arrays of at least two points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasurementError("the trace holds a value that is not finite")
-    if np.any(np.diff(t) < 0):
-        raise MeasurementError("time runs backwards in the trace")
-    return t, v
-
-
-def crossings(t, v, level, direction):
-    t, v = _trace(t, v)
-    if direction not in (+1, -1):
-        raise MeasurementError(f"direction {direction} is neither +1 nor -1")
-    above = v >= level
-    if direction > 0:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = t[index], t[index + 1]
-    v0, v1 = v[index], v[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
 
 def _first_between(times, start, stop, what):
     inside = times[(times >= start) & (times < stop)]
@@ -184,16 +154,6 @@ def largest_magnitude(values):
     return float(values[np.argmax(np.abs(values))])
 
 
-def integral(t, v, start, stop):
-    t, v = _trace(t, v)
-    if not t[0] <= start < stop <= t[-1]:
-        raise MeasurementError("the window lies outside the trace")
-    inside = (t > start) & (t < stop)
-    tw = np.concatenate(([start], t[inside], [stop]))
-    vw = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
-    return float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)))
-
-
 def average(t, v, start, stop):
     return integral(t, v, start, stop) / (stop - start)
 
@@ -216,39 +176,6 @@ def settle_cycles(t, v, bounds, tolerance):
 
 
 # ngspice output
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-def read_table(path, names):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise MeasurementError(f"{path} is empty")
-    header = [name.lower() for name in lines[0].split()]
-    columns = {}
-    for name in names:
-        if name.lower() not in header:
-            raise MeasurementError(f"{path} has no column {name}")
-        columns[name] = header.index(name.lower())
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise MeasurementError(f"{path} line {number} has {len(fields)} fields, the header has {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise MeasurementError(f"{path} line {number}: {error}") from None
-    if len(rows) < 2:
-        raise MeasurementError(f"{path} holds fewer than two rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path} holds a value that is not finite")
-    return {name: data[:, index] for name, index in columns.items()}
-
 
 # schematic netlists
 
@@ -413,22 +340,6 @@ def duty_limit():
 
 # decks
 
-def pdk_root():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-
-
-def model_lines(corner):
-    models = pdk_root() / KIT / "libs.tech" / "ngspice" / "models"
-    return f".lib {models}/cornerMOSlv.lib mos_{corner.process}"
-
-
-def spiceinit():
-    osdi = sorted((pdk_root() / KIT / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
-    if not osdi:
-        raise MeasurementError(f"no OSDI models under {pdk_root()}")
-    return "\n".join(["set num_threads=1"] + [f"osdi {path}" for path in osdi]) + "\n"
-
-
 def pulse(swing, delay=FIRST_EDGE):
     # Shorten the flat top so that the input is above VREF for 37.5 % of the period.
     width = DUTY * PERIOD - 2 * EDGE * (1 - swing.vref / swing.high)
@@ -507,28 +418,6 @@ class Job:
         return name
 
 
-def run_ngspice(folder, deck, netlists):
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in ("wave.txt", "sweep.txt", "ngspice.log"):
-        (folder / stale).unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "cells.spice").write_text(netlists)
-    (folder / "deck.cir").write_text(deck)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment,
-                                capture_output=True, text=True)
-    except FileNotFoundError:
-        raise MeasurementError("ngspice is not installed") from None
-    text = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(text)
-    trouble = [line for line in text.splitlines()
-               if re.search(r"\berror\b|\bfatal\b|too small|not found|singular", line, re.IGNORECASE)]
-    if result.returncode != 0 or trouble:
-        raise MeasurementError(f"ngspice failed in {folder}: {'; '.join(trouble[:3]) or result.returncode}")
-    return text
-
-
 def settled_bounds(t, vin, vref, count):
     return cycle_bounds(t, vin, vref, FIRST_EDGE + (SKIP_CYCLES - 0.5) * PERIOD, count)
 
@@ -586,7 +475,7 @@ def measure_enable(job, folder):
 def run_job(job, netlists, build=BUILD):
     folder = build / job.name
     started = time.monotonic()
-    run_ngspice(folder, enable_deck(job.corner, job.swing, job.variant, job.ramp, job.others), netlists)
+    run_ngspice(folder, enable_deck(job.corner, job.swing, job.variant, job.ramp, job.others), {"cells.spice": netlists})
     figures = {f"{job.corner.name}.{name}": value for name, value in measure_enable(job, folder).items()}
     return figures, time.monotonic() - started
 
