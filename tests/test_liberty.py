@@ -1,0 +1,162 @@
+# Tests of the Liberty and Verilog writers
+
+import dataclasses
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nuswing import characterise, liberty, verilog
+from nuswing.liberty import LibertyError
+from nuswing.study import Corner
+from nuswing.verilog import VerilogError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "liberty"
+TT = Corner("tt_27", "tt", 1.20, 27)
+GRID = characterise.Grid((0.03, 0.06), (0.01, 0.065))
+
+
+def receiver_figures(scale=1.0):
+    cell = dataclasses.replace(characterise.CELLS["RXBUF_EN"], grid=GRID)
+    arc = {"delay": np.array([[300e-12, 400e-12], [310e-12, 410e-12]]) * scale,
+           "slew": np.array([[20e-12, 140e-12], [21e-12, 141e-12]]),
+           "energy": np.array([[30e-15, 31e-15], [32e-15, 33e-15]])}
+    arcs = {(pin, "Y", edge): arc for pin in ("IN", "EN") for edge in ("rise", "fall")}
+    static = {"leakage": {"!IN&!EN": 7e-10, "!IN&EN": 2.7e-5, "IN&!EN": 7.6e-10, "IN&EN": 7.3e-5},
+              "capacitance": {"IN": {"rise": 24.8e-15, "fall": 24.9e-15}, "EN": {"rise": 10.8e-15, "fall": 10.7e-15},
+                              "VREF": {"rise": 16e-15, "fall": 16e-15}, "VBIAS": {"rise": 19e-15, "fall": 19e-15}},
+              "energy": {"IN": {"!EN": {"rise": -4e-15, "fall": 5e-15}}}}
+    return liberty.CellFigures(cell, 105.2352, static, arcs)
+
+
+def write(figures, library="nuswing_rx085"):
+    return liberty.library(characterise.LIBRARIES[library], TT, [figures], "python -m nuswing.characterise")
+
+
+# writer
+
+def test_same_figures_give_the_same_text():
+    assert write(receiver_figures()) == write(receiver_figures())
+
+
+def test_written_library_reads_back():
+    text = write(receiver_figures())
+    top = liberty.parse(text)
+    assert top.args == ["nuswing_rx085_tt_27"]
+    assert top.attributes["input_threshold_pct_rise"] == "64.7"
+    cell = top.one("cell", "RXBUF_EN")
+    y = cell.one("pin", "Y")
+    assert y.attributes["function"] == "(IN&EN)"
+    timing = [group for group in y.find("timing") if group.attributes["related_pin"] == "IN"][0]
+    slews, loads, rows = liberty.lookup(timing.one("cell_rise"))
+    # Tables are in ns and pF
+    assert (slews, loads) == ([0.03, 0.06], [0.01, 0.065])
+    assert rows == [[0.3, 0.4], [0.31, 0.41]]
+    assert cell.one("pin", "VREF").attributes["is_analog"] == "true"
+    assert float(cell.one("pin", "IN").attributes["capacitance"]) == pytest.approx(0.0249)
+
+
+def test_leakage_mean_and_states():
+    cell = liberty.parse(write(receiver_figures())).one("cell", "RXBUF_EN")
+    states = {group.attributes["when"]: float(group.attributes["value"]) for group in cell.find("leakage_power")}
+    assert states["IN&EN"] == pytest.approx(7.3e7)
+    mean = (7e-10 + 2.7e-5 + 7.6e-10 + 7.3e-5) / 4 * 1e12
+    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(mean, rel=1e-5)
+
+
+def test_thresholds_of_each_library():
+    for name, threshold in (("nuswing_rx085", "64.7"), ("nuswing_rx065", "80"), ("nuswing", "50")):
+        top = liberty.parse(write(receiver_figures(), name))
+        for edge in ("rise", "fall"):
+            assert top.attributes[f"input_threshold_pct_{edge}"] == threshold
+            assert top.attributes[f"output_threshold_pct_{edge}"] == "50"
+            assert top.attributes[f"slew_lower_threshold_pct_{edge}"] == "20"
+            assert top.attributes[f"slew_upper_threshold_pct_{edge}"] == "80"
+
+
+# reader
+
+@pytest.mark.parametrize("case, message", [
+    ("unclosed.lib", "ends inside"),
+    ("no_library.lib", "library group"),
+    ("short_row.lib", "rows of the wrong length"),
+    ("no_index.lib", "lacks an index"),
+])
+def test_garbled_liberty_fails(case, message):
+    with pytest.raises(LibertyError, match=message):
+        top = liberty.parse((CASES / case).read_text())
+        for timing in top.one("cell", "RXBUF_EN").one("pin", "Y").find("timing"):
+            liberty.lookup(timing.one("cell_rise"))
+
+
+# Verilog
+
+@pytest.mark.parametrize("values, target, expected", [
+    ([0.015, 0.03, 0.06, 0.12], 0.05, 2),
+    ([0.12, 0.06, 0.03, 0.015], 0.05, 1),
+    ([0.04, 0.06], 0.05, 0),
+    ([0.06, 0.04], 0.05, 0),
+])
+def test_nearest_entry_in_either_order(values, target, expected):
+    # A tie goes to the first entry
+    assert verilog.nearest(values, target) == expected
+
+
+def test_specify_takes_the_entry_nearest_50_ps_and_four_input_loads(tmp_path):
+    text = write(receiver_figures())
+    cell = liberty.parse(text).one("cell", "RXBUF_EN")
+    model = verilog.module("RXBUF_EN", cell, "lib/test.lib")
+    print(model)
+    # IN's 24.9 fF gives 99.6 fF, nearest 0.065 pF on this grid; 50 ps is nearest 0.06 ns
+    assert "(IN => Y) = (0.41, 0.41);" in model
+    assert "index_1 0.06 ns (entry 2) and index_2 0.065 pF (entry 2)" in model
+    # EN's 10.8 fF gives 43.2 fF, nearest 0.065 pF as well
+    assert "(EN => Y) = (0.41, 0.41);" in model
+    assert "assign Y = (IN & EN);" in model
+    assert model.splitlines()[1] == "// Generated by python -m nuswing.verilog from lib/test.lib; do not edit."
+
+
+def test_rise_and_fall_keep_their_order():
+    figures = receiver_figures()
+    figures.arcs[("IN", "Y", "fall")] = dict(figures.arcs[("IN", "Y", "fall")], delay=np.full((2, 2), 500e-12))
+    model = verilog.module("RXBUF_EN", liberty.parse(write(figures)).one("cell", "RXBUF_EN"), "lib/test.lib")
+    assert "(IN => Y) = (0.41, 0.5);" in model
+
+
+def test_verilog_of_a_cell_whose_pins_disagree_fails():
+    text = write(receiver_figures()).replace("pin (VBIAS)", "pin (VBIAS_N)")
+    with pytest.raises(VerilogError, match="pins"):
+        verilog.module("RXBUF_EN", liberty.parse(text).one("cell", "RXBUF_EN"), "lib/test.lib")
+
+
+def test_verilog_needs_its_liberty(tmp_path):
+    with pytest.raises(VerilogError, match="missing"):
+        verilog.write(["RXBUF_EN"], tmp_path / "out", root=tmp_path)
+
+
+def test_expressions():
+    from nuswing import logic
+    assert verilog.expression(logic.parse("!(A&B)|C^1")) == "(~(A & B) | (C ^ 1'b1))"
+
+
+# committed views
+
+LIBS = sorted((ROOT / "lib").glob("*.lib"))
+
+
+@pytest.mark.parametrize("path", LIBS, ids=[path.name for path in LIBS])
+def test_committed_liberty_says_it_is_generated(path):
+    assert re.match(r"/\* Generated by python -m nuswing\.characterise; do not edit\. \*/", path.read_text())
+
+
+def test_committed_liberty_files_are_the_expected_ones():
+    expected = {f"nuswing{kind}_{corner}.lib" for kind in ("", "_rx085", "_rx065") for corner in characterise.CI_CORNERS}
+    assert {path.name for path in LIBS} == expected
+
+
+def test_max_capacitance_lies_on_the_grid():
+    cell = characterise.CELLS["RXBUF_EN"]
+    assert cell.max_capacitance in cell.grid.loads
+    assert cell.max_capacitance > 0.065
