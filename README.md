@@ -39,20 +39,23 @@ Raise BIASGEN's EN before the enable of any receiver on its VBIAS, and lower it 
 
 You need Python 3.11 or later, make and the venv module of Python. You also need `signoff`, the sign-off tool that judges what the project builds. The project does not ship it. On this machine it is on PATH, and it finds ngspice, KLayout, Magic, Netgen and the PDK under `$PDK_ROOT/ihp-sg13g2` by itself.
 
-On a fresh machine the whole set-up is two commands. Run `make` first. It creates `.venv`, installs nuswing with its test dependencies from PyPI and builds every view. Then run the test command of the Testing section below, which builds anything that is out of date, runs the tests and signs the library off.
+On a fresh machine the whole set-up is two commands. Run `make` first. It creates `.venv`, installs nuswing with its test dependencies from PyPI, draws and extracts every cell, characterises the Liberty of the CI corners into `build/lib/` and writes the Verilog into `build/verilog/`. Characterisation takes about 9 processor-minutes, spread over every core that the process may use. Then run the test command of the Testing section below, which builds anything that is out of date, runs the tests and signs the library off.
 
 ## Build targets
 
 | Target | What it does |
 | --- | --- |
-| `make` | creates `.venv`, installs the package, draws the GDS and LEF with `python -m nuswing.build` and extracts the netlists with `signoff extract signoff/nuswing.toml` |
+| `make` | creates `.venv`, installs the package, draws the GDS and LEF with `python -m nuswing.build`, extracts the netlists with `signoff extract signoff/nuswing.toml`, characterises the CI corners with `python -m nuswing.characterise` and writes the Verilog with `python -m nuswing.verilog` |
+| `make views` | the same up to the extracted netlists |
+| `make models` | the Liberty of the CI corners in `build/lib/` and the Verilog in `build/verilog/` |
 | `make lef` | copies the freshly built `build/lef/*.lef` over the committed `lef/` |
+| `make lib` | copies the freshly characterised `build/lib/*.lib` over the committed `lib/` and writes `verilog/` from them |
 | `make study` | runs the bench decks on the schematics through `signoff sim --schematic`, and the enable study, with `python -m nuswing.study` |
 | `make study-extracted` | runs the bench decks on the netlists of `signoff extract`, `python -m nuswing.study --extracted` |
-| `make pvt` | runs `signoff run signoff/nuswing_pvt.toml`, the specification at every corner |
+| `make pvt` | characterises the other five corners into `build/pvt/lib/` and runs `signoff run signoff/nuswing_pvt.toml`, the specification at every corner |
 | `make clean` | removes `build/` |
 
-Run `make lef` after any change to a generator and commit the result, since a test compares the committed LEF with a fresh build.
+Run `make lef` after any change to a generator and commit the result, since a test compares the committed LEF with a fresh build. In the same way run `make lib` after any change that moves a netlist or the characteriser, and commit `lib/` and `verilog/`.
 
 ## Views
 
@@ -63,11 +66,41 @@ Run `make lef` after any change to a generator and commit the result, since a te
 | GDS | `build/gds/CELL.gds` | `python -m nuswing.build`, never committed |
 | LEF | `lef/CELL.lef`, `lef/nuswing_site.lef` | `python -m nuswing.build`, copied by `make lef` |
 | Extracted netlist | `build/extracted/CELL.spice` | `signoff extract signoff/nuswing.toml` |
-| Liberty | `lib/` | ngspice runs on the extracted netlists |
-| Verilog | `verilog/CELL.v` | function and delays from the typical Liberty |
+| Liberty | `lib/nuswing_CORNER.lib`, `lib/nuswing_rx085_CORNER.lib`, `lib/nuswing_rx065_CORNER.lib` | `python -m nuswing.characterise` on the extracted netlists, copied by `make lib` for tt_27 and ss_m40 |
+| Verilog | `verilog/CELL.v` | `python -m nuswing.verilog`, function and delays from the committed typical Liberty |
 | Datasheets | `doc/datasheets/CELL.rst` | Liberty and the bench results |
 
 Committed views are generated files, and each names in its header the command that wrote it. Views that are not built yet stand as rows in `signoff/pending`.
+
+## Characterisation
+
+`python -m nuswing.characterise` runs ngspice on `build/extracted/CELL.spice` with the kit's models, at the corner's temperature and supply. One ngspice process sweeps the whole grid of one timing arc, or the leakage states and pin charges of one cell, at one corner, and a pool with one worker per available core shares the processes. Each process runs on one thread. A missing crossing, a failed measurement or an ngspice error stops the run and names the cell, the arc, the corner and the grid point. The same netlists give the same files, byte for byte.
+
+After a change to a layout, a schematic or the characteriser, run `make lib` and commit `lib/` and `verilog/`. CI characterises every landing again, and signoff's rebuilt check fails while a committed table differs from the fresh one by more than 1 % or 0.5 ps.
+
+| File | Cells | Input swing and thresholds |
+| --- | --- | --- |
+| `lib/nuswing_CORNER.lib` | BIASGEN, TAPCELL | inputs from 0 V to VDD, thresholds at 50 % of VDD |
+| `lib/nuswing_rx085_CORNER.lib` | RXBUF_EN | IN from 0 to 0.85 V with VREF at 0.55 V, thresholds at 64.7 % |
+| `lib/nuswing_rx065_CORNER.lib` | RXBUF_EN | IN from 0 to 0.65 V with VREF at 0.52 V, thresholds at 80 % |
+
+A threshold applies to each input's own swing, so IN's delays run from VREF. Liberty holds one input threshold for a whole library, so EN's delays in the receiver files run from 64.7 % or 80 % of VDD and not from 50 %. At an EN slew of 1 ns, whose ramp takes 1.67 ns, that moves a delay by 0.245 ns (rx085) or 0.5 ns (rx065) against a 50 % reference, shorter for a rising EN and longer for a falling one. Output thresholds are at 50 % of VDD, and slews run from 20 % to 80 %, as in the kit's libraries. Inputs are straight ramps, and a slew of the index is 60 % of the ramp's time.
+
+The receiver files hold the IN to Y and EN to Y arcs, each at the slowest state of the other input that lets it move Y, which for Y = IN & EN is the other input high. The grid has input slews from 0.015 ns to 1 ns and loads from 2 fF to 150 fF. It holds rx250's 50 ps edge as the slew of 0.03 ns and its loads of 10 fF and 65 fF. max_capacitance is 0.1 pF, the largest load of the grid at which every rx250 row holds at both CI corners and both swings. At 0.15 pF the 0.65 V swing makes 10 logic errors at ss_m40, because Y is still below half of VDD in the middle of IN's high phase. VREF and VBIAS are analog pins with no arcs, and every receiver cell is `dont_use`, so synthesis never maps logic onto it.
+
+VBIAS comes from a BIASGEN on a VREF source of the same level, with EN high. That BIASGEN has a supply of its own at the corner's VDD, in the characteriser and in the fixture of `signoff/library.toml` and `signoff/nuswing_rx065.toml`, so its current enters neither the receiver's leakage nor its energy.
+
+| Figure | How it is measured |
+| --- | --- |
+| delay, slew | from the input's threshold to Y at 50 % of VDD, and from 20 % to 80 % of VDD, in runs that start from the operating point and last 3 ns past the input's ramp |
+| pin capacitance | charge that the input's source delivers over a 50 ps slew, over the swing, the larger of the two edges and of every state of the other inputs |
+| analog pin capacitance | charge over a 50 mV step of VREF, or of VBIAS in series with the fixture, in every input state; BIASGEN's VBIAS from its admittance at 100 MHz |
+| leakage | power from every source but the fixture's at the operating point of each input state, the larger of the default gmin and 1e-15 |
+| energy | supply energy of the same run less the load's C V squared on a rising output, less the first state's static power up to the input's threshold and the power at the run's end after it |
+
+The receiver's tail takes up to 16 ns to settle after EN rises, longer than a run. The energy therefore reads the second state's static power at the end of the run, so that this settling does not count as energy. Energies of a single edge can be negative, because the static power of the two states differs by up to 45 uA, and only the sum of a rise and a fall is a physical figure.
+
+BIASGEN appears with its area, its pins, EN's capacitance and its leakage with EN low. Its current with EN high is the bias current that `biasgen_dc` states, and it has no arcs. TAPCELL appears with its area alone.
 
 ## Benches
 
@@ -115,4 +148,4 @@ After the three runs, `python -m nuswing.release` reads `signoff/pending` and th
 make check
 ```
 
-This runs the tests with `pytest -v`, then `signoff run signoff/nuswing.toml` and `signoff run signoff/nuswing_rx065.toml`. CI runs `.ci/run`, which installs the apt packages it needs, runs this command and prints `signoff/pending`.
+This builds what is out of date, the Liberty of the CI corners included, and runs the tests with `pytest -v -n auto --dist loadfile`, which spreads the test files over every available core. Then it runs `signoff run signoff/nuswing.toml` and `signoff run signoff/nuswing_rx065.toml`. The tests in `tests/test_models.py` simulate the extracted netlists and run rx_off and rx250 through `signoff sim`, so they need the views that `make` builds. CI runs `.ci/run`, which installs the apt packages it needs, runs this command and prints `signoff/pending`.
