@@ -39,7 +39,7 @@ Findings
      - A characteriser that wrote the rx065 Liberty files at the 0.85 V swing still ended SIGNOFF PASS, because CI ran only ``signoff/nuswing.toml``.
      - serious
      - ``signoff/nuswing_rx065.toml`` judges those Liberty files on the extracted netlists, with IN from 0 to 0.65 V, VREF at 0.52 V and VBIAS from a BIASGEN fixture.
-     - ``signoff run signoff/nuswing_rx065.toml``, which ``make check`` runs. No Liberty exists yet, so its checks are open in ``nuswing_rx065:liberty``, ``nuswing_rx065:logic``, ``nuswing_rx065:arcs`` and ``nuswing_rx065:reference``, and the BIASGEN fixture and the VREF bias are added with the Liberty files.
+     - ``signoff run signoff/nuswing_rx065.toml``, which ``make check`` runs, with lib/nuswing_rx065_tt_27.lib and lib/nuswing_rx065_ss_m40.lib. Its logic, liberty and arcs checks pass for RXBUF_EN at both corners, with IN from 0 to 0.65 V, VREF at 0.52 V and the BIASGEN fixture. The reference check has nothing to compare, since the kit ships no cell at either corner, and signoff prints that as a note.
    * - R6
      - A self-biased reference without start-up met the old row, tail current 5 us after VDD ramps up, at tt_27, ss_m40 and ss_150. Only a core held at zero current stayed off.
      - serious
@@ -84,7 +84,7 @@ Findings
      - Committing Liberty for all seven points would force them into CI through the rebuilt check.
      - minor
      - Liberty is committed for the CI corners only.
-     - The rebuilt check of ``signoff/nuswing.toml``. No Liberty is built yet.
+     - The rebuilt check of ``signoff/nuswing.toml``, which compares lib/*.lib with the files that CI characterises again. ``make pvt`` characterises the other five corners into build/pvt/lib/.
    * - Tail cut
      - With the tail cut, Y never rises, so crossing measures void the run.
      - minor
@@ -99,7 +99,7 @@ Findings
      - The Verilog delays come from the rx085 Liberty, which the rx065 configuration would hold out of range.
      - minor
      - The rx065 configuration names no Verilog.
-     - ``signoff/nuswing_rx065.toml`` sets no ``verilog``. Its checks are open in the ``nuswing_rx065`` rows until Liberty exists.
+     - ``signoff/nuswing_rx065.toml`` sets no ``verilog``, and its liberty check passes without one. verilog/RXBUF_EN.v takes its delays from lib/nuswing_rx085_tt_27.lib.
    * - CI budget
      - The CI budget was given for 8 cores only.
      - minor
@@ -265,3 +265,25 @@ The receiver and BIASGEN were redrawn for real loads, lower power and an enable 
      - biasgen_dc runs at abstol 1e-14. In scratch runs at tt_27, abstol 1e-14, and abstol 1e-15 with method gear or with trtol 1, gave 0.943, 0.944 and 0.942 nA for the disabled domain and 21053, 21053 and 21005 nA for the forbidden order.
      - biasgen_off and biasgen_off_starved at every corner, in runs of ``signoff sim signoff/nuswing_pvt.toml biasgen_dc`` on the extracted netlists, one corner at a time.
 
+
+Characterisation
+----------------
+
+These rows hold the findings of the plan's review that concern the Liberty and Verilog views. Each figure names its run. The characteriser's comparisons are the tests of ``tests/test_models.py``, which simulate the extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - R15
+     - A BIASGEN on the receiver's VDD in the Liberty fixture raises the static current with EN high and IN low from 22.92 to 31.69 uA at tt_27, 1.38 times, past the arcs check's 1.35, and the leakage with EN low from 0.57 nA to about 8.77 uA. IN's charge over the swing is 24.8 fF with EN high and 10.7 fF with EN low, so a side state chosen apart from signoff's also fails.
+     - The fixture's BIASGEN has a supply and a VREF source of its own at the corner's levels, in the characteriser and in the fixtures of ``signoff/library.toml`` and ``signoff/nuswing_rx065.toml``. Leakage is taken in all four input states, and IN's capacitance is the larger over both edges and both states of EN.
+     - The arcs items of RXBUF_EN at tt_27 and ss_m40 in ``signoff run signoff/nuswing.toml --only liberty,arcs,rebuilt`` and ``signoff run signoff/nuswing_rx065.toml``. At tt_27 on the 0.85 V swing the leakage states read 697.3 pW to 7.303e+07 pW in Liberty and in ngspice alike, and IN's 24.83 fF lies in signoff's range of 10.67 to 24.79 fF. test_leakage_with_en_low_against_rx_off gives 0.5811 nA in Liberty against 0.5665 nA in rx_off with IN at 0 V, and 0.6340 nA against 0.6196 nA with IN high. One item stays open, EN's energy with IN at 0 V at ss_m40 in nuswing.toml, listed in ``nuswing:arcs:RXBUF_EN/ss_m40/energy/EN`` with its reason.
+   * - R12 as drawn
+     - The input-side diode of the plan turns the mirror and the tail off with IN at 0 V, so the tail rows read about 0 uA by construction.
+     - The drawn receiver keeps the diode on the VREF side, three inverters follow NOUT, and MN15 pulls NOUT down while IN is high. Liberty and Verilog state Y = IN & EN.
+     - signoff's logic check, which simulates every input state of the extracted RXBUF_EN against the Liberty function and the Verilog model at tt_27 and ss_m40, passes in both configurations. The tail rows and rx_delay are met, and test_delay_against_rx250 gives 339.4 ps and 310.7 ps for the rise and fall of Y with 65 fF at tt_27 on the 0.85 V swing, against 336.4 ps and 311.0 ps in rx250.

@@ -437,6 +437,13 @@ def charge_over_swing(t, current, swing, what):
     return capacitance
 
 
+def admittance_capacitance(text, name, what):
+    capacitance = printed(text, name)
+    if not capacitance > 0:
+        raise MeasurementError(f"{what}: the admittance gives {capacitance:.4g} F")
+    return capacitance
+
+
 def larger(first, second):
     return first if first >= second else second
 
@@ -495,11 +502,8 @@ def measure_static(job, folder, text):
     for pin in job.analog_driven():
         best = 0.0
         for k, state in enumerate(input_states):
-            capacitance = printed(text, f"admittance_{node(pin)}_{k}")
-            if not capacitance > 0:
-                raise MeasurementError(f"{cell.name} {pin} at {s.corner.name} ({s.library.name}), state {logic.condition(state) or 'none'}: "
-                                       f"the admittance gives {capacitance:.4g} F")
-            best = larger(best, capacitance)
+            what = f"{cell.name} {pin} at {s.corner.name} ({s.library.name}), state {logic.condition(state) or 'none'}"
+            best = larger(best, admittance_capacitance(text, f"admittance_{node(pin)}_{k}", what))
         figures["capacitance"][pin] = {"rise": best, "fall": best}
     return figures
 

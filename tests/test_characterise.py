@@ -229,6 +229,16 @@ def test_charge_of_the_wrong_sign_or_no_swing_fails(swing):
         characterise.charge_over_swing(t, -np.ones_like(t) * 1e-6, swing, "test")
 
 
+@pytest.mark.parametrize("value, fails", [("1e-18", False), ("0", True), ("-3.0e-14", True)])
+def test_admittance_must_give_a_positive_capacitance(value, fails):
+    text = f"admittance_vbias_0 = {value}\n"
+    if fails:
+        with pytest.raises(MeasurementError, match="admittance"):
+            characterise.admittance_capacitance(text, "admittance_vbias_0", "test")
+    else:
+        assert characterise.admittance_capacitance(text, "admittance_vbias_0", "test") == 1e-18
+
+
 # ngspice output
 
 def arc_job():
