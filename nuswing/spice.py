@@ -46,13 +46,19 @@ def crossings(t, v, level, direction):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def integral(t, v, start, stop):
+def window(t, v, start, stop):
+    """The trace's points from start to stop, with both ends interpolated."""
     t, v = _trace(t, v)
     if not t[0] <= start < stop <= t[-1]:
         raise MeasurementError("the window lies outside the trace")
     inside = (t > start) & (t < stop)
     tw = np.concatenate(([start], t[inside], [stop]))
     vw = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return tw, vw
+
+
+def integral(t, v, start, stop):
+    tw, vw = window(t, v, start, stop)
     return float(np.sum(0.5 * (vw[1:] + vw[:-1]) * np.diff(tw)))
 
 

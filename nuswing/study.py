@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import template
-from .spice import NUMBER, MeasurementError, crossings, integral, model_lines, read_table, run_ngspice, _trace
+from .spice import NUMBER, MeasurementError, crossings, integral, model_lines, read_table, run_ngspice, window, _trace
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
@@ -84,12 +84,7 @@ def cycle_bounds(t, vin, vref, start, count):
 
 
 def time_above(t, v, level, start, stop):
-    t, v = _trace(t, v)
-    if not t[0] <= start < stop <= t[-1]:
-        raise MeasurementError("the window lies outside the trace")
-    inside = (t > start) & (t < stop)
-    tw = np.concatenate(([start], t[inside], [stop]))
-    vw = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    tw, vw = window(t, v, start, stop)
     ta, tb, va, vb = tw[:-1], tw[1:], vw[:-1], vw[1:]
     high_a, high_b = va >= level, vb >= level
     total = np.sum((tb - ta)[high_a & high_b])
