@@ -18,7 +18,7 @@ EDGE = 50e-12
 # Mean of IN over one period at the 0.85 V swing, as a fraction of the swing: the flat top plus one edge
 INPUT_MEAN = (0.375 * 4e-9 - 2 * 50e-12 * (1 - 0.55 / 0.85) + 50e-12) / 4e-9
 QUIET = {"supply085": 0, "supply065": 0, "tail085": 0, "tail065": 0, "leak_low": 0, "leak_high": 0, "coupling": 0,
-         "starved": 0, "enable_ignored": 0, "y_level": 0.55, "y_sense": 1}
+         "starved": 0, "enable_ignored": 0, "y_level": 0.55, "y_sense": 1, "early": 0, "early_until": 1e-9}
 
 # Fraction of the settled tail reached 1 us after the release, on a 1 us time constant
 RISEN = 1 - math.exp(-1)

@@ -13,12 +13,14 @@ Bbias VBIAS VSS V = 0.8 * V(VREF, VSS) * V(on, VSS)
 * linearly to leak_high at 0.85 V. coupling ties IN to VDD with no DC path.
 * With EN high and VBIAS down, Y runs linearly with IN and crosses half of VDD where IN crosses y_level,
 * rising with IN for y_sense 1 and falling for y_sense -1; otherwise Y is at VSS.
+* Every receiver also draws early until early_until, whatever its EN, as a settling current would.
 .subckt RXBUF_EN IN VREF VBIAS EN Y VDD VSS
 Btail VDD VSS I = (V(VREF, VSS) > 0.535 ? {tail085} : {tail065}) * (1 - V(IN, VSS) / 0.85)
 + * u(V(EN, VSS) - V(VDD, VSS) / 2) * u(V(VBIAS, VSS) - 0.2)
 Bstarved VDD VSS I = {starved} * u(V(EN, VSS) - V(VDD, VSS) / 2) * u(0.2 - V(VBIAS, VSS))
 Bleak VDD VSS I = ({leak_low} + ({leak_high} - {leak_low}) * V(IN, VSS) / 0.85) * u(V(VDD, VSS) / 2 - V(EN, VSS))
 Cin IN VDD {coupling}
+Iearly VDD VSS PWL(0 {early} {early_until} {early} {early_until + 1p} 0)
 By Y VSS V = V(VDD, VSS) * (0.5 + {y_sense} * (V(IN, VSS) / (2 * {y_level}) - 0.5))
 + * u(V(EN, VSS) - V(VDD, VSS) / 2) * u(0.2 - V(VBIAS, VSS))
 .ends RXBUF_EN
