@@ -10,8 +10,10 @@
 .param width={0.375*period - 2*edge*(1 - vref085/high)}
 
 * shared levels
+* The starved receiver has its own copy of IN, so that the off transient can hold it at VSS.
 venable enable 0 {vdd}
 vclock clock 0 PULSE(0 {high} {first_edge} {edge} {edge} {width} {period})
+vclockstarved clockstarved 0 PULSE(0 {high} {first_edge} {edge} {edge} {width} {period})
 
 * receiver on BIASGEN, 0.85 V swing
 vref085 reference085 0 {vref085}
@@ -37,7 +39,7 @@ xreceiveroff clock referenceoff biasoff 0 yoff off 0 RXBUF_EN
 vrefstarved referencestarved 0 {vref085}
 vstarved starved 0 {vdd}
 xbiasstarved referencestarved 0 biasstarved starved 0 BIASGEN
-xreceiverstarved clock referencestarved biasstarved enable ystarved starved 0 RXBUF_EN
+xreceiverstarved clockstarved referencestarved biasstarved enable ystarved starved 0 RXBUF_EN
 
 * charge counters on the clocked supplies
 * Count the charge on a capacitor rather than average with meas: meas integrates the stored points by the
@@ -53,15 +55,19 @@ scountstarved countstarved 0 reset 0 ideal
 vreset reset 0 PWL(0 1 8n 1 8.001n 0)
 .model ideal sw vt=0.5 vh=0 ron=1 roff=1e12
 
-* counting window, 50 cycles from 2 us on
-* Nothing holds NTAIL of the starved receiver: IN's high phases pump it up through MN5 and only leakage pulls
-* it down, so NTAIL and NOUT drift for microseconds. While NOUT falls, the charge that IN couples onto it leaves
-* through MP2 into VDD, and over 8.5 to 48.5 ns that read as -6.5 nA at tt_27. Count from 2 us on, when that
-* return has died out at every corner. At 27 C and below the starved current still rises after 2 us, so the
-* figure is that of a receiver 2 us into the forbidden order.
-.param settle=2u cycles=50
-.csparam count_start={first_edge + settle}
-.csparam count_stop={first_edge + settle + cycles * period}
+* counting windows, 50 cycles each
+* The disabled pair settles slowly. NTAIL of its receiver is still rising at 2 us at 27 C and below, and the
+* charge that it draws reads as supply current. From 2 us to 4 us off_idd_na falls by 27 % at ss_m40, 22 % at
+* ss_27, 9 % at tt_m40 and 8 % at tt_27, and by under 0.5 % at 125 C and 150 C. Count it from 2 us on, so
+* that it is the current of a domain 2 us after IN starts. At 27 C and below that reads above the settled
+* current.
+* The starved receiver settles within 0.05 us. From there to 4 us its supply current, VBIAS and share of Y high
+* move by under 0.1 % at every corner, so count them from 0.1 us on.
+.param starved_settle=0.1u off_settle=2u cycles=50
+.csparam starved_count_start={first_edge + starved_settle}
+.csparam starved_count_stop={first_edge + starved_settle + cycles * period}
+.csparam off_count_start={first_edge + off_settle}
+.csparam off_count_stop={first_edge + off_settle + cycles * period}
 
 .control
 * tails and BIASGEN supply
@@ -74,23 +80,20 @@ if -i(vbiasgen065) * 1e6 > isupply_ua
 end
 print itail_ua_s085 itail_ua_s065 isupply_ua
 
-* clocked supplies over the counting window
-let tran_stop = count_stop + 0.5n
-save countoff countstarved ystarved biasstarved
-* A maximum step of 20 ps keeps both counts within 1 % and the share of Y within 0.4 points of a 5 ps run,
+* starved supply, IN clocked
+let starved_tran_stop = starved_count_stop + 0.5n
+save countstarved ystarved biasstarved
+* A maximum step of 20 ps keeps the count within 1 % and the share of Y within 0.4 points of a 5 ps run,
 * at under a third of its processor time.
-tran 20p $&tran_stop
-meas tran off_start find v(countoff) at=$&count_start
-meas tran off_stop find v(countoff) at=$&count_stop
-meas tran starved_start find v(countstarved) at=$&count_start
-meas tran starved_stop find v(countstarved) at=$&count_stop
-let window = count_stop - count_start
-let off_idd_na = (off_stop - off_start) * 1n / window * 1e9
-let starved_idd_na = (starved_stop - starved_start) * 1n / window * 1e9
-print off_idd_na starved_idd_na
+tran 20p $&starved_tran_stop
+meas tran starved_start find v(countstarved) at=$&starved_count_start
+meas tran starved_stop find v(countstarved) at=$&starved_count_stop
+let starved_window = starved_count_stop - starved_count_start
+let starved_idd_na = (starved_stop - starved_start) * 1n / starved_window * 1e9
+print starved_idd_na
 
 * VBIAS of the starved pair
-meas tran starved_vbias avg v(biasstarved) from=$&count_start to=$&count_stop
+meas tran starved_vbias avg v(biasstarved) from=$&starved_count_start to=$&starved_count_stop
 let starved_vbias_mv = starved_vbias * 1000
 print starved_vbias_mv
 
@@ -102,10 +105,25 @@ let y = v(ystarved)
 let early = y[0,n-2] - half
 let late = y[1,n-1] - half
 let span = time[1,n-1] - time[0,n-2]
-let inside = (time[0,n-2] ge count_start) * (time[1,n-1] le count_stop)
+let inside = (time[0,n-2] ge starved_count_start) * (time[1,n-1] le starved_count_stop)
 let above = ((early gt 0) * early + (late gt 0) * late) / (abs(early) + abs(late) + 1e-30)
-let starved_y_high_pct = 100 * mean(inside * span * above) * (n - 1) / window
+let starved_y_high_pct = 100 * mean(inside * span * above) * (n - 1) / starved_window
 print starved_y_high_pct
+
+* off supply, the starved IN held at VSS
+* Hold the starved receiver's IN, so that nothing in the bench switches and a larger maximum step is accurate.
+* A maximum step of 100 ps reads off_idd_na within 0.4 % of a 20 ps run at every corner, and takes 42 % of its
+* processor time at ss_m40. At 200 ps the run is only 5 % faster, and the backward Euler step after each edge
+* of IN grows so long that the stand-in's clocked leakage reads 0.12 nA high.
+alter @vclockstarved[pulse] = [ 0 0 ]
+let off_tran_stop = off_count_stop + 0.5n
+save countoff
+tran 100p $&off_tran_stop
+meas tran off_start find v(countoff) at=$&off_count_start
+meas tran off_stop find v(countoff) at=$&off_count_stop
+let off_window = off_count_stop - off_count_start
+let off_idd_na = (off_stop - off_start) * 1n / off_window * 1e9
+print off_idd_na
 .endc
 
 .end

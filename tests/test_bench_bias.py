@@ -15,6 +15,11 @@ OFF_FIGURES = ("biasgen_dc.off_idd_na", "biasgen_dc.starved_idd_na")
 PERIOD = 4e-9
 EDGE = 50e-12
 
+# Counting windows of 50 cycles, from the first edge of IN plus each figure's settle
+WINDOW = 50 * PERIOD
+STARVED_COUNT_START = 0.5e-9 + 0.1e-6
+OFF_COUNT_START = 0.5e-9 + 2e-6
+
 # Mean of IN over one period at the 0.85 V swing, as a fraction of the swing: the flat top plus one edge
 INPUT_MEAN = (0.375 * 4e-9 - 2 * 50e-12 * (1 - 0.55 / 0.85) + 50e-12) / 4e-9
 QUIET = {"supply085": 0, "supply065": 0, "tail085": 0, "tail065": 0, "leak_low": 0, "leak_high": 0, "coupling": 0,
@@ -56,6 +61,15 @@ def test_off_and_starved_biasgens_are_disabled():
     assert parts["driven"]["enable"] == ["{vdd}"]
     receivers = {words[0]: words[4] for words in parts["receivers"]}
     assert receivers["xreceiveroff"] == "0" and receivers["xreceiverstarved"] == "enable"
+
+
+def test_starved_input_copies_the_clock():
+    # The starved receiver has its own source for IN, so that the off transient can hold it, with the same pulse
+    parts = decks.circuit(DC_DECK)
+    inputs = {words[0]: words[1] for words in parts["receivers"]}
+    assert inputs["xreceiveroff"] == "clock" and inputs["xreceiverstarved"] == "clockstarved"
+    assert parts["driven"]["clockstarved"] == parts["driven"]["clock"]
+    assert parts["driven"]["clock"][0].startswith("PULSE(0")
 
 
 def test_start_releases_biasgen_by_enable():
@@ -206,11 +220,35 @@ def test_starved_y_high_share_needs_the_starved_y(tmp_path):
         decks.run(DC_DECK, "biasgen_dc_cells.spice", tmp_path, params=QUIET, edit=rename)
 
 
-def test_run_that_stops_inside_the_window_fails(tmp_path):
-    # A run that ends before the counting window does misses its measures, and the figures built on them fail
-    cut = replaced("let tran_stop = count_stop + 0.5n", "let tran_stop = count_stop - 10n")
+def test_run_that_stops_inside_the_starved_window_fails(tmp_path):
+    # A starved transient that ends before its counting window does misses its measures, and the figures built on them fail
+    cut = replaced("let starved_tran_stop = starved_count_stop + 0.5n", "let starved_tran_stop = starved_count_stop - 10n")
     with pytest.raises(decks.DeckError):
         decks.run(DC_DECK, "biasgen_dc_cells.spice", tmp_path, params=QUIET, edit=cut)
+
+
+def test_run_that_stops_inside_the_off_window_fails(tmp_path):
+    # The same for the off transient and off_idd_na
+    cut = replaced("let off_tran_stop = off_count_stop + 0.5n", "let off_tran_stop = off_count_stop - 10n")
+    with pytest.raises(decks.DeckError):
+        decks.run(DC_DECK, "biasgen_dc_cells.spice", tmp_path, params=QUIET, edit=cut)
+
+
+# biasgen_dc counting windows
+
+@pytest.mark.parametrize("until, starved_share, off_share", [
+    (STARVED_COUNT_START - 10e-9, 0, 0),
+    (STARVED_COUNT_START + 20e-9, 20e-9 / WINDOW, 0),
+    (OFF_COUNT_START - 10e-9, 1, 0),
+    (OFF_COUNT_START + 20e-9, 1, 20e-9 / WINDOW),
+])
+def test_window_counts_from_its_settle_on(tmp_path, until, starved_share, off_share):
+    starved_na, off_na = 2000 * starved_share, 2000 * off_share
+    print(f"2000 nA drawn until {until * 1e6:.4f} us: {starved_na:.0f} nA starved and {off_na:.0f} nA off expected")
+    figures = biasgen_dc(tmp_path, early=2e-6, early_until=until)
+    # A current that stops 20 ns into a window reads as a tenth of itself, and one that stops before it reads nothing
+    assert figures["starved_idd_na"] == pytest.approx(starved_na, abs=0.5)
+    assert figures["off_idd_na"] == pytest.approx(off_na, abs=0.5)
 
 
 # biasgen_start
