@@ -185,7 +185,7 @@ The bench decks under ``benches/`` now judge the receiver and the bias on the ex
    * - R10
      - A receiver left enabled with VBIAS at VSS ran on leakage, Y above half of VDD for 59 % of the cycle at tt, 125 C, while biasgen_off with IN at 0 V would still pass.
      - biasgen_off clocks IN, and the stretch row biasgen_off_starved measures the forbidden order.
-     - biasgen_dc clocks IN at the 0.85 V swing for both figures and counts them over 50 cycles from 2 us on. BIASGEN's EN now switches it off. biasgen_off is met at every corner, and the forbidden state of biasgen_off_starved reads at most 123 nA at the four colder corners and 11157 nA at tt_125, where Y is above half of VDD for 62 % of the time, in ``signoff run signoff/nuswing_pvt.toml``. The README states the enable order, and the miss stands in ``release1:stretch:biasgen_off_starved``.
+     - biasgen_dc clocks IN at the 0.85 V swing for both figures and counts each over 50 cycles, the disabled pair from 2 us on and the forbidden state from 0.1 us on. BIASGEN's EN now switches it off. biasgen_off is met at every corner, and the forbidden state of biasgen_off_starved reads at most 123 nA at the four colder corners and 11157 nA at tt_125, where Y is above half of VDD for 62 % of the time, in ``signoff run signoff/nuswing_pvt.toml``. The README states the enable order, and the miss stands in ``release1:stretch:biasgen_off_starved``.
    * - R13
      - At the 0.65 V swing and ss, -40 C, VREF moved by -45 mV gave +6.75 points.
      - Rows rx_duty_offset at every corner, with the receiver's VREF moved by 45 mV either way. The helper MN15 on IN pulls NOUT down from outside the tail, and the mirror runs at a ratio of 1.94.

@@ -530,7 +530,7 @@ The study runs these benches.
    * - Bench
      - What it measures
    * - biasgen_dc
-     - One RXBUF_EN on its own BIASGEN at each swing, EN high and IN at 0 V. The tail current is the supply current of the receiver, and the BIASGEN supply current is the larger of the two swings. With IN clocked at the 0.85 V swing, the bench also counts the supply current of a BIASGEN and a receiver whose enables are both low, and of the same pair with the receiver's EN high under a disabled BIASGEN, over 50 cycles from 2 us on. For that forbidden state it also reports how much of the time the receiver's Y is above half of VDD.
+     - One RXBUF_EN on its own BIASGEN at each swing, EN high and IN at 0 V. The tail current is the supply current of the receiver, and the BIASGEN supply current is the larger of the two swings. With IN clocked at the 0.85 V swing, the bench also counts the supply current of a BIASGEN and a receiver whose enables are both low, over 50 cycles from 2 us on in a transient where nothing else switches, and of the same pair with the receiver's EN high under a disabled BIASGEN, over 50 cycles from 0.1 us on in a transient of 0.3 us. The disabled pair's current is still falling at 2 us at 27 C and below, while the forbidden state's has settled by 0.05 us at every corner. For that forbidden state it also reports how much of the time the receiver's Y is above half of VDD.
    * - biasgen_start
      - BIASGEN's EN held low until 10 ns, which holds the core at zero current, and then raised. The tail current of a receiver with IN at 0 V and EN high throughout, 1 us after the release.
    * - rx_dc
@@ -690,7 +690,7 @@ The DC rows of the CI corners are in `All seven corners`_. Over 30 mismatch samp
 All seven corners
 -----------------
 
-The figures below come from ``signoff run signoff/nuswing_pvt.toml`` on the extracted netlists. In this run biasgen_dc finished only at ss_125. At the other six corners ngspice had not finished its transient after 30 minutes, the time that signoff allowed a run, so signoff gave no verdict on any row of that bench. The receiver left enabled under a disabled BIASGEN switches through all 550 cycles of IN, so one run of the bench takes 10 to 15 processor-minutes, and ``signoff/benches.toml`` now allows it an hour. The biasgen_dc figures of the other six corners come from ``signoff sim signoff/nuswing_pvt.toml biasgen_dc --corner CORNER`` on the same extracted netlists, one run for each corner, which judged the rows as the sign-off run does. Its run at ss_125 read the same figures as the sign-off run. The bench takes the tail currents and BIASGEN's supply current from an operating point ahead of the transient. At ss_m40 that operating point converged only through ngspice's transient fallback.
+The figures below come from ``signoff run signoff/nuswing_pvt.toml`` on the extracted netlists. In this run biasgen_dc finished only at ss_125. At the other six corners ngspice had not finished its transient after 30 minutes, the time that signoff allowed a run, so signoff gave no verdict on any row of that bench. The receiver left enabled under a disabled BIASGEN switches through all 550 cycles of IN, so one run of the bench took 10 to 15 processor-minutes. The bench now counts the forbidden state over a short transient and the disabled pair over a second one in which the starved receiver's IN is held at VSS, and one run takes about 4 processor-minutes. The biasgen_dc figures of the other six corners come from ``signoff sim signoff/nuswing_pvt.toml biasgen_dc --corner CORNER`` on the same extracted netlists, one run for each corner, which judged the rows as the sign-off run does. Its run at ss_125 read the same figures as the sign-off run. The bench takes the tail currents and BIASGEN's supply current from an operating point ahead of the transient. At ss_m40 that operating point converged only through ngspice's transient fallback.
 
 .. list-table:: Bias, trip point and power, extracted netlists, ``signoff run signoff/nuswing_pvt.toml``
    :header-rows: 1
