@@ -30,7 +30,7 @@ ANALOG_STEP = 0.05
 ANALOG_FREQUENCY = 100e6
 GMIN = (1e-12, 1e-15)
 
-# levels that the checks of a run apply
+# limits of a run and the reference edge
 RAIL_MARGIN = 0.1
 REFERENCE_SLEW = 0.05
 

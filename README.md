@@ -39,7 +39,7 @@ Raise BIASGEN's EN before the enable of any receiver on its VBIAS, and lower it 
 
 You need Python 3.11 or later, make and the venv module of Python. You also need `signoff`, the sign-off tool that judges what the project builds. The project does not ship it. On this machine it is on PATH, and it finds ngspice, KLayout, Magic, Netgen and the PDK under `$PDK_ROOT/ihp-sg13g2` by itself.
 
-On a fresh machine the whole set-up is two commands. Run `make` first. It creates `.venv`, installs nuswing with its test dependencies from PyPI, draws and extracts every cell, characterises the Liberty of the CI corners into `build/lib/` and writes the Verilog into `build/verilog/`. Characterisation takes about 9 processor-minutes, spread over every core that the process may use. Then run the test command of the Testing section below, which builds anything that is out of date, runs the tests and signs the library off.
+On a fresh machine the whole set-up is two commands. Run `make` first. It creates `.venv`, installs nuswing with its test dependencies from PyPI, draws and extracts every cell, characterises the Liberty of the CI corners into `build/lib/` and writes the Verilog into `build/verilog/`. Characterisation takes about 8 processor-minutes, spread over every core that the process may use. Then run the test command of the Testing section below, which builds anything that is out of date, runs the tests and signs the library off.
 
 ## Build targets
 
