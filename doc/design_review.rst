@@ -287,3 +287,7 @@ These rows hold the findings of the plan's review that concern the Liberty and V
      - The input-side diode of the plan turns the mirror and the tail off with IN at 0 V, so the tail rows read about 0 uA by construction.
      - The drawn receiver keeps the diode on the VREF side, three inverters follow NOUT, and MN15 pulls NOUT down while IN is high. Liberty and Verilog state Y = IN & EN.
      - signoff's logic check, which simulates every input state of the extracted RXBUF_EN against the Liberty function and the Verilog model at tt_27 and ss_m40, passes in both configurations. The tail rows and rx_delay are met, and test_delay_against_rx250 gives 339.4 ps and 310.7 ps for the rise and fall of Y with 65 fF at tt_27 on the 0.85 V swing, against 336.4 ps and 311.0 ps in rx250.
+   * - R16
+     - CI used 45 to 57 core-minutes in 21 to 22 minutes on 8 cores, because single processes set the pace. One run of biasgen_dc took 10 to 15 processor-minutes, and the tests took 4.3 minutes in one process.
+     - biasgen_dc counts the forbidden state over a short transient from 0.1 us on and the disabled pair over a quiet second transient from 2 us on, which takes a run from 10.1 to 12.9 processor-minutes down to 3.8 to 4.2 at the seven corners. Both windows agree within 0.4 % with the earlier 2 us window at every corner. The tests run with ``pytest -n auto --dist loadfile``, and the characteriser runs one ngspice process per arc on every available core.
+     - Clean clones of 13b6a5a with an empty HOME. On 8 cores ``bash .ci/run`` took 9 min 52 s and 39.0 core-minutes, with characterisation at 3.7 and 3.8 processor-minutes for ss_m40 and tt_27 and 58 s of wall time. Under ``taskset -c 0,1`` it took 24 min 38 s and 48.4 core-minutes, with 260 s of characterisation and 3 min 37 s of tests. ``make pvt`` took 10 min 37 s and 80 core-minutes on 8 cores.
