@@ -20,6 +20,7 @@ EXTRACTED = ROOT / "build" / "extracted"
 LEF = ROOT / "lef"
 RUNS = ROOT / "build" / "characterise"
 CI_CORNERS = ("tt_27", "ss_m40")
+COMMAND = "python -m nuswing.characterise"
 
 # timing of each run, in seconds
 START = 0.1e-9
@@ -146,6 +147,10 @@ class Setting:
     cell: Cell
     corner: Corner
 
+    @property
+    def key(self):
+        return f"{self.library.name}.{self.corner.name}.{self.cell.name}"
+
     def level(self, pin):
         return self.library.levels.get(pin, self.corner.vdd)
 
@@ -218,8 +223,7 @@ class ArcJob:
 
     @property
     def name(self):
-        s = self.setting
-        return f"{s.library.name}.{s.corner.name}.{s.cell.name}.{self.pin}-{self.output}.{self.edge}"
+        return f"{self.setting.key}.{self.pin}-{self.output}.{self.edge}"
 
     def sides(self):
         """Side states that let pin move the output, with the input's direction for this output edge."""
@@ -316,7 +320,7 @@ def internal_energy(t, power, split, before):
     return integral(t, power, START, t[-1]) - before * (split - START) - power[-1] * (t[-1] - split)
 
 
-def measure_arc(job, folder, text):
+def measure_arc(job, folder):
     s = job.setting
     grid = s.cell.grid
     threshold = s.library.threshold / 100 * s.level(job.pin)
@@ -361,8 +365,7 @@ class StaticJob:
 
     @property
     def name(self):
-        s = self.setting
-        return f"{s.library.name}.{s.corner.name}.{s.cell.name}.static"
+        return f"{self.setting.key}.static"
 
     def reference(self):
         grid = self.setting.cell.grid
@@ -538,7 +541,7 @@ def plan(libraries, corners):
 def run(job, runs=RUNS):
     folder = runs / job.name
     done = run_ngspice(folder, job.deck())
-    result = measure_arc(job, folder, done.text) if isinstance(job, ArcJob) else measure_static(job, folder, done.text)
+    result = measure_arc(job, folder) if isinstance(job, ArcJob) else measure_static(job, folder, done.text)
     return result, done.processor_seconds
 
 
@@ -575,18 +578,14 @@ def characterise(libraries, corners, out, runs=RUNS, worker_count=None):
                 setting = Setting(library, cell, corner)
                 static = results.get(StaticJob(setting).name, (None, None))[1]
                 arcs = {(job.pin, job.output, job.edge): result for job, result in results.values()
-                        if isinstance(job, ArcJob) and job.name == ArcJob(setting, job.pin, job.output, job.edge).name}
+                        if isinstance(job, ArcJob) and job.setting.key == setting.key}
                 cells.append(liberty.CellFigures(cell, lef_area(name), static, arcs))
             path = out / f"{library.name}_{corner.name}.lib"
-            path.write_text(liberty.library(library, corner, cells, command_line()))
+            path.write_text(liberty.library(library, corner, cells, COMMAND))
             print(f"characterise: wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}", flush=True)
     for corner, total in sorted(seconds.items()):
         print(f"characterise: {corner} took {total / 60:.2f} processor-minutes in ngspice", flush=True)
     print(f"characterise: {time.monotonic() - started:.1f} s wall", flush=True)
-
-
-def command_line():
-    return "python -m nuswing.characterise"
 
 
 def main(argv=None):

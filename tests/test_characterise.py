@@ -250,7 +250,7 @@ def arc_job():
 
 def test_missing_point_names_cell_arc_corner_and_point(tmp_path):
     with pytest.raises(MeasurementError) as error:
-        characterise.measure_arc(arc_job(), tmp_path, "")
+        characterise.measure_arc(arc_job(), tmp_path)
     message = str(error.value)
     print(message)
     for part in ("RXBUF_EN", "IN to Y rise", "tt_27", "slew 0.03 ns", "load 0.01 pF", "is missing"):
@@ -260,18 +260,18 @@ def test_missing_point_names_cell_arc_corner_and_point(tmp_path):
 def test_garbled_point_fails(tmp_path):
     (tmp_path / "point_0_0_0.txt").write_text((CASES / "point_garbled.txt").read_text())
     with pytest.raises(MeasurementError, match="line 3"):
-        characterise.measure_arc(arc_job(), tmp_path, "")
+        characterise.measure_arc(arc_job(), tmp_path)
 
 
 def test_point_without_its_columns_fails(tmp_path):
     (tmp_path / "point_0_0_0.txt").write_text((CASES / "point_no_supply.txt").read_text())
     with pytest.raises(MeasurementError, match="no column i\\(vvdd\\)"):
-        characterise.measure_arc(arc_job(), tmp_path, "")
+        characterise.measure_arc(arc_job(), tmp_path)
 
 
 def test_point_read_from_a_file(tmp_path):
     (tmp_path / "point_0_0_0.txt").write_text((CASES / "point_good.txt").read_text())
-    chosen = characterise.measure_arc(arc_job(), tmp_path, "")
+    chosen = characterise.measure_arc(arc_job(), tmp_path)
     # Y crosses 0.6 V at 0.45 ns and IN crosses 0.55 V at 0.1 + 0.0324 ns; Y's edge of 0.2 ns gives 0.12 ns
     assert chosen["delay"][0, 0] == pytest.approx(0.45e-9 - (0.1e-9 + 0.05e-9 * 0.55 / 0.85), abs=1e-14)
     assert chosen["slew"][0, 0] == pytest.approx(0.12e-9, abs=1e-14)
