@@ -12,6 +12,7 @@ import numpy as np
 KIT = "ihp-sg13g2"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 TROUBLE = re.compile(r"\berror\b|\bfatal\b|too small|not found|singular", re.IGNORECASE)
+FAILED_MEASURE = re.compile(r"^\s*error:\s*measure\s+(\w+)\s", re.IGNORECASE)
 
 
 class MeasurementError(ValueError):
@@ -120,10 +121,16 @@ class Run:
     processor_seconds: float
 
 
-def run_ngspice(folder, deck, files=None):
+def expected_failure(line, allowed):
+    match = FAILED_MEASURE.match(line)
+    return bool(match) and match.group(1).lower() in {name.lower() for name in allowed}
+
+
+def run_ngspice(folder, deck, files=None, allowed=()):
     """Run one deck in an emptied folder, with one thread, and return ngspice's output and processor time.
 
     files maps further file names in the folder to their text, such as the cells that the deck includes.
+    allowed names the measures whose failure the deck expects, as a bench's may_fail does.
     """
     folder = Path(folder)
     if folder.exists():
@@ -146,7 +153,7 @@ def run_ngspice(folder, deck, files=None):
     _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     (folder / "ngspice.log").write_text(text)
-    trouble = [line for line in text.splitlines() if TROUBLE.search(line)]
+    trouble = [line for line in text.splitlines() if TROUBLE.search(line) and not expected_failure(line, allowed)]
     if process.returncode != 0 or trouble:
         raise MeasurementError(f"ngspice failed in {folder}: {'; '.join(trouble[:3]) or process.returncode}")
     return Run(text, usage.ru_utime + usage.ru_stime)
