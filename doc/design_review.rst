@@ -19,7 +19,7 @@ Findings
      - At the 0.65 V swing with VREF at 0.45 V and ss, -40 C, NTAIL sat at 25 mV and the tail was deep in triode. The slow edge took 0.83 to 0.87 ns against 0.8 ns, and the duty-cycle error was 16 to 24 points against 5.
      - serious
      - VREF for the 0.65 V swing is 0.52 V, so the rx065 input thresholds are 80 %. The input pair uses a channel of 0.3 to 0.5 um, and the rx_dc bench reports V(NTAIL) with IN low.
-     - The rx250 rows rx_delay_RXBUF_EN_s065 and rx_duty_RXBUF_EN_s065 and the rx_dc row rx_headroom_RXBUF_EN_s065 at ss_m40 in ``signoff run signoff/nuswing.toml``. The redrawn receiver meets the delay and duty rows there with 65 fF on Y, at 749 ps and +3.03 points. NTAIL is 51.4 mV at ss_m40, a stretch miss listed in ``release1:stretch:rx_headroom_RXBUF_EN_s065``.
+     - The rx250 rows rx_delay_RXBUF_EN_s065 and rx_duty_RXBUF_EN_s065 and the rx_dc row rx_headroom_RXBUF_EN_s065 at ss_m40 in ``signoff run signoff/nuswing.toml``. The redrawn receiver meets the delay and duty rows there with 65 fF on Y, at 599 ps and -0.34 points. NTAIL is 52.1 mV at ss_m40, a stretch miss listed in ``release1:stretch:rx_headroom_RXBUF_EN_s065``.
    * - R2
      - A receiver that missed R1 by 16 points at ss, -40 C passed CI, which ran tt at 27 C and ss at 125 C.
      - serious
@@ -29,7 +29,7 @@ Findings
      - One BIASGEN of 30 uA gave a tail of 14.1 uA with IN at 0 V and 18.2 uA with IN at 0.65 V, so the 15 uA row depended on an unstated input. A plain mirror ran at a ratio of 0.31 to 0.90.
      - serious
      - BIASGEN is a replica bias with its own VREF input, so each receiver carries the reference current with IN low. The tail row is split by swing, with EN high and IN at 0 V.
-     - The biasgen_dc rows biasgen_tail_s085 and biasgen_tail_s065, met at all seven corners of ``signoff run signoff/nuswing_pvt.toml`` (17.76 uA at ss_m40 to 23.66 uA at tt_m40).
+     - The biasgen_dc rows biasgen_tail_s085 and biasgen_tail_s065, met at all seven corners of ``signoff run signoff/nuswing_pvt.toml`` (15.71 uA at ss_150 to 24.56 uA at tt_m40).
    * - R4
      - With 1 pF on VBIAS and seven of eight receivers enabled together at ss, -40 C, VBIAS fell from 0.460 to 0.397 V. The running receiver's duty-cycle error reached 18.1 points for 8 cycles, and NGATE took 116 ns to settle.
      - serious
@@ -44,7 +44,7 @@ Findings
      - A self-biased reference without start-up met the old row, tail current 5 us after VDD ramps up, at tt_27, ss_m40 and ss_150. Only a core held at zero current stayed off.
      - serious
      - The start-up bench holds the core at zero current with VDD at its full value, releases it and reads the tail 1 us later. If BIASGEN has a start-up circuit, a planted fault removes it.
-     - The biasgen_start row biasgen_startup, met at all seven corners of ``signoff run signoff/nuswing_pvt.toml`` (18.43 to 23.44 uA). The bench holds BIASGEN's EN low until 10 ns and then raises it. The fault biasgen_no_startup removes the start-up device MN10 from the generator and the CDL, and the faults check of ``signoff run signoff/nuswing.toml`` catches it by biasgen_startup, which then reads 0.0007 uA at tt_27 and 0.10 uA at ss_m40.
+     - The biasgen_start row biasgen_startup, met at all seven corners of ``signoff run signoff/nuswing_pvt.toml`` (15.80 to 24.32 uA). The bench holds BIASGEN's EN low until 10 ns and then raises it. The fault biasgen_no_startup removes the start-up device MN10 from the generator and the CDL, and the faults check of ``signoff run signoff/nuswing.toml`` catches it by biasgen_startup, which then reads 0.0008 uA at tt_27 and 0.06 uA at ss_m40.
    * - R7
      - The specification holds rows of release-2 cells, so the best verdict with release 1 finished is SIGNOFF OPEN. A pending row such as ``nuswing:spec:*RXBUF*`` would also hide the failures of RXBUF_EN.
      - serious
@@ -173,27 +173,31 @@ The bench decks under ``benches/`` now judge the receiver and the bias on the ex
    * - P1
      - Y into 65 fF, four kit sg13g2_inv_4 inputs and 20 fF of wire, reached 88 % of VDD at ss, -40 C, and the duty-cycle error was -7.4 points at tt, 27 C.
      - The rx250 rows take the worse of 10 fF and 65 fF. A sharpening inverter and an output driver come with the receiver redesign.
-     - rx250 with both loads. The case held on the first receiver. The redrawn receiver, with a sharpening inverter, a second inverter and an output driver, meets the 65 fF case at the CI corners of ``signoff run signoff/nuswing.toml``: Y reaches 101.26 % of VDD at ss_m40, and the duty-cycle error is -0.99 points at tt_27 and +2.06 points at ss_m40 on the 0.85 V swing. At ss_125 and ss_150 on the 0.65 V swing it still misses rx_delay and rx_logic in ``signoff run signoff/nuswing_pvt.toml``, open in ``nuswing_pvt:spec:rx_delay_RXBUF_EN_s065`` and ``nuswing_pvt:spec:rx_logic_RXBUF_EN_s065``.
+     - rx250 with both loads. The case held on the first receiver. The redrawn receiver, with a sharpening inverter, a second inverter and an output driver, meets the 65 fF case at the CI corners of ``signoff run signoff/nuswing.toml``: Y reaches 101.31 % of VDD at ss_m40, and the duty-cycle error is -0.61 points at tt_27 and -0.23 points at ss_m40 on the 0.85 V swing. It meets rx_delay and rx_logic at every corner of ``signoff run signoff/nuswing_pvt.toml``, with a delay of at most 667 ps at ss_150 on the 0.65 V swing.
    * - P3
      - BIASGEN drew 33 uA at all times, 39 uW at tt, 27 C with every receiver disabled.
      - BIASGEN gets EN, and biasgen_off bounds the disabled domain at 1000 nA with IN clocked.
-     - biasgen_dc's off_idd_na, row biasgen_off. The case held on the first BIASGEN, at 32818 nA. The redrawn BIASGEN meets the row at every corner of ``signoff run signoff/nuswing_pvt.toml``, at most 36.1 nA at tt_125 and 0.90 nA at tt_27.
+     - biasgen_dc's off_idd_na, row biasgen_off. The case held on the first BIASGEN, at 32818 nA. The redrawn BIASGEN meets the row at every corner of ``signoff run signoff/nuswing_pvt.toml``, at most 48.9 nA at tt_125 and 1.26 nA at tt_27.
    * - P4
      - The receiver drew 44 uW at tt, 27 C against 8 to 14 uW in the paper's process.
      - The stretch rows rx_power and biasgen_supply, printed at every run.
-     - rx250's power_uw and biasgen_dc's isupply_ua. The case held on the first design. The redrawn receiver draws 38.4 uW at tt_27 and at most 39.5 uW at tt_125 in ``signoff run signoff/nuswing_pvt.toml``, still a stretch miss listed in ``release1:stretch:rx_power_RXBUF_EN_s085`` and ``release1:stretch:rx_power_RXBUF_EN_s065``. BIASGEN's replica runs at one sixth of the tail, and its supply current of at most 9.03 uA meets the stretch row biasgen_supply.
+     - rx250's power_uw and biasgen_dc's isupply_ua. The case held on the first design. The redrawn receiver draws 55.4 uW at tt_27 and at most 57.1 uW at tt_m40 in ``signoff run signoff/nuswing_pvt.toml``, still a stretch miss listed in ``release1:stretch:rx_power_RXBUF_EN_s085`` and ``release1:stretch:rx_power_RXBUF_EN_s065``. BIASGEN's replica runs at one third of the tail, and its supply current of at most 13.96 uA meets the stretch row biasgen_supply.
    * - R10
      - A receiver left enabled with VBIAS at VSS ran on leakage, Y above half of VDD for 59 % of the cycle at tt, 125 C, while biasgen_off with IN at 0 V would still pass.
      - biasgen_off clocks IN, and the stretch row biasgen_off_starved measures the forbidden order.
-     - biasgen_dc clocks IN at the 0.85 V swing for both figures and counts each over 50 cycles, the disabled pair from 2 us on and the forbidden state from 0.1 us on. BIASGEN's EN now switches it off. biasgen_off is met at every corner, and the forbidden state of biasgen_off_starved reads at most 123 nA at the four colder corners and 11157 nA at tt_125, where Y is above half of VDD for 62 % of the time, in ``signoff run signoff/nuswing_pvt.toml``. The README states the enable order, and the miss stands in ``release1:stretch:biasgen_off_starved``.
+     - biasgen_dc clocks IN at the 0.85 V swing for both figures and counts each over 50 cycles, the disabled pair from 2 us on and the forbidden state from 0.1 us on. BIASGEN's EN now switches it off. biasgen_off is met at every corner, and the forbidden state of biasgen_off_starved reads 15179 nA at ss_m40 to 21130 nA at tt_27, with Y above half of VDD for 34.2 % to 36.0 % of the time, in ``signoff run signoff/nuswing_pvt.toml``. The README states the enable order, and the miss stands in ``release1:stretch:biasgen_off_starved``.
    * - R13
      - At the 0.65 V swing and ss, -40 C, VREF moved by -45 mV gave +6.75 points.
      - Rows rx_duty_offset at every corner, with the receiver's VREF moved by 45 mV either way. The helper MN15 on IN pulls NOUT down from outside the tail, and the mirror runs at a ratio of 1.94.
-     - rx250's dcd_offset_pct, rows rx_duty_offset_RXBUF_EN_s085 and rx_duty_offset_RXBUF_EN_s065, met at every corner of ``signoff run signoff/nuswing_pvt.toml``. The worst 0.65 V figures are +2.98 points at ss_m40 with VREF moved by -45 mV and -4.33 points at ss_150 with +45 mV. Before MN15 the redrawn receiver gave +7.92 points at ss_m40 and -7.85 points at ss_150.
+     - rx250's dcd_offset_pct, rows rx_duty_offset_RXBUF_EN_s085 and rx_duty_offset_RXBUF_EN_s065, met at every corner of ``signoff run signoff/nuswing_pvt.toml``. The worst 0.65 V figures are +2.85 points at ss_m40 with VREF moved by -45 mV and -4.14 points at ss_150 with +45 mV. Before MN15 the redrawn receiver gave +7.92 points at ss_m40 and -7.85 points at ss_150.
    * - Faults
      - The specification names two faults, IN and VREF swapped and the tail cut, and the plan a third, the start-up circuit removed, for a self-biased BIASGEN.
      - All three are patches in ``tests/faults/`` that redraw and extract the one cell they touch.
      - ``signoff run signoff/nuswing.toml``, faults check. rx_in_vref_swap is caught by rx_logic_RXBUF_EN_s085, rx_tail_cut by rx_logic_RXBUF_EN_s065, and their entries rx_in_vref_swap_trip and rx_tail_cut_trip by rx_offset_RXBUF_EN_s085. Without its tail, the receiver with MN15 still follows the 0.85 V swing, so the tail cut is caught on the 0.65 V swing, where it gives 10 logic errors at ss_m40. The third fault, biasgen_no_startup, is caught by biasgen_startup.
+   * - Tail mismatch
+     - On BIASGEN's five lowest-tail mismatch samples of 200, receivers failed every cycle at ss_m40 and ss_27, 0.65 V swing.
+     - MN1 stacked two by two, MN3B, MN5 on RESISTOR, replica one third.
+     - biasgen_mismatch rows, ``make pvt``.
 
 Receiver redesign
 -----------------
@@ -211,35 +215,35 @@ The receiver and BIASGEN were redrawn for real loads, lower power and an enable 
    * - Load
      - Y into four kit sg13g2_inv_4 inputs and 20 fF of wire at tt, 27 C on the 0.85 V swing: duty-cycle error -7.4 points and a Y rise of 1.15 ns.
      - A sharpening inverter, a second inverter and an output driver of 2.10 um PMOS and 1.20 um NMOS after NOUT.
-     - rx_duty_RXBUF_EN_s085 with 65 fF: -0.63 points at tt_27 in ``signoff run signoff/nuswing.toml``, and within 0.64 points at all seven corners in ``signoff run signoff/nuswing_pvt.toml``.
+     - rx_duty_RXBUF_EN_s085 with 65 fF: -0.61 points at tt_27 in ``signoff run signoff/nuswing.toml``, and within 0.85 points at all seven corners in ``signoff run signoff/nuswing_pvt.toml``.
    * - Level
      - The same load at ss, -40 C: Y peaked at 88 % of VDD.
      - The same output stage.
      - rx_high_RXBUF_EN_s085 with 65 fF: 101.3 % of VDD at ss_m40 in ``signoff run signoff/nuswing.toml``, at least 100.8 % at all seven corners in ``signoff run signoff/nuswing_pvt.toml``.
    * - Power
      - The receiver drew 44.4 uW at 250 MHz with 10 fF at tt, 27 C.
-     - A self-biased reference that spreads 1.33 times over the seven corners, and a tail of 17.8 to 23.7 uA, near the bottom of the 15 to 45 uA window.
-     - rx_power rows: 55.4 uW on the 0.85 V swing and 47.5 uW on the 0.65 V swing at tt_27 in ``signoff run signoff/nuswing.toml``, at most 55.8 uW at tt_m40 in ``signoff run signoff/nuswing_pvt.toml``. Before the helper MN15 the redrawn receiver drew 38.4 uW at tt_27. The 30 uW stretch row stays missed, listed in ``release1:stretch:rx_power_RXBUF_EN_s085`` and ``_s065``.
+     - A self-biased reference that spreads 1.56 times over the seven corners, and a tail of 15.7 to 24.6 uA, near the bottom of the 15 to 45 uA window.
+     - rx_power rows: 55.4 uW on the 0.85 V swing and 47.5 uW on the 0.65 V swing at tt_27 in ``signoff run signoff/nuswing.toml``, at most 57.1 uW at tt_m40 in ``signoff run signoff/nuswing_pvt.toml``. Before the helper MN15 the redrawn receiver drew 38.4 uW at tt_27. The 30 uW stretch row stays missed, listed in ``release1:stretch:rx_power_RXBUF_EN_s085`` and ``_s065``.
    * - BIASGEN supply
      - BIASGEN drew 33 uA at all times and could not be switched off.
-     - A replica at one sixth of the receiver's devices, and an enable input.
-     - biasgen_supply: at most 9.03 uA at tt_m40 in ``signoff run signoff/nuswing_pvt.toml``, which meets the 15 uA stretch row.
+     - A replica at one third of the receiver's devices, and an enable input.
+     - biasgen_supply: at most 13.96 uA at tt_m40 in ``signoff run signoff/nuswing_pvt.toml``, which meets the 15 uA stretch row.
    * - Disabled domain
      - BIASGEN alone drew 39 uW with every receiver disabled.
      - BIASGEN's EN low stops the reference and holds VBIAS at VSS.
-     - biasgen_off: at most 36.1 nA at tt_125 in ``signoff run signoff/nuswing_pvt.toml``, against 1000 nA.
+     - biasgen_off: at most 48.9 nA at tt_125 in ``signoff run signoff/nuswing_pvt.toml``, against 1000 nA.
    * - Enable order
      - The order of BIASGEN's and the receiver's enables was unstated.
      - The README states that BIASGEN's EN rises before and falls after the enables of its receivers, and the receiver design page gives the figures of each order.
-     - biasgen_start raises BIASGEN's EN under an enabled receiver and reads 18.43 to 23.44 uA 1 us later in ``signoff run signoff/nuswing_pvt.toml``. biasgen_off_starved measures the forbidden state, a stretch miss at the three hot corners.
+     - biasgen_start raises BIASGEN's EN under an enabled receiver and reads 15.80 to 24.32 uA 1 us later in ``signoff run signoff/nuswing_pvt.toml``. biasgen_off_starved measures the forbidden state, a stretch miss at every corner.
    * - R12
      - The plan moved the mirror's diode to the input side so that two inverters give Y. With the diode there, IN at 0 V stops the tail, so the locked rows biasgen_tail_s085, biasgen_tail_s065 and biasgen_startup read at most 0.25 uA in a schematic study of a scratch copy.
      - The diode stays on the VREF side and three inverters follow NOUT, with MP6 parking NOUT high so that Y is low while EN is low. The review's 138 ps for three inverters was measured on the first comparator.
-     - The tail rows, met at all seven corners, and rx_delay: 470 ps and 583 ps at ss_m40 on the two swings in ``signoff run signoff/nuswing.toml``, and at most 524 ps and 650 ps, both at ss_150, in ``signoff run signoff/nuswing_pvt.toml``.
+     - The tail rows, met at all seven corners, and rx_delay: 476 ps and 599 ps at ss_m40 on the two swings in ``signoff run signoff/nuswing.toml``, and at most 536 ps and 667 ps, both at ss_150, in ``signoff run signoff/nuswing_pvt.toml``.
    * - R14
      - The 30 uW stretch row needs a reference that spreads at most about 1.2 times and an output chain of at most about 8 uW at 10 fF.
-     - The self-biased reference spreads 1.33 times.
-     - rx_power at every corner of ``signoff run signoff/nuswing_pvt.toml``. The tail of 23 uA at the tt corners alone draws 28 uW, and MN15 adds about 17 uW at tt_27 on the 0.85 V swing, so the row stays missed, listed in ``release1:stretch:rx_power_RXBUF_EN_s085``.
+     - The self-biased reference spreads 1.56 times.
+     - rx_power at every corner of ``signoff run signoff/nuswing_pvt.toml``. The tail of 21.3 to 24.6 uA at the tt corners alone draws 26 to 29 uW, and MN15 added about 17 uW at tt_27 on the 0.85 V swing with the previous BIASGEN, so the row stays missed, listed in ``release1:stretch:rx_power_RXBUF_EN_s085``.
    * - P5
      - Below a VREF of about 0.44 V the replica starved and the VREF range was unstated.
      - The README states the VREF range of each swing from the rx_vref bench.
@@ -255,15 +259,15 @@ The receiver and BIASGEN were redrawn for real loads, lower power and an enable 
    * - Helper mismatch
      - MN15 conducts at the trip point, so its threshold mismatch adds to the offset. In edited copies of the extracted netlist, which are not committed, 30 samples at tt_27 gave a standard deviation of 5.3 mV without MN15 and 13.3 mV with it.
      - MP1 at 0.72 um centres the mean offset, so that mean and spread together stay under the limit.
-     - rx_mismatch_RXBUF_EN_s085: 38.99 mV against 45 mV in ``signoff run signoff/nuswing_pvt.toml``, with the two three-sigma values at -40.77 mV and +38.99 mV. With MP1 at 0.77 um, an earlier run of the same configuration read -45.2 mV.
+     - rx_mismatch_RXBUF_EN_s085: 18.33 mV against 45 mV in ``signoff run signoff/nuswing_pvt.toml``, with the two three-sigma values at -25.32 mV and +18.33 mV. With MP1 at 0.77 um, an earlier run of the same configuration read -45.2 mV.
    * - Held supplies of rx_off
      - With the helper, the separate operating point of rx_off failed every stepping method at ss_m40 and fell back to a transient operating point, which read -16.6 nA with IN held at 0 V.
      - rx_off reads the held supplies at the end of its transient, from the same run as the clocked one.
-     - rx_off_low: 0.068 nA at ss_m40 in ``signoff run signoff/nuswing.toml``. signoff does not void a run whose operating point fell back, so the bench no longer depends on a separate one.
+     - rx_off_low: 0.071 nA at ss_m40 in ``signoff run signoff/nuswing.toml``. signoff does not void a run whose operating point fell back, so the bench no longer depends on a separate one.
    * - Time step of biasgen_dc
      - With the helper, the transient of the receiver left enabled under a disabled BIASGEN stopped on too small a time step at tt_27 with abstol at 1e-15.
      - biasgen_dc runs at abstol 1e-14. In scratch runs at tt_27, abstol 1e-14, and abstol 1e-15 with method gear or with trtol 1, gave 0.943, 0.944 and 0.942 nA for the disabled domain and 21053, 21053 and 21005 nA for the forbidden order.
-     - biasgen_off and biasgen_off_starved at every corner, in runs of ``signoff sim signoff/nuswing_pvt.toml biasgen_dc`` on the extracted netlists, one corner at a time.
+     - biasgen_off and biasgen_off_starved at every corner of ``signoff run signoff/nuswing_pvt.toml`` on the extracted netlists.
 
 
 Characterisation
@@ -282,11 +286,11 @@ These rows hold the findings of the plan's review that concern the Liberty and V
    * - R15
      - A BIASGEN on the receiver's VDD in the Liberty fixture raises the static current with EN high and IN low from 22.92 to 31.69 uA at tt_27, 1.38 times, past the arcs check's 1.35, and the leakage with EN low from 0.57 nA to about 8.77 uA. IN's charge over the swing is 24.8 fF with EN high and 10.7 fF with EN low, so a side state chosen apart from signoff's also fails.
      - The fixture's BIASGEN has a supply and a VREF source of its own at the corner's levels, in the characteriser and in the fixtures of ``signoff/library.toml`` and ``signoff/nuswing_rx065.toml``. Leakage is taken in all four input states, and IN's capacitance is the larger over both edges and both states of EN.
-     - The arcs items of RXBUF_EN at tt_27 and ss_m40 in ``signoff run signoff/nuswing.toml --only liberty,arcs,rebuilt`` and ``signoff run signoff/nuswing_rx065.toml``. At tt_27 on the 0.85 V swing the leakage states read 697.3 pW to 7.303e+07 pW in Liberty and in ngspice alike, and IN's 24.83 fF lies in signoff's range of 10.67 to 24.79 fF. test_leakage_with_en_low_against_rx_off gives 0.5811 nA in Liberty against 0.5665 nA in rx_off with IN at 0 V, and 0.6340 nA against 0.6196 nA with IN high. One item stays open, EN's energy with IN at 0 V at ss_m40 in nuswing.toml, listed in ``nuswing:arcs:RXBUF_EN/ss_m40/energy/EN`` with its reason.
+     - The arcs items of RXBUF_EN at tt_27 and ss_m40 in ``signoff run signoff/nuswing.toml --only liberty,arcs,rebuilt`` and ``signoff run signoff/nuswing_rx065.toml``. At tt_27 on the 0.85 V swing the leakage states read 697.3 pW to 7.304e+07 pW in Liberty and in ngspice alike, and IN's 24.83 fF lies in signoff's range of 10.67 to 24.79 fF. test_leakage_with_en_low_against_rx_off gives 0.5811 nA in Liberty against 0.5728 nA in rx_off with IN at 0 V, and 0.6340 nA against 0.6258 nA with IN high. EN's energy with IN at 0 V at ss_m40, which an earlier run of nuswing.toml left open, now passes in both configurations.
    * - R12 as drawn
      - The input-side diode of the plan turns the mirror and the tail off with IN at 0 V, so the tail rows read about 0 uA by construction.
      - The drawn receiver keeps the diode on the VREF side, three inverters follow NOUT, and MN15 pulls NOUT down while IN is high. Liberty and Verilog state Y = IN & EN.
-     - signoff's logic check, which simulates every input state of the extracted RXBUF_EN against the Liberty function and the Verilog model at tt_27 and ss_m40, passes in both configurations. The tail rows and rx_delay are met, and test_delay_against_rx250 gives 339.4 ps and 310.7 ps for the rise and fall of Y with 65 fF at tt_27 on the 0.85 V swing, against 336.4 ps and 311.0 ps in rx250.
+     - signoff's logic check, which simulates every input state of the extracted RXBUF_EN against the Liberty function and the Verilog model at tt_27 and ss_m40, passes in both configurations. The tail rows and rx_delay are met, and test_delay_against_rx250 gives 338.8 ps and 310.7 ps for the rise and fall of Y with 65 fF at tt_27 on the 0.85 V swing, against 335.4 ps and 311.1 ps in rx250.
    * - R16
      - CI used 45 to 57 core-minutes in 21 to 22 minutes on 8 cores, because single processes set the pace. One run of biasgen_dc took 10 to 15 processor-minutes, and the tests took 4.3 minutes in one process.
      - biasgen_dc counts the forbidden state over a short transient from 0.1 us on and the disabled pair over a quiet second transient from 2 us on, which takes a run from 10.1 to 12.9 processor-minutes down to 3.8 to 4.2 at the seven corners. Both windows agree within 0.4 % with the earlier 2 us window at every corner. The tests run with ``pytest -n auto --dist loadfile``, and the characteriser runs one ngspice process per arc on every available core.

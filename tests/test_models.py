@@ -100,7 +100,7 @@ def hidden_energy(cell, pin, when):
 
 
 def test_enable_energy_with_in_low_against_a_second_run(tmp_path):
-    # Stands in for the arcs item of EN's energy at ss_m40 that signoff/pending lists with its reason
+    # Checks the hidden EN energy, which only the sum of a rise and a fall in signoff's arcs check judges
     corner = CORNERS["ss_m40"]
     found = {}
     for library in ("nuswing_rx085", "nuswing_rx065"):

@@ -351,7 +351,7 @@ def test_committed_schematics_keep_their_devices():
     receiver = committed("RXBUF_EN")
     bias = committed("BIASGEN")
     assert len(receiver.devices) == 25
-    assert len(bias.devices) == 20
+    assert len(bias.devices) == 22
     assert {"MP0", "MN0", "MN4", "MN9", "MN11"} <= {device.name for device in bias.devices}
 
 

@@ -12,9 +12,9 @@ module RXBUF_EN (IN, VREF, VBIAS, EN, Y);
   // VREF, VBIAS carry analog levels and no logic
   specify
     // cell_rise and cell_fall at index_1 0.06 ns (entry 3) and index_2 0.1 pF (entry 6)
-    (IN => Y) = (0.392868, 0.364549);
+    (IN => Y) = (0.392299, 0.364636);
     // cell_rise and cell_fall at index_1 0.06 ns (entry 3) and index_2 0.025 pF (entry 4)
-    (EN => Y) = (0.359636, 0.446216);
+    (EN => Y) = (0.359668, 0.435115);
   endspecify
 endmodule
 `endcelldefine

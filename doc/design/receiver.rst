@@ -3,7 +3,7 @@ Receiver design
 
 This page describes the schematics of RXBUF_EN and BIASGEN with their sizes, the study that you run while you change them, and the figures of the present design. Every figure on this page comes from the bench decks under ``benches/`` or from the enable runs of the study. Sign-off runs the bench decks on the extracted netlists and judges the specification. The study runs the same decks on the schematics or on the extracted netlists and judges nothing. Each table names the command that made its figures.
 
-The receiver drives the 65 fF of a real load. On the extracted netlists it meets every binding row that its benches measure, at both swings and all seven corners. BIASGEN meets its tail, start-up and biasgen_off rows at every corner and draws 9.0 uA at most. The biasgen_dc figures of six corners come from runs of the bench alone, because in the sign-off runs it ran out of the 30 minutes that signoff then allowed it, as `All seven corners`_ explains. `Rows the receiver misses`_ lists the stretch rows that stay open and why.
+The receiver drives the 65 fF of a real load. On the extracted netlists it meets every binding row that its benches measure, at both swings and all seven corners. BIASGEN meets its tail, start-up and biasgen_off rows at every corner and draws 14.0 uA at most. On the five samples of lowest tail out of 200 mismatch samples, the receiver still meets its logic, delay and duty-cycle rows at every corner, as `Tail spread over mismatch`_ shows. `Rows the receiver misses`_ lists the stretch rows that stay open and why.
 
 Circuit
 -------
@@ -254,7 +254,9 @@ NMOS bodies are on VSS and PMOS bodies on VDD. W is the total width over all fin
      - output driver
 
 
-BIASGEN is a replica bias with an enable. Its reference is a self-biased MOS-only current source. MN1 and MN2, seven times wider, set a voltage across the triode device MN3 that scales with the thermal voltage, and MN3 takes its gate from the diode MN5, so the current changes little with temperature. MP1, MP2 and MP3 mirror that current. MP0 copies it into a replica of the receiver's reference branch, MN0 with its gate on VREF above MN4, both one sixth of the receiver's devices. The replica's tail gate is VBIAS, so a receiver with IN low carries six times the replica current in MN0 and MN4, whether MN4 is saturated or in triode. MN9 is a MOS capacitor on VBIAS.
+BIASGEN is a replica bias with an enable. Its reference is a self-biased MOS-only current source. MN1 and MN2, seven times wider, set a voltage on RESISTOR that scales with the thermal voltage. MN1 is built as two stacks of two devices, MN1A over MN1B, so that it keeps MN2's channel length and its ratio of seven at four times the gate area. The voltage drives a current through MN3 in triode and MN3B in series, and MN3 takes its gate from the diode MN5, whose source sits on RESISTOR, so the tail falls by only 13 % from -40 C to 125 C at the tt corners. MP1, MP2 and MP3 mirror that current. MP0 copies it into a replica of the receiver's reference branch, MN0 with its gate on VREF above MN4, both one third of the receiver's devices. The replica's tail gate is VBIAS, so a receiver with IN low carries three times the replica current in MN0 and MN4, whether MN4 is saturated or in triode. MN9 is a MOS capacitor on VBIAS.
+
+The core's current depends on the difference of the gate voltages of MN1 and MN2, so their threshold mismatch moves it. MN3's gate drive rises with the current, which makes the current grow faster than that difference and multiplies the mismatch, and it is also what keeps the current flat over temperature. MN3B, always on, and MN5's source on RESISTOR lower that gain, and the larger MN1 and replica cut the mismatch itself. `All seven corners`_ gives the tail at each corner and `Tail spread over mismatch`_ its spread over mismatch.
 
 A self-biased core has a second stable state with no current, so BIASGEN has a start-up branch. While the core is off, TRIODE is low, MP5 and MP6 pull STARTUP up and MN10 pulls MIRROR down, which starts the mirror. Once the core runs, MN6 pulls STARTUP low and MN10 turns off. When EN is low, MP8 holds MIRROR at VDD, so the reference current stops, MN8 holds STARTUP low and MN11 holds VBIAS at VSS.
 
@@ -295,16 +297,16 @@ A self-biased core has a second stable state with no current, so BIASGEN has a s
      - DIODE
      - VDD
      - 0.70
-     - 2.00
+     - 4.00
      - 1
-     - reference mirror, into the diode MN1
+     - reference mirror, into the diode MN1A
    * - MP2
      - sg13_lv_pmos
      - MIRROR
      - MIRROR
      - VDD
      - 0.70
-     - 2.00
+     - 4.00
      - 1
      - reference mirror, diode side
    * - MP3
@@ -312,19 +314,28 @@ A self-biased core has a second stable state with no current, so BIASGEN has a s
      - MIRROR
      - TRIODE
      - VDD
-     - 0.70
+     - 0.50
      - 2.00
      - 1
      - reference mirror, into the triode gate diode MN5
-   * - MN1
+   * - MN1A
      - sg13_lv_nmos
      - DIODE
      - DIODE
-     - VSS
-     - 0.96
+     - STACKN
+     - 1.92
      - 0.50
-     - 1
-     - diode that sets the gate of MN2
+     - 2
+     - upper half of the diode that sets the gate of MN2
+   * - MN1B
+     - sg13_lv_nmos
+     - DIODE
+     - STACKN
+     - VSS
+     - 1.92
+     - 0.50
+     - 2
+     - lower half of that diode
    * - MN2
      - sg13_lv_nmos
      - DIODE
@@ -338,18 +349,27 @@ A self-biased core has a second stable state with no current, so BIASGEN has a s
      - sg13_lv_nmos
      - TRIODE
      - RESISTOR
-     - VSS
+     - MID
      - 0.60
-     - 2.20
+     - 1.36
      - 1
      - triode resistor of the reference
+   * - MN3B
+     - sg13_lv_nmos
+     - VDD
+     - MID
+     - VSS
+     - 0.30
+     - 0.50
+     - 1
+     - always on, in series with MN3
    * - MN5
      - sg13_lv_nmos
      - TRIODE
      - TRIODE
-     - VSS
+     - RESISTOR
      - 0.30
-     - 2.00
+     - 3.50
      - 1
      - diode that sets the gate of MN3
    * - MP5
@@ -420,18 +440,18 @@ A self-biased core has a second stable state with no current, so BIASGEN has a s
      - VREF
      - VBIAS
      - NTAIL
-     - 0.96
+     - 1.92
      - 0.47
-     - 1
+     - 2
      - replica of the receiver's MN0
    * - MN4
      - sg13_lv_nmos
      - VBIAS
      - NTAIL
      - VSS
-     - 0.80
+     - 1.60
      - 0.20
-     - 1
+     - 2
      - replica of the receiver's MN4
    * - MN11
      - sg13_lv_nmos
@@ -447,9 +467,9 @@ A self-biased core has a second stable state with no current, so BIASGEN has a s
      - VBIAS
      - VSS
      - VSS
-     - 3.60
+     - 1.80
      - 1.90
-     - 4
+     - 2
      - MOS capacitor on VBIAS, source, drain and body on VSS
 
 
@@ -458,7 +478,7 @@ Mirror orientation
 
 The plan puts the mirror's diode on the input side, so that NOUT rises with IN and two inverters give Y. The drawn receiver keeps the diode on the VREF side and uses three inverters. With the diode on the input side, IN at 0 V turns MN5 and the mirror off, NOUT falls onto NTAIL and the tail current stops. The locked rows biasgen_tail_s085, biasgen_tail_s065 and biasgen_startup take the tail with IN at 0 V, and a schematic study of that orientation in a scratch copy of the project, which is not committed, read at most 0.25 uA for them at every corner. The replica bias also relies on MN0 carrying the whole tail with IN low. With the diode on the VREF side both hold.
 
-The plan's review estimated that three inverters after this orientation overrun the 800 ps bound at ss_m40 on the 0.65 V swing. That estimate was for the first comparator. On the extracted netlists the redrawn receiver's delay at ss_m40 is 470 ps on the 0.85 V swing and 583 ps on the 0.65 V swing, both with 65 fF. Over the seven corners the longest delay is 650 ps, at ss_150 on the 0.65 V swing, so the bound holds at every corner.
+The plan's review estimated that three inverters after this orientation overrun the 800 ps bound at ss_m40 on the 0.65 V swing. That estimate was for the first comparator. On the extracted netlists the redrawn receiver's delay at ss_m40 is 476 ps on the 0.85 V swing and 599 ps on the 0.65 V swing, both with 65 fF. Over the seven corners the longest delay is 667 ps, at ss_150 on the 0.65 V swing, so the bound holds at every corner.
 
 Enable and enable order
 -----------------------
@@ -476,31 +496,31 @@ The two enables give four states.
      - What happens
    * - high
      - high
-     - The receiver runs on its tail current, 17.8 to 23.5 uA over the seven corners.
+     - The receiver runs on its tail current, 15.7 to 24.6 uA over the seven corners.
    * - high
      - low
-     - The receiver's tail is off and Y is low. BIASGEN alone draws its supply current, 6.8 to 9.0 uA.
+     - The receiver's tail is off and Y is low. BIASGEN alone draws its supply current, 8.8 to 14.0 uA.
    * - low
      - low
-     - The domain draws leakage only. With IN clocked, biasgen_off reads 0.194 nA at tt_m40 and 37.6 nA at tt_125.
+     - The domain draws leakage only. With IN clocked, biasgen_off runs from 0.242 nA at ss_27 to 48.9 nA at tt_125.
    * - low
      - high
-     - The forbidden order. VBIAS is at VSS, so the receiver's tail is off while its enable is on. MN15 does not need VBIAS, so in each high phase of IN it still pulls NOUT, and through MN5 also NTAIL, towards VSS. The receiver keeps switching, and the mirror's current returns to VSS through MN15 instead of the tail. Two microseconds into this state the supply current is 15180 nA at ss_m40 to 21129 nA at tt_27, and Y is above half of VDD for 34.2 % to 36.0 % of the time, against 37.5 % for IN.
+     - The forbidden order. VBIAS is at VSS, so the receiver's tail is off while its enable is on. MN15 does not need VBIAS, so in each high phase of IN it still pulls NOUT, and through MN5 also NTAIL, towards VSS. The receiver keeps switching, and the mirror's current returns to VSS through MN15 instead of the tail. Over 50 cycles from 0.1 us into this state, the supply current runs from 15179 nA at ss_m40 to 21130 nA at tt_27, and Y is above half of VDD for 34.2 % to 36.0 % of the time, against 37.5 % for IN.
 
-If you raise the receiver's EN first, it sits in the forbidden state until BIASGEN's EN rises. The biasgen_start bench runs exactly this order. The receiver's EN is high throughout, BIASGEN's EN rises at 10 ns, and 1 us later the tail reads 18.2 to 23.3 uA over the seven corners, within 1.2 % of the DC tail. If you lower BIASGEN's EN first, the running receiver falls into the forbidden state at once and its Y is not defined. The receiver's own enable is break-before-make in either direction, so neither order shorts VBIAS to VSS. The figures of the four states come from ``signoff run signoff/nuswing_pvt.toml`` and are listed in `All seven corners`_, except the biasgen_dc figures of six corners, which come from runs of that bench alone, as that section explains.
+If you raise the receiver's EN first, it sits in the forbidden state until BIASGEN's EN rises. The biasgen_start bench runs exactly this order. The receiver's EN is high throughout, BIASGEN's EN rises at 10 ns, and 1 us later the tail reads 15.80 to 24.32 uA over the seven corners, within 1.4 % of the DC tail at the 0.85 V swing. If you lower BIASGEN's EN first, the running receiver falls into the forbidden state at once and its Y is not defined. The receiver's own enable is break-before-make in either direction, so neither order shorts VBIAS to VSS. The figures of the four states come from ``signoff run signoff/nuswing_pvt.toml`` and are listed in `All seven corners`_.
 
 Sizing
 ------
 
-The sizes were chosen on netlists extracted from the drawn layout at ss_m40, ss_150, tt_125 and tt_27, and then checked at all seven corners, with 10 fF and 65 fF on Y and with the receiver's VREF moved by 45 mV either way. Against the seven-corner run on the extracted netlists, the schematic study reads the 0.65 V offset cases up to 2.0 points too well, at ss_m40 with VREF moved by -45 mV, because the schematic carries no drain junctions or wiring on NOUT, ND and NTAIL. Each size keeps to the limits that ``python -m nuswing.study`` checks before it simulates. W per finger lies between 0.30 um and the height of the template's device band, 0.96 um for sg13_lv_nmos and 0.70 um for sg13_lv_pmos. W per finger and L sit on a 0.01 um grid, no L is shorter than 0.13 um, and the pair runs at L from 0.30 um to 0.50 um.
+The sizes were chosen on netlists extracted from the drawn layout at ss_m40, ss_150, tt_125 and tt_27, and then checked at all seven corners, with 10 fF and 65 fF on Y and with the receiver's VREF moved by 45 mV either way. Against the seven-corner run on the extracted netlists, the schematic study reads the 0.65 V offset cases up to 2.1 points too well, at ss_m40 with VREF moved by -45 mV, because the schematic carries no drain junctions or wiring on NOUT, ND and NTAIL. Each size keeps to the limits that ``python -m nuswing.study`` checks before it simulates. W per finger lies between 0.30 um and the height of the template's device band, 0.96 um for sg13_lv_nmos and 0.70 um for sg13_lv_pmos. W per finger and L sit on a 0.01 um grid, no L is shorter than 0.13 um, and the pair runs at L from 0.30 um to 0.50 um.
 
-The pair is 5.76 um by 0.47 um in six fingers on each side. Devices at 0.13 um are the weakest because of the halo implant. A DC run at ss_m40 with 0.475 V on the gate, 0.3 V on the drain and W/L = 8 gave 8.2 uA at L = 0.30 um and 22 uA at L = 0.50 um, so a long channel needs less gate voltage and leaves more room for NTAIL. The pair stops 0.03 um short of the longest channel that the study allows, which together with MN4 sharing its last drain strip with the pair leaves room in the NMOS row for the helper MN15. The tail MN4 is 4.80 um by 0.20 um in five fingers. The replica in BIASGEN is one sixth of MN0 and MN4, with the same lengths, so BIASGEN draws a sixth of a receiver's tail in its replica.
+The pair is 5.76 um by 0.47 um in six fingers on each side. Devices at 0.13 um are the weakest because of the halo implant. A DC run at ss_m40 with 0.475 V on the gate, 0.3 V on the drain and W/L = 8 gave 8.2 uA at L = 0.30 um and 22 uA at L = 0.50 um, so a long channel needs less gate voltage and leaves more room for NTAIL. The pair stops 0.03 um short of the longest channel that the study allows, which together with MN4 sharing its last drain strip with the pair leaves room in the NMOS row for the helper MN15. The tail MN4 is 4.80 um by 0.20 um in five fingers. The replica in BIASGEN is one third of MN0 and MN4, with the same lengths, so BIASGEN draws a third of a receiver's tail in its replica.
 
 The duty-cycle error moves in opposite directions over temperature, and the two offset cases of the 0.65 V swing set the design. At ss_m40 with VREF moved by -45 mV, MN0 carries the tail just under its threshold, MN4 runs in triode while IN is low, and the mirror charges NOUT late, so the fall of Y is the slow edge. At 125 C and 150 C with VREF moved by +45 mV, 85 mV of input steers only part of the tail, so MN5 pulls NOUT down slowly and the rise of Y is the slow edge. Without a helper no size that fits the cell met both cases after extraction. MN15 adds a pull-down on NOUT that follows IN and does not come from the tail, which speeds the hot case, and that in turn lets the mirror run at a ratio of 1.94 (MP2 of 1.40 um over MP1 of 0.72 um), which speeds the cold case. The sharpening inverter keeps NSH's trip high on NOUT, with MN8 0.45 um by 0.40 um and MP8 0.80 um wide. The output driver, 2.10 um of PMOS in three fingers and 1.20 um of NMOS in two, moves the duty-cycle error by at most 0.14 points between 10 fF and 65 fF, the most being at ss_150 in the seven-corner run.
 
-MN15 costs power and matching. While IN is high it pulls NOUT below NTAIL, MN5 loses its drain voltage and the tail moves over to MN0, so the mirror's output current flows through MN15 for the whole high phase. On the 0.85 V swing, where IN drives MN15 hardest, this raises the receiver's power by about 17 uW at tt_27. At the trip point MN15 already conducts, so its threshold mismatch adds to the receiver's offset. In runs of the 30 mismatch samples at tt_27 on edited copies of the extracted netlist, which are not committed, the standard deviation of the 0.85 V offset was 5.3 mV without MN15 and 13.3 mV with it, and a MN15 of 0.96 um by 0.32 um raised it to 15.1 mV. MP1 sets the mean offset, which is why it is 0.72 um and not wider. MN7, the enable inverter's NMOS, is 0.60 um wide because MN15's current returns through it to VSS.
+MN15 costs power and matching. While IN is high it pulls NOUT below NTAIL, MN5 loses its drain voltage and the tail moves over to MN0, so the mirror's output current flows through MN15 for the whole high phase. On the 0.85 V swing, where IN drives MN15 hardest, this raised the receiver's power by about 17 uW at tt_27 with the previous BIASGEN. At the trip point MN15 already conducts, so its threshold mismatch adds to the receiver's offset. In runs of the 30 mismatch samples at tt_27 on edited copies of the extracted netlists with the previous BIASGEN, which are not committed, the standard deviation of the 0.85 V offset was 5.3 mV without MN15 and 13.3 mV with it, and a MN15 of 0.96 um by 0.32 um raised it to 15.1 mV. MP1 sets the mean offset, which is why it is 0.72 um and not wider. MN7, the enable inverter's NMOS, is 0.60 um wide because MN15's current returns through it to VSS.
 
-Both cells keep the kit's cell edges. RXBUF_EN is 27.84 um wide, 105.24 um2, the same as before the redesign, and BIASGEN is 32.64 um wide, 123.38 um2, under the 34 um limit of a row cell. BIASGEN grew from 116.12 um2 for its reference, start-up branch and enable.
+Both cells keep the kit's cell edges. RXBUF_EN is 27.84 um wide, 105.24 um2, the same as before the redesign, and BIASGEN is 33.60 um wide, 127.01 um2, under the 34 um limit of a row cell. BIASGEN grew from 116.12 um2 to 123.38 um2 for its reference, start-up branch and enable, and then to 127.01 um2 for the larger devices that cut its tail spread over mismatch.
 
 Running the study
 -----------------
@@ -519,7 +539,7 @@ The study prints ``name = value`` for each figure as its job finishes and writes
 
 The study judges nothing. It prints no verdict, and it counts a run as failed only when signoff sim stops with a status other than 0 or 1, when the study cannot read its output or the run log of a corner, when a figure that signoff sim prints is missing from the run log or differs from it, or when an enable run cannot be measured. Status 1 from signoff sim means a missed row, and the study keeps the figures of that run. The study then exits with status 1 if any run failed. To judge the specification, run ``signoff run signoff/nuswing.toml`` at the CI corners or ``make pvt`` at all seven corners.
 
-On two workers, ``PYTHONPATH=. .venv/bin/python -m nuswing.study --pvt --workers 2`` took 1453 s. It counted no failed run and wrote figures of all six benches at all seven corners to its ``figures.txt``. On one worker, ``PYTHONPATH=. .venv/bin/python -m nuswing.study --extracted --pvt --workers 1`` took 1558 s, counted no failed run and wrote figures of all six benches at all seven corners. Its figures equal those of the sign-off runs and of the separate biasgen_dc runs to four digits where they were compared, at tt_27, ss_m40 and ss_150. biasgen_dc sets the time of the schematic run, 1449 s of its 1453 s, because it counts the disabled supplies from 2 us on.
+On four workers, ``PYTHONPATH=. .venv/bin/python -m nuswing.study --pvt`` took 604.5 s. It counted no failed run and wrote figures of all six benches at all seven corners and of the 20 enable runs to its ``figures.txt``. biasgen_dc alone took the whole 604.5 s and so sets the time of the run, because it counts the disabled supplies from 2 us on. The extracted study has not been run on the present BIASGEN. On the previous BIASGEN, ``PYTHONPATH=. .venv/bin/python -m nuswing.study --extracted --pvt --workers 1`` took 1558 s on one worker and counted no failed run.
 
 The study runs these benches.
 
@@ -562,34 +582,34 @@ These figures come from ``signoff run signoff/nuswing.toml``, which runs the ben
      - ss_m40, 65 fF
      - Limit
    * - Rise delay, ps (rx_delay)
-     - 254
-     - 336
-     - 346
-     - 470
+     - 253
+     - 335
+     - 352
+     - 476
      - at most 800 ps
    * - Fall delay, ps (rx_delay)
      - 233
      - 311
-     - 342
-     - 465
+     - 344
+     - 467
      - at most 800 ps
    * - Duty-cycle error (rx_duty)
-     - -0.54
-     - -0.63
-     - -0.11
-     - -0.13
+     - -0.51
+     - -0.61
+     - -0.20
+     - -0.23
      - within 5 points
    * - Duty-cycle error, VREF +45 mV (rx_duty_offset)
-     - -0.83
-     - -0.92
      - -0.80
-     - -0.82
+     - -0.89
+     - -0.87
+     - -0.89
      - within 5 points
    * - Duty-cycle error, VREF -45 mV (rx_duty_offset)
-     - -0.14
-     - -0.23
-     - +1.05
-     - +1.03
+     - -0.11
+     - -0.21
+     - +0.92
+     - +0.90
      - within 5 points
    * - Logic errors (rx_logic)
      - 0
@@ -600,19 +620,19 @@ These figures come from ``signoff run signoff/nuswing.toml``, which runs the ben
    * - Y high, % of VDD (rx_high)
      - 103.2
      - 101.0
-     - 105.2
+     - 105.1
      - 101.3
      - at least 95
    * - Y low, % of VDD (rx_low)
      - -2.59
-     - -0.88
-     - -4.47
+     - -0.89
+     - -4.45
      - -1.20
      - at least -10, at most 5
    * - Power, uW (rx_power, stretch)
      - 55.4
      -
-     - 39.2
+     - 37.7
      -
      - at most 30
 
@@ -628,34 +648,34 @@ These figures come from ``signoff run signoff/nuswing.toml``, which runs the ben
      - ss_m40, 65 fF
      - Limit
    * - Rise delay, ps (rx_delay)
-     - 362
-     - 444
-     - 459
-     - 583
+     - 360
+     - 443
+     - 475
+     - 599
      - at most 800 ps
    * - Fall delay, ps (rx_delay)
-     - 302
+     - 303
      - 381
-     - 449
-     - 572
+     - 462
+     - 585
      - at most 800 ps
    * - Duty-cycle error (rx_duty)
-     - -1.49
-     - -1.58
-     - -0.26
-     - -0.28
+     - -1.44
+     - -1.53
+     - -0.32
+     - -0.34
      - within 5 points
    * - Duty-cycle error, VREF +45 mV (rx_duty_offset)
-     - -2.84
-     - -2.93
+     - -2.79
+     - -2.88
      - -3.19
      - -3.21
      - within 5 points
    * - Duty-cycle error, VREF -45 mV (rx_duty_offset)
-     - -0.43
-     - -0.52
-     - +2.98
-     - +2.95
+     - -0.37
+     - -0.46
+     - +2.85
+     - +2.83
      - within 5 points
    * - Logic errors (rx_logic)
      - 0
@@ -670,27 +690,27 @@ These figures come from ``signoff run signoff/nuswing.toml``, which runs the ben
      - 101.3
      - at least 95
    * - Y low, % of VDD (rx_low)
-     - -2.53
-     - -0.87
-     - -4.50
+     - -2.54
+     - -0.88
+     - -4.48
      - -1.20
      - at least -10, at most 5
    * - Power, uW (rx_power, stretch)
      - 47.5
      -
-     - 34.0
+     - 32.1
      -
      - at most 30
 
 
-The power is measured with 10 fF only. At these two corners the receiver meets every binding row of rx250 at both swings. The worst duty-cycle error is +1.05 points at the 0.85 V swing, at ss_m40 with VREF moved by -45 mV, and -3.21 points at the 0.65 V swing, at ss_m40 with VREF moved by +45 mV. The receiver misses the stretch row rx_power at both swings and both corners.
+The power is measured with 10 fF only. At these two corners the receiver meets every binding row of rx250 at both swings. The worst duty-cycle error is +0.92 points at the 0.85 V swing, at ss_m40 with VREF moved by -45 mV, and -3.21 points at the 0.65 V swing, at ss_m40 with VREF moved by +45 mV. The receiver misses the stretch row rx_power at both swings and both corners.
 
-The DC rows of the CI corners are in `All seven corners`_. Over 30 mismatch samples at tt_27, ``signoff run signoff/nuswing.toml`` puts the three-sigma bounds of the trip point at -40.8 mV and +39.0 mV on the 0.85 V swing, against 45 mV for rx_mismatch_RXBUF_EN_s085.
+The DC rows of the CI corners are in `All seven corners`_. Over 30 mismatch samples at tt_27, ``signoff run signoff/nuswing.toml`` puts the three-sigma bounds of the trip point at -25.3 mV and +18.3 mV on the 0.85 V swing, against 45 mV for rx_mismatch_RXBUF_EN_s085.
 
 All seven corners
 -----------------
 
-The figures below come from ``signoff run signoff/nuswing_pvt.toml`` on the extracted netlists. In this run biasgen_dc finished only at ss_125. At the other six corners ngspice had not finished its transient after 30 minutes, the time that signoff allowed a run, so signoff gave no verdict on any row of that bench. The receiver left enabled under a disabled BIASGEN switches through all 550 cycles of IN, so one run of the bench took 10 to 15 processor-minutes. The bench now counts the forbidden state over a short transient and the disabled pair over a second one in which the starved receiver's IN is held at VSS, and one run takes about 4 processor-minutes. The biasgen_dc figures of the other six corners come from ``signoff sim signoff/nuswing_pvt.toml biasgen_dc --corner CORNER`` on the same extracted netlists, one run for each corner, which judged the rows as the sign-off run does. Its run at ss_125 read the same figures as the sign-off run. The bench takes the tail currents and BIASGEN's supply current from an operating point ahead of the transient. At ss_m40 that operating point converged only through ngspice's transient fallback.
+The figures below come from ``signoff run signoff/nuswing_pvt.toml`` on the extracted netlists, which measured every bench at all seven corners. biasgen_dc takes the tail currents and BIASGEN's supply current from an operating point ahead of its transients. At ss_m40 that operating point converged only through ngspice's transient fallback.
 
 .. list-table:: Bias, trip point and power, extracted netlists, ``signoff run signoff/nuswing_pvt.toml``
    :header-rows: 1
@@ -708,10 +728,10 @@ The figures below come from ``signoff run signoff/nuswing_pvt.toml`` on the extr
      - Power, 0.85 V (uW)
      - Power, 0.65 V (uW)
    * - tt_27
-     - 22.92
-     - 22.89
      - 22.93
-     - 8.77
+     - 22.90
+     - 22.93
+     - 12.97
      - 142.3
      - 116.9
      - -1.5
@@ -719,71 +739,71 @@ The figures below come from ``signoff run signoff/nuswing_pvt.toml`` on the extr
      - 55.4
      - 47.5
    * - ss_m40
-     - 18.16
-     - 17.80
-     - 18.34
-     - 7.10
-     - 71.9
-     - 48.5
-     - +11.7
-     - +18.1
-     - 39.2
-     - 34.0
+     - 17.27
+     - 16.44
+     - 17.04
+     - 9.77
+     - 75.8
+     - 52.1
+     - +10.7
+     - +17.1
+     - 37.7
+     - 32.1
    * - tt_m40
-     - 23.53
-     - 23.42
-     - 23.25
-     - 9.03
-     - 113.5
-     - 88.0
-     - +5.5
-     - +12.9
-     - 55.8
-     - 47.3
+     - 24.56
+     - 24.43
+     - 24.32
+     - 13.96
+     - 111.0
+     - 85.6
+     - +6.3
+     - +13.7
+     - 57.1
+     - 48.7
    * - tt_125
-     - 23.33
-     - 23.33
-     - 23.32
-     - 8.87
-     - 184.9
-     - 159.8
-     - -10.7
-     - -1.7
-     - 55.8
-     - 49.3
-   * - ss_27
-     - 18.13
-     - 17.84
-     - 18.22
-     - 6.82
-     - 100.5
-     - 76.3
-     - +6.1
-     - +13.5
-     - 39.1
-     - 33.7
-   * - ss_125
-     - 18.39
-     - 18.31
-     - 18.37
-     - 6.91
-     - 145.1
-     - 120.8
-     - -2.7
-     - +5.7
-     - 39.4
-     - 34.7
-   * - ss_150
-     - 18.67
-     - 18.61
-     - 18.68
-     - 7.02
-     - 156.4
-     - 132.3
+     - 21.28
+     - 21.27
+     - 21.30
+     - 11.92
+     - 192.7
+     - 167.6
+     - -14.1
      - -4.9
-     - +3.9
-     - 39.7
-     - 35.3
+     - 53.3
+     - 46.8
+   * - ss_27
+     - 16.56
+     - 16.35
+     - 16.73
+     - 9.36
+     - 106.1
+     - 81.7
+     - +4.3
+     - +11.9
+     - 37.4
+     - 31.8
+   * - ss_125
+     - 15.82
+     - 15.78
+     - 15.93
+     - 8.84
+     - 157.0
+     - 132.5
+     - -7.3
+     - +1.7
+     - 36.6
+     - 31.7
+   * - ss_150
+     - 15.74
+     - 15.71
+     - 15.80
+     - 8.76
+     - 170.7
+     - 146.3
+     - -10.5
+     - -1.3
+     - 36.6
+     - 31.9
    * - Limit
      - 15 to 45
      - 15 to 45
@@ -797,7 +817,148 @@ The figures below come from ``signoff run signoff/nuswing_pvt.toml`` on the extr
      - at most 30 (stretch)
 
 
-The tail current spreads 1.32 times over the seven corners, from 17.80 uA at ss_m40 to 23.53 uA at tt_m40, against 2.09 times for the first BIASGEN's PMOS with its gate on VSS. BIASGEN's own supply current is at most 9.03 uA, at tt_m40, under the 15 uA of its stretch row. The receiver's power lies between 33.7 uW and 55.8 uW and misses the 30 uW stretch row at every corner on both swings. At the tt corners the tail of 23 uA alone draws 28 uW, and `Sizing`_ explains what MN15 adds. V(NTAIL) at the 0.65 V swing stays under the 100 mV of the stretch row at ss_m40, tt_m40 and ss_27.
+The tail current spreads 1.56 times over the seven corners, from 15.71 uA at ss_150 to 24.56 uA at tt_m40, against 2.09 times for the first BIASGEN's PMOS with its gate on VSS. At ss_125 and ss_150 the tail lies less than 0.8 uA above the 15 uA limit. BIASGEN's own supply current is at most 13.96 uA, at tt_m40, under the 15 uA of its stretch row. The receiver's power lies between 31.7 uW and 57.1 uW and misses the 30 uW stretch row at every corner on both swings. At the tt corners the tail of 21.3 to 24.6 uA alone draws 26 to 29 uW, and `Sizing`_ explains what MN15 adds. V(NTAIL) at the 0.65 V swing stays under the 100 mV of the stretch row at ss_m40, tt_m40 and ss_27.
+
+Tail spread over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The biasgen_mismatch bench draws 200 samples from the kit's mismatch sections at each corner, with seeds 1 to 200, and reads the tails of the 10 fF and 65 fF receivers of each swing from an operating point of the rx250 circuit. The mean, standard deviation and lowest below are taken over both receivers of all 200 samples. The bench then runs rx250 again on the five samples of lowest tail of each swing and takes the worst of their logic errors, delays and duty-cycle errors.
+
+.. list-table:: Tail over 200 mismatch samples, extracted netlists, ``signoff run signoff/nuswing_pvt.toml``
+   :header-rows: 1
+   :widths: 10 15 15 15 15 15 15
+
+   * - Corner
+     - Mean, 0.85 V (uA)
+     - Standard deviation, 0.85 V (uA)
+     - Lowest, 0.85 V (uA)
+     - Mean, 0.65 V (uA)
+     - Standard deviation, 0.65 V (uA)
+     - Lowest, 0.65 V (uA)
+   * - tt_27
+     - 22.93
+     - 3.14
+     - 14.25
+     - 23.06
+     - 2.60
+     - 16.65
+   * - ss_m40
+     - 17.04
+     - 2.64
+     - 9.63
+     - 16.60
+     - 1.93
+     - 11.70
+   * - tt_m40
+     - 24.59
+     - 3.77
+     - 14.38
+     - 24.65
+     - 3.03
+     - 17.09
+   * - tt_125
+     - 21.26
+     - 2.42
+     - 14.42
+     - 21.37
+     - 2.04
+     - 16.33
+   * - ss_27
+     - 16.56
+     - 2.38
+     - 9.92
+     - 16.45
+     - 1.86
+     - 11.77
+   * - ss_125
+     - 15.82
+     - 1.93
+     - 10.41
+     - 15.86
+     - 1.60
+     - 11.90
+   * - ss_150
+     - 15.73
+     - 1.83
+     - 10.58
+     - 15.78
+     - 1.53
+     - 11.99
+
+
+.. list-table:: Worst of the five lowest-tail samples at 250 MHz, extracted netlists, ``signoff run signoff/nuswing_pvt.toml``
+   :header-rows: 1
+   :widths: 10 15 15 15 15 15 15
+
+   * - Corner
+     - Logic errors, 0.85 V
+     - Delay, 0.85 V (ps)
+     - Duty-cycle error, 0.85 V (points)
+     - Logic errors, 0.65 V
+     - Delay, 0.65 V (ps)
+     - Duty-cycle error, 0.65 V (points)
+   * - tt_27
+     - 0
+     - 358
+     - -0.95
+     - 0
+     - 487
+     - -2.12
+   * - ss_m40
+     - 0
+     - 517
+     - -0.96
+     - 0
+     - 681
+     - -1.60
+   * - tt_m40
+     - 0
+     - 342
+     - -0.96
+     - 0
+     - 473
+     - -2.00
+   * - tt_125
+     - 0
+     - 384
+     - -0.77
+     - 0
+     - 498
+     - -2.09
+   * - ss_27
+     - 0
+     - 538
+     - -1.25
+     - 0
+     - 700
+     - -2.31
+   * - ss_125
+     - 0
+     - 564
+     - -1.34
+     - 0
+     - 713
+     - -2.72
+   * - ss_150
+     - 0
+     - 568
+     - -1.36
+     - 0
+     - 713
+     - -2.83
+   * - Limit
+     - at most 0
+     - at least 0, at most 800
+     - at least -5, at most 5
+     - at most 0
+     - at least 0, at most 800
+     - at least -5, at most 5
+
+
+The spread is largest at tt_m40, with a standard deviation of 3.77 uA on the 0.85 V swing, and the lowest tail of any sample is 9.63 uA, at ss_m40 on the 0.85 V swing. On the five lowest samples of each swing the receiver makes no logic error at any corner. Its longest delay is 713 ps, at ss_125 and ss_150 on the 0.65 V swing, and its largest duty-cycle error is -2.83 points, at ss_150 on the 0.65 V swing.
+
+Receiver, disabled states and VREF range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table:: Worse of 10 fF and 65 fF at 250 MHz, 0.85 V swing, extracted netlists, ``signoff run signoff/nuswing_pvt.toml``
    :header-rows: 1
@@ -811,51 +972,51 @@ The tail current spreads 1.32 times over the seven corners, from 17.80 uA at ss_
      - Y high (% of VDD)
      - Y low (% of VDD)
    * - tt_27
-     - 336
-     - -0.63
-     - -0.92
+     - 335
+     - -0.61
+     - -0.89
      - 0
      - 101.0
-     - -0.88
+     - -0.89
    * - ss_m40
-     - 470
-     - -0.13
-     - +1.05
+     - 476
+     - -0.23
+     - +0.92
      - 0
      - 101.3
      - -1.20
    * - tt_m40
-     - 319
-     - -0.58
-     - -0.92
+     - 316
+     - -0.53
+     - -0.87
      - 0
      - 101.1
      - -0.98
    * - tt_125
-     - 361
-     - -0.50
+     - 363
+     - -0.51
      - -0.77
      - 0
      - 100.8
      - -0.72
    * - ss_27
-     - 492
-     - -0.45
-     - -0.93
-     - 0
-     - 101.2
-     - -1.10
-   * - ss_125
-     - 520
-     - -0.67
+     - 498
+     - -0.56
      - -1.02
      - 0
+     - 101.2
+     - -1.09
+   * - ss_125
+     - 530
+     - -0.79
+     - -1.11
+     - 0
      - 101.0
-     - -0.91
+     - -0.90
    * - ss_150
-     - 524
-     - -0.71
-     - -1.04
+     - 536
+     - -0.84
+     - -1.15
      - 0
      - 101.0
      - -0.85
@@ -880,53 +1041,53 @@ The tail current spreads 1.32 times over the seven corners, from 17.80 uA at ss_
      - Y high (% of VDD)
      - Y low (% of VDD)
    * - tt_27
-     - 444
-     - -1.58
-     - -2.93
+     - 443
+     - -1.53
+     - -2.88
      - 0
      - 101.0
-     - -0.87
+     - -0.88
    * - ss_m40
-     - 583
-     - -0.28
+     - 599
+     - -0.34
      - -3.21
      - 0
      - 101.3
      - -1.20
    * - tt_m40
-     - 427
-     - -1.33
-     - -2.77
+     - 420
+     - -1.25
+     - -2.73
      - 0
      - 101.1
-     - -0.97
+     - -0.98
    * - tt_125
-     - 467
-     - -1.77
-     - -3.14
+     - 472
+     - -1.68
+     - -3.00
      - 0
      - 100.8
      - -0.70
    * - ss_27
-     - 615
-     - -1.19
-     - -3.59
+     - 630
+     - -1.24
+     - -3.57
      - 0
      - 101.2
-     - -1.10
+     - -1.09
    * - ss_125
-     - 647
-     - -2.21
-     - -4.20
+     - 663
+     - -2.15
+     - -4.04
      - 0
      - 101.0
      - -0.90
    * - ss_150
-     - 650
-     - -2.38
-     - -4.33
+     - 667
+     - -2.30
+     - -4.14
      - 0
-     - 101.0
+     - 100.9
      - -0.84
    * - Limit
      - at most 800
@@ -937,9 +1098,9 @@ The tail current spreads 1.32 times over the seven corners, from 17.80 uA at ss_
      - at least -10, at most 5
 
 
-The receiver meets every binding rx250 row at both swings and all seven corners. The 0.65 V swing comes closest to the limits at ss_150, with an offset duty-cycle error of -4.33 points with VREF moved by +45 mV and a delay of 650 ps with 65 fF.
+The receiver meets every binding rx250 row at both swings and all seven corners. The 0.65 V swing comes closest to the limits at ss_150, with an offset duty-cycle error of -4.14 points with VREF moved by +45 mV and a delay of 667 ps with 65 fF.
 
-.. list-table:: Disabled states, IN clocked at the 0.85 V swing unless held, extracted netlists, ``signoff run signoff/nuswing_pvt.toml`` and, for the first three columns, ``signoff sim signoff/nuswing_pvt.toml biasgen_dc``
+.. list-table:: Disabled states, IN clocked at the 0.85 V swing unless held, extracted netlists, ``signoff run signoff/nuswing_pvt.toml``
    :header-rows: 1
    :widths: 10 15 17 15 15 14 14
 
@@ -951,54 +1112,54 @@ The receiver meets every binding rx250 row at both swings and all seven corners.
      - IN held at 0.85 V (nA)
      - IN held at 0 V (nA)
    * - tt_27
-     - 0.943
-     - 21129
+     - 1.26
+     - 21130
      - 35.8
-     - 3.088
-     - 0.620
-     - 0.567
+     - 3.09
+     - 0.626
+     - 0.573
    * - ss_m40
-     - 0.272
-     - 15180
+     - 0.373
+     - 15179
      - 34.2
-     - 1.839
-     - 0.066
-     - 0.068
+     - 1.84
+     - 0.0686
+     - 0.0710
    * - tt_m40
-     - 0.194
-     - 20876
+     - 0.257
+     - 20877
      - 35.6
      - 0.224
-     - 0.099
-     - 0.101
+     - 0.107
+     - 0.108
    * - tt_125
-     - 37.6
-     - 21087
+     - 48.9
+     - 21099
      - 36.0
-     - 41.877
-     - 29.942
-     - 26.099
+     - 41.9
+     - 29.9
+     - 26.1
    * - ss_27
-     - 0.196
-     - 15689
+     - 0.242
+     - 15690
      - 34.4
      - 0.379
-     - 0.044
-     - 0.040
+     - 0.0465
+     - 0.0423
    * - ss_125
-     - 7.054
-     - 15899.8
+     - 9.85
+     - 15902
      - 34.6
-     - 13.396
-     - 4.762
-     - 4.088
+     - 13.4
+     - 4.76
+     - 4.09
    * - ss_150
-     - 19.5
-     - 15968
+     - 26.4
+     - 15972
      - 34.7
-     - 24.852
-     - 13.161
-     - 11.418
+     - 24.9
+     - 13.2
+     - 11.4
    * - Limit
      - at most 1000
      - at most 1000 (stretch)
@@ -1008,7 +1169,7 @@ The receiver meets every binding rx250 row at both swings and all seven corners.
      - at most 1000
 
 
-RXBUF_EN alone meets rx_off_clocked, rx_off_high and rx_off_low at every corner, at most 41.9 nA at tt_125 with IN clocked. At ss_m40 the operating point that starts the rx_off transient converged only through ngspice's transient fallback, and signoff notes that a node may then be unsettled. The disabled domain meets biasgen_off at every corner, at most 37.6 nA at tt_125. The forbidden order draws 15180 nA to 21129 nA, with Y above half of VDD for 34.2 % to 36.0 % of the time. On the schematics the study reads biasgen_off from 0.02 nA at ss_m40 to 37.2 nA at tt_125, and biasgen_off_starved from 14670 nA at ss_m40 to 20600 nA at tt_27. The forbidden order misses its stretch row at every corner, because MN15 keeps the starved receiver switching.
+RXBUF_EN alone meets rx_off_clocked, rx_off_high and rx_off_low at every corner, at most 41.9 nA at tt_125 with IN clocked. At ss_m40 the operating point that starts the rx_off transient converged only through ngspice's transient fallback, and signoff notes that a node may then be unsettled. The disabled domain meets biasgen_off at every corner, at most 48.9 nA at tt_125. The forbidden order draws 15179 nA to 21130 nA, with Y above half of VDD for 34.2 % to 36.0 % of the time. On the schematics the study reads biasgen_off from 0.196 nA at ss_27 to 48.5 nA at tt_125, and biasgen_off_starved from 14670 nA at ss_m40 to 20610 nA at tt_27. The forbidden order misses its stretch row at every corner, because MN15 keeps the starved receiver switching.
 
 .. list-table:: VREF range at 250 MHz with 10 fF and 65 fF on Y, extracted netlists, ``signoff run signoff/nuswing_pvt.toml``
    :header-rows: 1
@@ -1032,28 +1193,28 @@ RXBUF_EN alone meets rx_off_clocked, rx_off_high and rx_off_low at every corner,
    * - tt_m40
      - 420 to 800
      - 380
-     - 420 to 610
-     - 190
+     - 420 to 600
+     - 180
    * - tt_125
-     - 340 to 800
-     - 460
+     - 330 to 800
+     - 470
      - 330 to 610
      - 280
    * - ss_27
-     - 440 to 800
-     - 360
-     - 440 to 580
+     - 430 to 800
+     - 370
+     - 430 to 570
      - 140
    * - ss_125
      - 380 to 800
      - 420
-     - 380 to 570
-     - 190
-   * - ss_150
-     - 370 to 800
-     - 430
      - 370 to 570
      - 200
+   * - ss_150
+     - 360 to 800
+     - 440
+     - 360 to 570
+     - 210
    * - Limit
      -
      - at least 150 (stretch)
@@ -1085,57 +1246,57 @@ In the enable runs the second receiver's EN rises in 50 ps. The study counts the
      - 0
      - 0
      - 3.1
-     - 37.3
-     - -1.16
-     - -1.08
+     - 49.7
+     - -1.05
+     - -1.07
    * - ss_m40
-     - 556
+     - 550
      - 0
      - 2
      - 4.1
-     - 35.7
-     - -1.56
-     - -1.27
+     - 55.1
+     - -1.64
+     - -1.38
    * - tt_m40
-     - 504
+     - 507
      - 0
      - 0
      - 3.6
-     - 37.8
-     - -1.21
-     - -1.11
+     - 49.3
+     - -1.06
+     - -1.07
    * - tt_125
-     - 398
+     - 390
      - 0
      - 0
-     - 2.6
-     - 34.9
-     - -1.03
-     - -0.97
+     - 2.5
+     - 47.0
+     - -0.99
+     - -1.01
    * - ss_27
-     - 514
+     - 507
      - 0
-     - 1
+     - 0
      - 3.7
-     - 36.9
-     - -1.64
-     - -1.29
+     - 56.2
+     - -1.53
+     - -1.43
    * - ss_125
-     - 448
+     - 435
      - 0
-     - 1
-     - 3.2
-     - 36.8
-     - -1.65
-     - -1.42
-   * - ss_150
-     - 431
      - 0
-     - 1
      - 3.0
-     - 36.3
+     - 54.7
+     - -1.64
+     - -1.61
+   * - ss_150
+     - 415
+     - 0
+     - 0
+     - 2.9
+     - 53.5
+     - -1.64
      - -1.62
-     - -1.42
    * - Limit
      -
      - at least 0, at most 4 cycles
@@ -1163,57 +1324,57 @@ In the enable runs the second receiver's EN rises in 50 ps. The study counts the
      - 0
      - 0
      - 3.1
-     - 30.7
-     - -1.85
-     - -1.74
+     - 40.1
+     - -1.67
+     - -1.71
    * - ss_m40
-     - 566
+     - 558
      - 0
-     - 4
-     - 4.2
-     - 25.5
-     - -1.30
-     - -1.07
+     - 3
+     - 4.1
+     - 34.2
+     - -1.45
+     - -1.22
    * - tt_m40
-     - 509
+     - 512
      - 0
      - 0
      - 3.6
-     - 31.5
-     - -1.89
-     - -1.68
+     - 40.5
+     - -1.58
+     - -1.59
    * - tt_125
-     - 402
+     - 393
      - 0
      - 0
-     - 2.5
-     - 27.8
-     - -1.79
-     - -1.75
+     - 2.4
+     - 36.5
+     - -1.70
+     - -1.73
    * - ss_27
-     - 519
+     - 512
      - 0
-     - 1
-     - 3.7
-     - 29.2
-     - -2.11
-     - -1.62
+     - 0
+     - 3.6
+     - 37.4
+     - -1.97
+     - -1.74
    * - ss_125
-     - 452
+     - 439
      - 0
-     - 1
-     - 3.1
-     - 29.7
-     - -2.48
-     - -2.28
-   * - ss_150
-     - 435
      - 0
-     - 1
      - 2.9
-     - 29.4
-     - -2.50
+     - 41.2
+     - -2.39
      - -2.35
+   * - ss_150
+     - 419
+     - 0
+     - 0
+     - 2.8
+     - 40.9
+     - -2.43
+     - -2.41
    * - Limit
      -
      -
@@ -1224,7 +1385,7 @@ In the enable runs the second receiver's EN rises in 50 ps. The study counts the
      -
 
 
-The new receiver is correct from its first cycle at every corner and both swings. NGATE settles within 2 cycles at ss_m40 on the 0.85 V swing and within 4 cycles on the 0.65 V swing, where VBIAS is highest and MN34 has the least gate drive. The enable moves the running receiver's duty-cycle error by at most 0.50 points, at ss_27 on the 0.65 V swing.
+The new receiver is correct from its first cycle at every corner and both swings. NGATE settles within 2 cycles at ss_m40 on the 0.85 V swing and within 3 cycles on the 0.65 V swing, where VBIAS is highest and MN34 has the least gate drive. At the other corners the study counts 0 cycles. The enable moves the running receiver's duty-cycle error by at most 0.62 points, at tt_m40 on the 0.65 V swing.
 
 These runs use two receivers, not the eight of the rx_enable bench, which is not written yet. The rx_enable rows apply to the 0.85 V swing only, and the 0.65 V figures are for information. The study judges neither row, but every 0.85 V figure lies inside the limits that the specification sets for them.
 
@@ -1243,25 +1404,25 @@ The first plan gated MN34 from EN and MN35 from ENB, so that both conducted for 
      - EN and ENB, 2 ns edge
      - NOR pair, 2 ns edge
    * - Charge through MN34 and MN35 together (fC)
-     - 0.700
-     - 2.33e-08
-     - 0.918
-     - 2.61e-08
+     - 0.698
+     - 2.32e-08
+     - 0.912
+     - 2.60e-08
    * - Charge drawn from VBIAS (fC)
-     - 5.17
-     - 4.10
-     - 5.01
-     - 3.70
+     - 5.10
+     - 4.03
+     - 4.94
+     - 3.64
    * - VBIAS dip (mV)
-     - 35.1
-     - 24.5
-     - 28.7
-     - 21.3
+     - 53.4
+     - 36.2
+     - 30.2
+     - 29.8
    * - Running receiver, worst duty-cycle error (points)
-     - -1.64
-     - -1.51
-     - -1.53
-     - -1.45
+     - -1.69
+     - -1.59
+     - -1.65
+     - -1.56
    * - Cycles until correct
      - 0
      - 0
@@ -1284,23 +1445,23 @@ Eight receivers share one BIASGEN at ss_m40 on the 0.85 V swing, and one of them
      - Other six disabled
      - Other six running
    * - VBIAS dip (mV)
-     - 23.4
-     - 22.0
+     - 32.9
+     - 31.5
    * - VBIAS ripple (mV)
-     - 0.08
-     - 0.58
+     - 0.27
+     - 1.90
    * - Charge drawn from VBIAS (fC)
-     - 4.10
-     - 4.09
+     - 4.03
+     - 4.03
    * - Running receiver, worst duty-cycle error (points)
-     - -1.49
-     - -1.45
+     - -1.59
+     - -1.55
    * - Cycles until correct
      - 0
      - 0
    * - Cycles until NGATE settles
-     - 3
-     - 3
+     - 2
+     - 2
 
 
 Running receivers hold their MN4 gates on VBIAS through MN34, so six of them add capacitance to the node and the dip is smaller, although the ripple is larger. The disabled case is the worse one for the dip, and both stay well inside the rx_enable_neighbour limit.
@@ -1319,18 +1480,18 @@ On the extracted netlists the present design meets every binding row that its be
      - Worst figure
    * - rx_power_RXBUF_EN_s085 and s065 (stretch)
      - both
-     - 55.8 uW at tt_m40 on the 0.85 V swing and 49.3 uW at tt_125 on the 0.65 V swing, above 30 uW at every corner
+     - 57.1 uW at tt_m40 on the 0.85 V swing and 48.7 uW at tt_m40 on the 0.65 V swing, above 30 uW at every corner
    * - rx_headroom_RXBUF_EN_s065 (stretch)
      - both
-     - 48.5 mV at ss_m40, and under 100 mV also at ss_27 and tt_m40
+     - 52.1 mV at ss_m40, and under 100 mV also at ss_27 and tt_m40
    * - biasgen_off_starved (stretch)
      - both
-     - 21129 nA at tt_27, and above 15000 nA at every corner
+     - 21130 nA at tt_27, and above 15000 nA at every corner
 
-The power is what the tail and MN15 cost. At the tt corners the tail of 23 uA alone draws 28 uW, and MN15 carries the mirror's output current for the whole high phase of IN. MN15 is what holds the 0.65 V offset cases at 125 C and above, as `Sizing`_ explains.
+The power is what the tail and MN15 cost. At the tt corners the tail of 21.3 to 24.6 uA alone draws 26 to 29 uW, and MN15 carries the mirror's output current for the whole high phase of IN. MN15 is what holds the 0.65 V offset cases at 125 C and above, as `Sizing`_ explains.
 
 V(NTAIL) falls short at the cold corners because, with VREF at 0.52 V on the 0.65 V swing, MN0 carries the tail close to its threshold and leaves little room for NTAIL.
 
 The forbidden order misses because MN15 does not need VBIAS. Its source is on ENB, which the receiver's own enable holds at VSS, so under a disabled BIASGEN it still pulls NOUT and NTAIL down in each high phase of IN, and the starved receiver switches on the mirror's current. You avoid this state by keeping the order that `Enable and enable order`_ gives.
 
-The biasgen_dc figures of six corners come from runs of that bench alone, as `All seven corners`_ explains. The rx_enable rows have no bench yet, as `Enabling a receiver`_ says.
+The rx_enable rows have no bench yet, as `Enabling a receiver`_ says.

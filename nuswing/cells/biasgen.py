@@ -7,13 +7,15 @@ from . import tapcell
 DEVICES = {
     "MP7": ("pmos", 300, 130, 1),
     "MN7": ("nmos", 300, 130, 1),
-    "MP1": ("pmos", 700, 2000, 1),
-    "MP2": ("pmos", 700, 2000, 1),
-    "MP3": ("pmos", 700, 2000, 1),
-    "MN1": ("nmos", 960, 500, 1),
+    "MP1": ("pmos", 700, 4000, 1),
+    "MP2": ("pmos", 700, 4000, 1),
+    "MP3": ("pmos", 500, 2000, 1),
+    "MN1A": ("nmos", 1920, 500, 2),
+    "MN1B": ("nmos", 1920, 500, 2),
     "MN2": ("nmos", 6720, 500, 7),
-    "MN3": ("nmos", 600, 2200, 1),
-    "MN5": ("nmos", 300, 2000, 1),
+    "MN3": ("nmos", 600, 1360, 1),
+    "MN3B": ("nmos", 300, 500, 1),
+    "MN5": ("nmos", 300, 3500, 1),
     "MP5": ("pmos", 300, 4000, 1),
     "MP6": ("pmos", 300, 4000, 1),
     "MN6": ("nmos", 960, 500, 1),
@@ -21,25 +23,28 @@ DEVICES = {
     "MN10": ("nmos", 300, 1000, 1),
     "MP8": ("pmos", 300, 130, 1),
     "MP0": ("pmos", 1650, 2000, 3),
-    "MN0": ("nmos", 960, 470, 1),
-    "MN4": ("nmos", 800, 200, 1),
+    "MN0": ("nmos", 1920, 470, 2),
+    "MN4": ("nmos", 1600, 200, 2),
     "MN11": ("nmos", 300, 130, 1),
-    "MN9": ("nmos", 3600, 1900, 4),
+    "MN9": ("nmos", 1800, 1900, 2),
 }
 
 # Diffusion chains from left to right, and the net of each strip
 # Devices of one chain have one finger width and share the strip between them. STACK, between MP5 and MP6, takes no contact.
+# MN1A and MN1B interleave so that their chain ends on VSS and shares it with MN6, which keeps the cell inside WIDEST_ROW_CELL:
+# the inner two fingers are MN1A and the outer two MN1B. The chain draws two fingers under each name, and with one size for
+# both, the strip nets alone decide which finger is which.
 NMOS_ROW = (
     (("MN7", "MN8"), "ENB VSS STARTUP"),
-    (("MN11",), "VSS VBIAS"),
-    (("MN6",), "VSS STARTUP"),
-    (("MN10", "MN5"), "MIRROR VSS TRIODE"),
-    (("MN3",), "VSS RESISTOR"),
-    (("MN2",), "RESISTOR MIRROR RESISTOR MIRROR RESISTOR MIRROR RESISTOR MIRROR"),
-    (("MN1",), "DIODE VSS"),
-    (("MN0",), "VBIAS NTAIL"),
-    (("MN4",), "NTAIL VSS"),
-    (("MN9",), "VSS VSS VSS VSS VSS"),
+    (("MN11", "MN10"), "VBIAS VSS MIRROR"),
+    (("MN6", "MN1B", "MN1A"), "STARTUP VSS STACKN DIODE STACKN VSS"),
+    (("MN2",), "MIRROR RESISTOR MIRROR RESISTOR MIRROR RESISTOR MIRROR RESISTOR"),
+    (("MN3B",), "VSS MID"),
+    (("MN3",), "MID RESISTOR"),
+    (("MN5",), "RESISTOR TRIODE"),
+    (("MN0",), "NTAIL VBIAS NTAIL"),
+    (("MN4",), "NTAIL VSS NTAIL"),
+    (("MN9",), "VSS VSS VSS"),
 )
 PMOS_ROW = (
     (("MP7", "MP8"), "ENB VDD MIRROR"),
@@ -203,6 +208,20 @@ class Rows:
         device = self.devices[name]
         return device.gates[0], device.gates[-1] + device.l
 
+    def clear(self, x):
+        """Whether a Metal1 riser at x keeps M1.b from every PMOS strip."""
+        room = 2 * self.half + self.rules.nm("M1.b")
+        return all(abs(x - sx) >= room for _, sx, _, _ in self.strips["pmos"])
+
+    def join(self, net, y):
+        """Contact every NMOS strip of a net and join them with Via1s on the Metal2 track at y."""
+        reach = self.rules.nm("V1.a") // 2 + self.rules.nm("V1.c1")
+        strips = self.all("nmos", net)
+        for x in strips:
+            self.strip("nmos", x, low=y - reach)
+            geometry.via1(self.d, x, y)
+        geometry.track(self.d, y, strips[0], strips[-1])
+
     def link(self, x, y0, y1):
         """A vertical Metal1 link of strip width."""
         return self.d.rect("Metal1", x - self.half, y0, x + self.half, y1)
@@ -288,109 +307,129 @@ def draw(rules):
     geometry.track(d, tracks["strip"], startup, mp6_drain)
     mn10 = r.gates("MN10")[0]
     r.contact("MN10", mn10)
-    gate_line(d, startup, mn10, n_gate)
+    gate_line(d, mn10, startup, n_gate)
 
-    # TRIODE on MN6, MN5 and MN3, up to MP6 and MP3
+    # TRIODE from MN6 up to MP6 and MP3
     # MN6 takes its contact off the centre, on the side away from the STARTUP link, to keep M1.b with its pad.
-    mn6 = r.span("MN6")[0] + head
+    mn6 = r.span("MN6")[1] - head
     r.contact("MN6", mn6)
     line = gate_line(d, mn6, mn6, n_gate)
-    if line[2] + space > startup - reach:
+    if line[0] - space < startup + reach:
         raise ValueError("BIASGEN: the MN6 gate pad runs into the STARTUP link")
-    mn5 = r.gates("MN5")[0]
+    r.link(mn6, n_line[0], p_line[1])
+    mp6 = r.gates("MP6")[0]
+    mp3_drain = r.at("pmos", "TRIODE")
+    if not mn6 < mp6 < mp3_drain:
+        raise ValueError("BIASGEN: the MP6 gate is not between the MN6 gate and the MP3 drain")
+    r.contact("MP6", mp6)
+    r.strip("pmos", mp3_drain, low=p_line[0])
+    gate_line(d, mn6, mp3_drain, p_gate)
+
+    # TRIODE from MP3 along the PMOS Metal2 track to MN5 and MN3
+    # It comes down at the middle of the MP2 gate, where the PMOS row has no Metal1, and contacts MN5 there.
+    mn5 = r.gates("MP2")[0]
     mn3 = r.gates("MN3")[0]
-    if not r.span("MP6")[0] + head <= mn3 <= r.span("MP6")[1] - head:
-        raise ValueError("BIASGEN: the MN3 gate is not under the MP6 gate")
+    mn5_drain = r.at("nmos", "TRIODE")
+    if not r.span("MN5")[0] + head <= mn5 <= r.span("MN5")[1] - head:
+        raise ValueError("BIASGEN: the MN5 gate is not under the middle of the MP2 gate")
+    if not r.clear(mn5):
+        raise ValueError("BIASGEN: the TRIODE drop runs into a PMOS strip")
+    geometry.via1(d, mp3_drain, tracks["strip"])
+    geometry.track(d, tracks["strip"], mp3_drain, mn5)
+    geometry.via1(d, mn5, tracks["strip"])
+    r.link(mn5, n_line[0], tracks["strip"])
     r.contact("MN5", mn5)
     r.contact("MN3", mn3)
-    r.contact("MP6", mn3)
-    r.strip("nmos", r.at("nmos", "TRIODE"), high=n_line[1])
-    gate_line(d, mn5, mn3, n_gate)
-    geometry.via1(d, mn6, n_gate, metal1_vertical=False)
-    geometry.via1(d, mn5, n_gate, metal1_vertical=False)
-    geometry.track(d, n_gate, mn6, mn5)
-    r.link(mn3, n_line[0], p_line[1])
-    mp3_drain = r.at("pmos", "TRIODE")
-    r.strip("pmos", mp3_drain, low=p_line[0])
-    gate_line(d, mn3, mp3_drain, p_gate)
+    r.strip("nmos", mn5_drain, high=n_line[1])
+    gate_line(d, mn3, mn5_drain, n_gate)
 
-    # RESISTOR from the MN2 sources to MN3
-    resistor = r.all("nmos", "RESISTOR")
-    for x in resistor:
-        r.strip("nmos", x, low=tracks["low"] - reach)
-        geometry.via1(d, x, tracks["low"])
-    geometry.track(d, tracks["low"], resistor[0], resistor[-1])
+    # RESISTOR from the MN2 sources to MN3 and MN5
+    r.join("RESISTOR", tracks["low"])
 
-    # DIODE on the MN2 and MN1 gates, the MN1 drain and the MP1 drain
-    mn2 = r.gates("MN2")
+    # MID between MN3B and MN3
+    mid = r.all("nmos", "MID")
+    for x in mid:
+        r.strip("nmos", x, low=tracks["high"] - half)
+    d.rect("Metal1", mid[0], tracks["high"] - half, mid[1], tracks["high"] + half)
+
+    # VDD on the MN3B gate, straight up over the MP1 gate
+    mn3b = r.gates("MN3B")[0]
+    if not r.clear(mn3b):
+        raise ValueError("BIASGEN: the MN3B gate riser runs into a PMOS strip")
+    r.contact("MN3B", mn3b)
+    gate_line(d, mn3b, mn3b, n_gate)
+    r.link(mn3b, n_line[0], template.VDD_Y)
+
+    # STACKN between MN1A and MN1B
+    r.join("STACKN", tracks["low"])
+
+    # DIODE on the MN1 and MN2 gates, the MN1A drain and the MP1 drain
     diode = r.at("pmos", "DIODE")
-    r.bar("nmos", r.span("MN2")[0], r.span("MN1")[1])
-    for x in mn2:
-        r.contact("MN2", x)
-    mn1 = r.gates("MN1")[0]
-    r.contact("MN1", mn1)
-    if not mn2[0] < diode < mn1:
+    gates = [(name, x) for name in ("MN1B", "MN1A", "MN2") for x in r.gates(name)]
+    if not gates[0][1] < diode:
         raise ValueError("BIASGEN: the MP1 drain misses the DIODE gate line")
+    r.bar("nmos", r.span("MN1B")[0], r.span("MN2")[1])
+    for name, x in gates:
+        r.contact(name, x)
     r.strip("nmos", r.at("nmos", "DIODE"), high=n_line[1])
-    gate_line(d, mn2[0], mn1, n_gate)
+    gate_line(d, gates[0][1], max(gates[-1][1], diode), n_gate)
     r.strip("pmos", diode, low=n_line[0])
 
-    # MIRROR: the PMOS gate bar, the MP2, MN2, MN10 and MP8 drains
-    # MP0 takes MIRROR through the GatPoly bar alone, under the DIODE and VBIAS links; the bar's Conts are at the riser and the MP2 drain.
+    # MIRROR: the MN10 and MN2 drains, up at the MP2 drain to the PMOS gate bar, and over to MP8
+    # MP3, MP1 and MP0 take MIRROR through the GatPoly bar alone, under the Metal1 that crosses it.
     mirror = r.all("nmos", "MIRROR")
+    mp2_drain = r.at("pmos", "MIRROR", 1)
+    if mirror[-1] > mp2_drain:
+        raise ValueError("BIASGEN: an MN2 MIRROR strip lies past the MP2 drain")
+    room = 2 * reach + rules.nm("Mn.b")
+    if any(mirror[0] - room < x < mp2_drain + room for x in r.all("nmos", "VBIAS")):
+        raise ValueError("BIASGEN: the MIRROR track to the MP2 drain runs into a VBIAS drop")
     for x in mirror:
         r.strip("nmos", x, low=tracks["high"] - reach)
         geometry.via1(d, x, tracks["high"])
-    geometry.track(d, tracks["high"], mirror[0], mirror[-1])
+    geometry.track(d, tracks["high"], mirror[0], mp2_drain)
     r.bar("pmos", r.span("MP3")[0], r.span("MP0")[1])
-    mp2_drain = r.at("pmos", "MIRROR", 1)
-    riser = next((x for x in mirror if x - reach >= diode + half + space), None)
-    if riser is None or riser > mp2_drain:
-        raise ValueError("BIASGEN: no MN2 MIRROR strip lies between the MP1 and MP2 drains")
-    for x in (riser, mp2_drain):
-        r.cont(x, p_gate)
+    r.cont(mp2_drain, p_gate)
     r.strip("pmos", mp2_drain, low=p_line[0])
-    gate_line(d, riser, mp2_drain, p_gate)
-    geometry.wire(d, "Metal2", riser, tracks["high"], riser, p_gate)
-    geometry.via1(d, riser, p_gate, metal1_vertical=False)
+    gate_line(d, mp2_drain, mp2_drain, p_gate)
+    geometry.wire(d, "Metal2", mp2_drain, tracks["high"], mp2_drain, p_gate)
+    geometry.via1(d, mp2_drain, p_gate, metal1_vertical=False)
     mp8_drain = r.at("pmos", "MIRROR")
     r.strip("pmos", mp8_drain, low=p_gate - reach)
     geometry.via1(d, mp8_drain, p_gate)
-    geometry.track(d, p_gate, mp8_drain, riser)
+    geometry.track(d, p_gate, mp8_drain, mp2_drain)
+
+    # VREF to the MN0 gates
+    geometry.bias_track(d, "VREF", template.VREF_Y)
+    mn0 = r.gates("MN0")
+    for x in mn0:
+        r.contact("MN0", x)
+    vref = gate_line(d, mn0[0], mn0[-1], n_gate)
+    geometry.via1(d, mn0[-1], n_gate, metal1_vertical=False, metal2_horizontal=False)
+    geometry.wire(d, "Metal2", mn0[-1], n_gate, mn0[-1], template.VREF_Y)
+    geometry.via2(d, mn0[-1], template.VREF_Y)
+
+    # NTAIL between MN0 and MN4
+    r.join("NTAIL", tracks["low"])
 
     # VBIAS: MN4 and MN9 gates, the MP0 drains, MN0 and MN11 drains on the Metal3 pin
     # The MN0 and MN11 drains join the rest of VBIAS only through the pin's Metal3.
-    mn9 = r.gates("MN9")
-    mn4 = r.gates("MN4")[0]
+    mn4, mn9 = r.gates("MN4"), r.gates("MN9")
+    mp0_drains = r.all("pmos", "VBIAS")
     r.bar("nmos", r.span("MN4")[0], r.span("MN9")[1])
-    r.contact("MN4", mn4)
-    for x in mn9:
-        r.contact("MN9", x)
-    gate_line(d, mn4, mn9[-1], n_gate)
-    for x in r.all("pmos", "VBIAS"):
-        if not mn4 < x < mn9[-1]:
-            raise ValueError(f"BIASGEN: the MP0 drain at {x} nm misses the VBIAS gate line")
+    for name in ("MN4", "MN9"):
+        for x in r.gates(name):
+            r.contact(name, x)
+    line = gate_line(d, min(mn4[0], mp0_drains[0]), max(mn9[-1], mp0_drains[-1]), n_gate)
+    if line[0] - space < vref[2]:
+        raise ValueError("BIASGEN: the VBIAS gate line runs into the VREF one")
+    for x in mp0_drains:
         r.strip("pmos", x, low=n_line[0])
     geometry.bias_track(d, "VBIAS", template.VBIAS_Y)
     r.drop(mn9[1], n_gate, template.VBIAS_Y)
     for x in r.all("nmos", "VBIAS"):
         r.strip("nmos", x, low=tracks["high"] - reach)
         r.drop(x, tracks["high"], template.VBIAS_Y)
-
-    # NTAIL between MN0 and MN4
-    ntail = r.all("nmos", "NTAIL")
-    for x in ntail:
-        r.strip("nmos", x)
-    d.rect("Metal1", ntail[0], tracks["high"] - half, ntail[1], tracks["high"] + half)
-
-    # VREF to the MN0 gate
-    geometry.bias_track(d, "VREF", template.VREF_Y)
-    mn0 = r.gates("MN0")[0]
-    r.contact("MN0", mn0)
-    gate_line(d, mn0, mn0, n_gate)
-    geometry.via1(d, mn0, n_gate, metal1_vertical=False, metal2_horizontal=False)
-    geometry.wire(d, "Metal2", mn0, n_gate, mn0, template.VREF_Y)
-    geometry.via2(d, mn0, template.VREF_Y)
 
     # Close the cell on the template
     d.boundary()

@@ -116,7 +116,7 @@ Each figure of the specification is measured once, in a plain ngspice deck under
 | `rx_vref` | the width of the VREF range, stepped by 10 mV with BIASGEN on the same VREF, over which RXBUF_EN stays correct at 250 MHz with 10 fF and with 65 fF on Y |
 | `biasgen_mismatch` | BIASGEN and its receivers on the kit's mismatch sections: the tail's mean, standard deviation and lowest over 200 samples at each swing, and `rx250` run again on the five samples of lowest tail, judged on logic errors, delay and duty-cycle error |
 
-`biasgen_mismatch` is a script, `nuswing/mismatch.py`, and not a deck. It draws each sample from the kit's mismatch sections with its own seed, 1 to 200, takes the tail of both loaded receivers from an operating point of the `rx250` circuit, and runs `rx250.sp` on the chosen seeds with its measurements unchanged. Two added lines print the tails at the start of that run, which must equal the sample's, so both runs drew the same devices. A corner takes 20 to 25 processor-minutes, so only `signoff/nuswing_pvt.toml` includes `signoff/biasgen_mismatch.toml`, and `make pvt` runs it at all seven corners.
+`biasgen_mismatch` is a script, `nuswing/mismatch.py`, and not a deck. It draws each sample from the kit's mismatch sections with its own seed, 1 to 200, takes the tail of both loaded receivers from an operating point of the `rx250` circuit, and runs `rx250.sp` on the chosen seeds with its measurements unchanged. Two added lines print the tails at the start of that run, which must equal the sample's, so both runs drew the same devices. A corner took 30 to 33 processor-minutes on the extracted netlists in `make pvt`, so only `signoff/nuswing_pvt.toml` includes `signoff/biasgen_mismatch.toml`, and `make pvt` runs it at all seven corners.
 
 While you design, `signoff sim signoff/nuswing.toml BENCH` prints every figure of one bench at the CI corners. Add `--schematic` to simulate `cells/*.cdl` instead of the extracted netlists, and use `signoff/nuswing_pvt.toml` for all seven corners. `make study` runs every bench this way and writes the figures to `build/study/figures.txt`. It judges nothing, since only `signoff run` does.
 
