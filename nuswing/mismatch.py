@@ -5,16 +5,15 @@ import os
 import re
 import statistics
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from .spice import NUMBER, MeasurementError, run_ngspice
+from .spice import MeasurementError, run_ngspice
+from .study import BENCH_TABLE, bench_entries, text_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "rx250.sp"
-BENCH_TABLE = ROOT / "signoff" / "benches.toml"
 SWINGS = ("s085", "s065")
 LOADS = ("10f", "65f")
 SAMPLES = 200
@@ -27,7 +26,6 @@ CHECK_TOLERANCE = 1e-3
 
 MOS_LIBRARY = re.compile(r"^(\.lib\s+\S*cornerMOS(?:lv|hv)\.lib\s+)(mos_\w+)\s*$", re.IGNORECASE)
 SEED_OPTION = re.compile(r"^\.options?\s+seed\s*=", re.IGNORECASE)
-FIGURE_LINE = re.compile(rf"^(\w+) = ({NUMBER})\s*$")
 
 
 @dataclass(frozen=True)
@@ -94,22 +92,8 @@ def assemble(title, header, netlist, circuit, control):
 
 # ngspice output
 
-def figures(text):
-    """The 'name = number' lines of a run, by lower-case name; a repeated name is an error."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if not match:
-            continue
-        name = match.group(1).lower()
-        if name in found:
-            raise MeasurementError(f"{name} is printed twice")
-        found[name] = float(match.group(2))
-    return found
-
-
 def read_tails(seed, text):
-    found = figures(text)
+    found = text_figures(text)
     tails = {}
     for swing in SWINGS:
         for load in LOADS:
@@ -177,10 +161,11 @@ def worst(results, swing):
 
 def may_fail(bench="rx250", path=BENCH_TABLE):
     try:
-        table = tomllib.loads(Path(path).read_text())
-        entry = next(entry for entry in table["bench"] if entry["name"] == bench)
-    except (FileNotFoundError, tomllib.TOMLDecodeError, KeyError, TypeError, StopIteration):
-        raise MeasurementError(f"{path} has no bench {bench}") from None
+        entry = next((entry for entry in bench_entries(path) if entry["name"] == bench), None)
+    except MeasurementError as error:
+        raise MeasurementError(f"{path} has no bench {bench}: {error}") from None
+    if entry is None:
+        raise MeasurementError(f"{path} has no bench {bench}")
     return tuple(entry.get("may_fail", ()))
 
 
@@ -220,7 +205,7 @@ def run(folder, header, netlist, deck_text, count=SAMPLES, lowest=LOWEST):
         deck = assemble(title, mismatch_header(header, seed), netlist, circuit, control[:] + check_lines())
         result = run_ngspice(folder / "bench" / f"seed_{seed}", deck, allowed=allowed)
         seconds.append(result.processor_seconds)
-        found = figures(result.text)
+        found = text_figures(result.text)
         check_sample(by_seed[seed], found)
         return seed, found
 

@@ -504,15 +504,21 @@ LOG_FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(" + NUMBER + r")(?:\s|$)")
 SIM_SPREAD = re.compile(r"^(\w+)=(?:none|" + NUMBER + r"\.\." + NUMBER + r"\(sigma (" + NUMBER + r")\))$")
 
 
-def bench_names(path=BENCH_TABLE):
-    """The benches that the configurations include, in the order of signoff/benches.toml."""
+def bench_entries(path=BENCH_TABLE):
+    """The [[bench]] entries of signoff/benches.toml, in their order."""
     try:
-        names = [bench["name"] for bench in tomllib.loads(Path(path).read_text())["bench"]]
+        entries = tomllib.loads(Path(path).read_text())["bench"]
+        names = [entry["name"] for entry in entries]
     except (FileNotFoundError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
         raise MeasurementError(f"{path} names no benches: {error}") from None
     if not names:
         raise MeasurementError(f"{path} names no benches")
-    return names
+    return entries
+
+
+def bench_names(path=BENCH_TABLE):
+    """The benches that the configurations include, in the order of signoff/benches.toml."""
+    return [entry["name"] for entry in bench_entries(path)]
 
 
 def sim_command(bench, every_corner, schematic):
@@ -585,14 +591,19 @@ def run_bench(bench, every_corner, schematic):
 
 
 def log_figures(path):
-    """Every 'name = number' line of one ngspice log, named as signoff prints it (lower case).
+    """Every 'name = number' line of one ngspice log, as text_figures reads them."""
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    return text_figures(path.read_text())
+
+
+def text_figures(text):
+    """Every 'name = number' line of ngspice's output, named as signoff prints it (lower case).
 
     A name printed more than once, as a measure inside a loop is, gives NAME_least and NAME_greatest.
     """
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
     values = {}
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         match = LOG_FIGURE.match(line)
         if match:
             values.setdefault(match.group(1).lower(), []).append(float(match.group(2)))

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
-from nuswing import mismatch, spice
+from nuswing import mismatch, spice, study
 from nuswing.mismatch import Sample
 from nuswing.spice import MeasurementError
 
@@ -27,7 +27,7 @@ def bench_output(swing, errors=0, tpd=None, dcd=None):
         lines.append(f"RXBUF_EN_{swing}_tpd_ps = {tpd}")
     if dcd is not None:
         lines.append(f"RXBUF_EN_{swing}_dcd_pct = {dcd}")
-    return mismatch.figures("\n".join(lines))
+    return study.text_figures("\n".join(lines))
 
 
 # header
@@ -97,9 +97,10 @@ def test_missing_garbled_or_negative_tail_fails(line):
         mismatch.read_tails(9, text + "\n" + line)
 
 
-def test_a_name_printed_twice_fails():
-    with pytest.raises(MeasurementError, match="twice"):
-        mismatch.figures("a = 1\na = 2\n")
+def test_a_tail_printed_twice_fails():
+    text = "\n".join(f"tail_{swing}_{load} = 20" for swing in mismatch.SWINGS for load in mismatch.LOADS)
+    with pytest.raises(MeasurementError, match="seed 2: the operating point printed no tail_s085_10f"):
+        mismatch.read_tails(2, text + "\ntail_s085_10f = 21\n")
 
 
 @pytest.mark.parametrize("ratio, fails", [(1 + 0.9e-3, False), (1 + 1.1e-3, True), (1 - 0.9e-3, False), (1 - 1.1e-3, True)])
